@@ -1,0 +1,51 @@
+ROSBIQ idle supply current and bias operating point, 5 MHz range
+.include cells.inc
+.include pins.inc
+.include fixture.inc
+
+Vdacp dacp vcm 0
+Vdacn dacn vcm 0
+
+.control
+op
+.endc
+.include cm_check.ctl
+
+.control
+* bias mirror and tails, op-amp k takes ibiasK
+set k = 1
+foreach amp s1_oa1 s1_oa2 s2_oa1 s2_oa2 s3_oa1 s3_oa2
+  let section = floor(($k + 1)/2)
+  let stage = $k - 2*section + 2
+  set section = "$&section"
+  set stage = "$&stage"
+  set path = "xs{$section}.xoa{$stage}"
+  let bias_ua = 1e6*@m.xdut.xbias.xmcas{$k}.msky130_fd_pr__nfet_01v8[id]
+  let out_mv = 1e3*(@m.xdut.xbias.xmout{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmout{$k}.msky130_fd_pr__nfet_01v8[vdsat])
+  let cas_mv = 1e3*(@m.xdut.xbias.xmcas{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmcas{$k}.msky130_fd_pr__nfet_01v8[vdsat])
+  let tail_mv = 1e3*@m.xdut.{$path}.xmtail.msky130_fd_pr__nfet_01v8[vds]
+  let cmtail_mv = 1e3*@m.xdut.{$path}.xmcmtail.msky130_fd_pr__nfet_01v8[vds]
+  echo "bias_ua_{$amp} = $&bias_ua"
+  echo "mirror_out_margin_mv_{$amp} = $&out_mv"
+  echo "mirror_cas_margin_mv_{$amp} = $&cas_mv"
+  echo "tail_vds_mv_{$amp} = $&tail_mv"
+  echo "cmtail_vds_mv_{$amp} = $&cmtail_mv"
+  let k_next = $k + 1
+  set k = "$&k_next"
+end
+let iref_pin = v(iref)
+echo "iref_pin_v = $&iref_pin"
+
+* Idle current from a transient, since a failed operating point would pass
+* silently as a transient one
+tran 10n 2u
+let idd_avg = 1
+meas tran idd_avg avg i(vdd) from=1u to=2u
+if idd_avg >= 0
+  echo "Error: no supply current measured"
+  quit 1
+end
+let idd_ma = -1e3*idd_avg
+echo "idd_ma = $&idd_ma"
+.endc
+.end
