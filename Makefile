@@ -8,7 +8,7 @@ STAMP   := build/.deps
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all filter-tt test pytest signoff crossings clean
+.PHONY: all filter-tt test pytest signoff plots clean
 
 all: filter-tt
 
@@ -35,6 +35,11 @@ signoff:
 	    echo "== signoff run $$config =="; \
 	    signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	done
+
+# Datasheet plot from the main job's ac run
+plots: $(STAMP)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots/response.py tt
 
 clean:
 	rm -rf build

@@ -10,6 +10,16 @@ Vdacn dacn vcm dc 0 ac 0.5 180
 .include cm_check.ctl
 
 .control
+* response at the searched code, both ranges, for the datasheet plot
+set wr_singlescale
+foreach rng 0 1
+  alter vrange dc = $rng*$vsup
+  ac dec 50 100k 30meg
+  let response_db = db(v(outp) - v(outn))
+  wrdata response_range{$rng}.txt response_db
+end
+alter vrange dc = 0
+
 echo "fc_5m_mhz = $fc_0_0"
 echo "fc_2m5_mhz = $fc_0_1"
 echo "fc0_5m_mhz = $fc_1_0"

@@ -6,8 +6,8 @@ ROSBIQ start-up from dead outputs, fast and slow vdd ramps, late iref and vcm
 
 Vdd vdd 0 pwl(0 0 {vdd_ramp} {vdd})
 Vss vss 0 0
-Vcm vcm 0 pwl(0 0 {ref_start} 0 {ref_end} 0.85)
-Iref vdd iref pwl(0 0 {ref_start} 0 {ref_end} 10u)
+Vcm vcm 0 pwl({ref_start} 0 {ref_end} 0.85)
+Iref vdd iref pwl({ref_start} 0 {ref_end} 10u)
 
 * 5 MHz range, trim code 4
 Vrange range 0 0

@@ -18,9 +18,9 @@ XMinn st1n inn tail tail sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd
 * The load drains sit 0.5 V above the diode's at ss and 1.62 V, and 0.2 V
 * below it at ff and 1.98 V. Source degeneration keeps that from moving the
 * mirror ratio, which would show up as output CM offset.
-XMld1p st1p cmload sld1p vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 3.5x XMcmload, about 190 uA
-XMld1n st1n cmload sld1n vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 3.5x XMcmload
-XMcmload cmload cmload scm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short L keeps the CM mirror pole high
+XMld1p st1p cmload sld1p vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 3.5x XMcmload, about 190 uA, narrow for less gate load on cmload
+XMld1n st1n cmload sld1n vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 3.5x XMcmload
+XMcmload cmload cmload scm vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short L and small W keep the CM mirror pole high, XMcmsense keeps 70 mV over vdsat at ss -40 C
 XRdeg1p vdd sld1p vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XRdeg1n vdd sld1n vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XRdegcm vdd scm vss sky130_fd_pr__res_high_po w=2.85 l=7.9 $ 1.05 kohm, 3.5x the load degeneration
@@ -31,14 +31,18 @@ XRdegcm vdd scm vss sky130_fd_pr__res_high_po w=2.85 l=7.9 $ 1.05 kohm, 3.5x the
 * loads are starved, so the op-amp cannot rest with its outputs at 0 V.
 XMcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 6x XMndiode, about 105 uA
 XMcmsense cmload cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 55 uA at balance, L=1 lowers the CM loop gain
-XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ W ratio centres the CM offset over the corners
-XMcmrefn st1n vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ matches XMcmrefp
+XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=10.45 l=1 ad=3.03 as=3.03 pd=21.48 ps=21.48 $ W ratio centres the CM offset between ss_cold and ff_hot
+XMcmrefn st1n vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=10.45 l=1 ad=3.03 as=3.03 pd=21.48 ps=21.48 $ matches XMcmrefp
 
 * output common-mode sense
-XRsensep outp cmsense vss sky130_fd_pr__res_high_po w=1.41 l=130 $ 30 kohm, light load on the outputs
-XRsensen outn cmsense vss sky130_fd_pr__res_high_po w=1.41 l=130 $ 30 kohm
-XCsensep outp cmsense sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, holds the sense gain near 1 at high frequency
+XRsensep outp cmsense vss sky130_fd_pr__res_high_po w=1.41 l=260 $ 60 kohm, light load on the outputs
+XRsensen outn cmsense vss sky130_fd_pr__res_high_po w=1.41 l=260 $ 60 kohm
+XCsensep outp cmsense sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, sets the high-frequency sense gain with XCcm
 XCsensen outn cmsense sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+* CM-only compensation. With the sense caps it halves the sense gain above
+* about 5 MHz, which brings the CM crossover down to 60 MHz, below the
+* phase lost in the load mirror and through the input pair in S3.
+XCcm cmsense vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, equal to the two sense caps
 
 * second stage
 XM2p outp st1p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 8.7 mS puts p2 well above ft

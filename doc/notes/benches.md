@@ -26,8 +26,8 @@ The -3 dB point is taken against the gain at 10 kHz. Ripple is the largest devia
 
 ## Loop gain
 
-The stability bench (`benches/stability.py`) is a command bench. For each op-amp it writes a deck with a renamed copy of the op-amp (`rosbiq_opamp_probe`), of its section and of the filter, and breaks the loop with Middlebrook's double injection (a series voltage source and a shunt current source, zero in DC). The op-amp's output stage drives new nets `outp_drv` and `outn_drv`, while the pins keep the section load and the common-mode sense elements on net `cmsense`. The break must sit on the op-amp side of the sense resistors, because the CMFB loop closes inside the op-amp and a break at the pins alone would leave it out (the CM loop gain then reads near zero). Differential injection (opposite signs on the two outputs) gives the differential loop, common injection the CM loop. The first deck searches the trim code and the other five hold it, which keeps the bench near 2 minutes a corner. The phase margin is the least one over every unity crossing, for both ranges at the searched code. Each op-amp's differential loop gain at 1.4 MHz is printed as well.
+The stability bench (`benches/stability.py`) is a command bench. For each op-amp it writes a deck with a renamed copy of the op-amp (`rosbiq_opamp_probe`), of its section and of the filter, and breaks the loop with Middlebrook's double injection (a series voltage source and a shunt current source, zero in DC). The op-amp's output stage drives new nets `outp_drv` and `outn_drv`, while the pins keep the section load and the common-mode sense elements on net `cmsense`. The break must sit on the op-amp side of the sense resistors, because the CMFB loop closes inside the op-amp and a break at the pins alone would leave it out (the CM loop gain then reads near zero). Differential injection (opposite signs on the two outputs) gives the differential loop, common injection the CM loop. The first deck searches the trim code and the other five hold it. On the transistor filter the bench takes about 8 minutes a corner on one core (tt, `make`). The phase margin is the least one over every unity crossing, for both ranges at the searched code. Each op-amp's differential loop gain at 1.4 MHz is printed as well.
 
 ## Tests
 
-`pytest tests/` runs the decks in plain ngspice on ideal networks from `tests/cases/` (a Gm-C second-order section with the trim and range behaviour of the filter, and a two-pole op-amp). The run takes a few seconds. pytest must be installed on the machine.
+`pytest tests/` runs the decks in plain ngspice on ideal networks from `tests/cases/` (a Gm-C second-order section with the trim and range behaviour of the filter, and a two-pole op-amp). The run takes a few seconds. `make` installs pytest from requirements.txt.

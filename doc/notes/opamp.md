@@ -6,7 +6,9 @@ The op-amp is a two-stage Miller design. An NMOS pair (XMinp, XMinn, about 320 u
 
 Every current comes from the pfet diode XMbias on the ibias pin (20 uA at 1 uA/um, so the pin sits at 0.42 V at ss, 1.62 V, -40 C). An nfet diode sets the two tails, and a second, denser pfet diode sets the second-stage loads so that they stay at 190 um wide.
 
-The output common mode is sensed with 30 kohm of res_high_po per side, each bypassed by 0.5 pF. The CMFB error amplifier (XMcmsense against XMcmrefp and XMcmrefn, about 105 uA from XMcmtail) controls the CM in two ways. The sense device feeds the diode XMcmload, which sets the first-stage loads (3.5 times its current). The reference side is split in two halves whose drains go straight to st1p and st1n. A low output CM therefore both starves the first-stage loads and pulls the second-stage gates down.
+The output common mode is sensed with 60 kohm of res_high_po per side, each bypassed by 0.5 pF, and cmsense carries 1 pF to vss (XCcm). The CMFB error amplifier (XMcmsense against XMcmrefp and XMcmrefn, about 105 uA from XMcmtail) controls the CM in two ways. The sense device feeds the diode XMcmload, which sets the first-stage loads (3.5 times its current). The reference side is split in two halves whose drains go straight to st1p and st1n. A low output CM therefore both starves the first-stage loads and pulls the second-stage gates down.
+
+About 7/8 of the CM correction goes through the load mirror and 1/8 through the reference halves. The mirror pole and, in S3's OA2, the CM current that the input pair feeds into st1p and st1n both take phase near 100 MHz. We therefore keep the load gates small (42/0.35 um loads, 12/0.35 um diode) and let XCcm halve the sense gain above about 5 MHz, which puts the CM crossover near 60 MHz without touching the DC gain of the CM loop. The CM margin in the sections is in the failure note on the CM loop phase margin.
 
 ### Start-up
 
@@ -22,22 +24,26 @@ The op-amp was measured with plain ngspice decks on a lossy integrator like S3's
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Supply current of one op-amp (mA) | 1.94 | 1.74 | | | 2.11 |
-| Open-loop gain at 10 kHz, loaded (dB) | 68.4 | 70.7 | 67.8 | 68.4 | 66.0 |
-| Unity-gain frequency of the loaded op-amp (MHz) | 220 | 234 | 181 | 273 | 218 |
-| Differential loop crossover (MHz) | 252 | 270 | 202 | 319 | 249 |
-| Differential phase margin (deg) | 84 | 92 | 88 | 81 | 78 |
-| CM loop crossover (MHz) | 101 | 98 | 83 | 127 | 105 |
-| CM phase margin (deg) | 50.6 | 52.8 | 54.5 | 45.9 | 46.7 |
-| Loop gain at 1.4 MHz (dB) | 36.2 | 36.1 | 34.2 | 38.3 | 36.3 |
-| Output CM minus vcm (mV) | +0.8 | +7.8 | | | -5.9 |
-| Input noise per input at 20 MHz (nV/sqrt(Hz)) | 4.3 | | | | 4.9 |
-| Input noise per input at 1 MHz (nV/sqrt(Hz)) | 7.9 | | | | 8.4 |
-| Input noise per input at 100 kHz (nV/sqrt(Hz)) | 18.6 | | | | 19.3 |
-| XMtail Vds, vdsat (V) | 0.18, 0.08 | 0.13, 0.06 | | | 0.22, 0.09 |
-| XMcmtail Vds, vdsat (V) | 0.14, 0.08 | 0.10, 0.06 | | | 0.18, 0.09 |
+| Supply current of one op-amp (mA) | 1.94 | 1.74 | 1.92 | 1.95 | 2.11 |
+| Open-loop gain at 10 kHz, loaded (dB) | 68.5 | 70.7 | 67.7 | 68.6 | 66.2 |
+| Unity-gain frequency of the loaded op-amp (MHz) | 221 | 235 | 182 | 274 | 219 |
+| Differential loop crossover (MHz) | 252 | 270 | 203 | 320 | 250 |
+| Differential phase margin (deg) | 85 | 92 | 88 | 81 | 78 |
+| CM loop crossover (MHz) | 54 | 48 | 43 | 70 | 58 |
+| CM phase margin (deg) | 64.2 | 63.6 | 66.3 | 61.1 | 61.7 |
+| Loop gain at 1.4 MHz (dB) | 36.2 | 36.1 | 34.2 | 38.4 | 36.4 |
+| Output CM minus vcm (mV) | -0.8 | +7.1 | +0.7 | -0.9 | -7.4 |
+| Input noise per input at 20 MHz (nV/sqrt(Hz)) | 4.27 | | | | 4.88 |
+| Input noise per input at 1 MHz (nV/sqrt(Hz)) | 7.89 | | | | 8.40 |
+| Input noise per input at 100 kHz (nV/sqrt(Hz)) | 18.68 | | | | 19.40 |
+| Input noise per input at 10 kHz (nV/sqrt(Hz)) | 48.6 | | | | 50.3 |
+| XMtail Vds, vdsat (V) | 0.18, 0.08 | 0.13, 0.06 | 0.19, 0.09 | 0.16, 0.06 | 0.22, 0.09 |
+| XMcmtail Vds, vdsat (V) | 0.14, 0.08 | 0.10, 0.06 | 0.15, 0.09 | 0.13, 0.06 | 0.17, 0.09 |
+| XMcmsense Vds, vdsat (V) | 0.43, 0.13 | 0.17, 0.11 | 0.30, 0.16 | 0.56, 0.10 | 0.70, 0.15 |
 
-The loop gain at 1.4 MHz is that of this bench (feedback factor about 0.3 at DC). The start-up bench ramps vdd from 0 V in 1 us with every output and input at 0 V. The inputs and the load resistors return to a copy of the op-amp's own output CM, as they would with every other op-amp of the filter stuck at 0 V. The output CM is within 10 mV of vcm by the end of the ramp (1.0 us) at tt, ss_cold and ff_hot. With vcm and the bias current held at 0 until 5 us and ramped in 1 us, it is within 10 mV of vcm at 6.0 us at the same three corners.
+Every figure in the table is for the op-amp with the smaller loads and XCcm, re-run on the same integrator decks at every corner (noise at tt and ff_hot only). Against the first cut the CM margin rose by 11 to 16 deg and the CM crossover fell by half. Differential figures moved by no more than 1%. White noise fell by about 1%, and noise at 10 kHz rose by 0.8% at tt and 1.0% at ff_hot because the loads are smaller.
+
+The loop gain at 1.4 MHz is that of this bench (feedback factor about 0.3 at DC). The start-up bench ramps vdd from 0 V in 1 us with every output and input at 0 V. The inputs and the load resistors return to a copy of the op-amp's own output CM, as they would with every other op-amp of the filter stuck at 0 V. The output CM is within 10 mV of vcm by the end of the ramp (1.0 us) at tt, ss_cold and ff_hot. With vcm and the bias current held at 0 until 5 us and ramped in 1 us, it is within 10 mV of vcm at 6.0 us at the same three corners. These start-up figures were taken on the first cut and not repeated, and the present op-amp was checked on the filter's start-up bench instead (below).
 
 | rosbiq_bias figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -50,10 +56,27 @@ The loop gain at 1.4 MHz is that of this bench (feedback factor about 0.3 at DC)
 
 With rosbiq_bias in place of the ideal sink the op-amp's output CM moves by less than 0.2 mV at tt, ss_cold and ff_hot.
 
+### In the filter
+
+The project's benches were run on a copy of the committed filter with this op-amp, one bench at one corner, mismatch off (`signoff sim` with no samples). Stability at every corner is tabled in the note on the CM loop phase margin.
+
+| Bench figure | tt | ff_hot |
+|---|---|---|
+| stability pm_cm_deg (least of six op-amps, both ranges) | 61.61 | 58.38 |
+| stability pm_diff_deg | 75.83 | 70.17 |
+| Loop gain at 1.4 MHz of S3 OA2, 5 / 2.5 MHz range (dB) | 50.88 / 44.50 | 50.73 / 43.52 |
+| ac fc_5m_mhz, fc_2m5_mhz (trim code) | 5.120, 2.583 (3) | 4.704, 2.380 (7) |
+| ac ripple_5m_db, ripple_2m5_db | 0.21, 0.17 | 0.45, 0.36 |
+| ac atten_5m_db, atten_2m5_db | 40.79, 40.19 | 45.16, 44.61 |
+| noise noise_uvrms | 215.0 | 244.4 |
+| startup settle_us (worst of four cases) | 5.03 | 5.01 |
+| startup, 1 us ramp with vcm and iref on time (us) | 0.029 | 0.007 |
+
+The ac figures equal those of the first cut to the digits shown. The noise at ff_hot was 244.6 uVrms with the first cut.
+
 ## Known misses
 
 - White input noise is 4.3 nV/sqrt(Hz) per input at tt and 4.9 at ff_hot against 4 nV/sqrt(Hz). Most of it is the input pair's own thermal noise. Flicker noise of the pair dominates below a few MHz, and its effect on the filter's integrated noise has not been computed yet.
-- The CM phase margin is 45.9 deg at ff_cold and 46.7 deg at ff_hot, above the 45 deg limit but short of the 55 deg planned. The phase is lost in the mirror from XMcmload to the first-stage loads.
-- The output CM offset is +7.8 mV at ss_cold and -5.9 mV at ff_hot before any mismatch. The start-up limit allows 10 mV, so there is little room for random offset.
+- One op-amp draws 1.94 mA at tt on the integrator bench, just under the 2.0 to 2.3 mA budget. The CM changes did not move it.
+- The output CM offset in the filter is +7.7 mV at ss_cold and -7.5 mV at ff_hot before any mismatch. The start-up limit allows 10 mV, so there is little room for random offset.
 - Open-loop IM3 has not been simulated.
-- Loop gains were taken on this integrator bench only, not inside a section with its real network.
