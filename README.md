@@ -20,9 +20,32 @@ Section poles are for the 5 MHz range and halve in the 2.5 MHz range, where a sw
 
 ## Results
 
-Every figure below comes from the transistor schematic (no block is drawn yet) with the kit's models and estimated wire loads. The tt column is from `make` (the main job, `signoff sim` at tt). The corner columns are from `signoff sim signoff/rosbiq.toml BENCH --corner CORNER`, one bench at one corner, on the commit that first carried this table. The mismatch figures are from the 8 fixed-seed samples of `signoff run` at tt. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature.
+Every figure below comes from the transistor schematic (no block is drawn yet) with the kit's models and estimated wire loads, mismatch off unless said. Each was printed by `signoff sim signoff/rosbiq.toml BENCH --corner CORNER --samples 0`, one bench at one corner, on the commit that raised the op-amp's CM loop margin (its design note is in doc/notes). The mismatch figures are from `signoff sim signoff/rosbiq.toml ac --corner tt` with its 8 fixed-seed samples on the same commit. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature. `signoff run` repeats all of this in CI.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Trim code (searched at 27 C, 1.8 V) | | 3 | 0 | 0 | 7 | 7 |
+| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 5.120 | 4.929 | 4.688 | 4.977 | 4.704 |
+| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.583 | 2.445 | 2.349 | 2.524 | 2.380 |
+| Cutoff at code 4, 5 MHz range (MHz) | reported | 4.698 | 3.792 | 3.594 | 6.341 | 5.990 |
+| Cutoff at code 4, 2.5 MHz range (MHz) | reported | 2.373 | 1.895 | 1.810 | 3.203 | 3.019 |
+| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.21 | 0.14 | 0.13 | 0.43 | 0.45 |
+| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.17 | 0.43 | 0.35 | 0.26 | 0.36 |
+| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 (40 stretch) | 40.8 | 42.9 | 45.9 | 41.8 | 45.2 |
+| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 (40 stretch) | 40.2 | 42.5 | 45.3 | 41.3 | 44.6 |
+| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 (-60 stretch) | -103.3 | -99.3 | -100.1 | -107.5 | -103.6 |
+| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 215.0 | 196.3 | 238.2 | 201.6 | 244.4 |
+| Supply current (mA) | at most 16 at tt | 11.78 | 10.63 | 11.71 | 11.74 | 12.69 |
+| Least differential phase margin (deg) | at least 45 | 75.8 | 81.7 | 77.8 | 74.1 | 70.2 |
+| Least CM phase margin (deg) | at least 45 | 61.6 | 62.0 | 64.0 | 58.2 | 58.4 |
+| Start-up settling (us) | at most 20 | STARTUP |
+| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.36 | -0.57 | -0.44 | -0.01 | 0.11 |
+
+Over the 8 mismatch samples at tt the cutoff after trim in the 5 MHz range spans 5.099 to 5.154 MHz and the ripple to 4 MHz spans 0.13 to 0.34 dB, every sample at code 3. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion.
+
+![Response at tt](doc/plots/response_tt.png)
+
+The plot is made by `make plots` from the main job's ac run at tt.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons. The model bench's rows (section_q, model_cutoff_5m, model_cutoff_2m5, model_bench) wait for the real-number model.
 

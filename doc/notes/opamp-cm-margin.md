@@ -43,7 +43,7 @@ The final op-amp was run in the project's stability bench at every corner (misma
 | tt | 61.61 | 75.83 | 46.41, 75.5 |
 | ss_cold | 61.95 | 81.68 | 49.57, 81.3 |
 | ss_hot | 63.96 | 77.78 | 50.37, 77.4 |
-| ff_cold | 58.23 | 74.06 | not recorded |
+| ff_cold | 58.23 | 74.06 | 41.78, 73.73 |
 | ff_hot | 58.38 | 70.17 | 41.74, 69.9 |
 
 In the same runs the worst op-amp output CM sat -0.8 mV from vcm at tt, +7.7 mV at ss_cold, +0.8 mV at ss_hot, -0.8 mV at ff_cold and -7.5 mV at ff_hot. The spread is as wide as before the change. It comes from the drain voltage of the load diode, which follows the pfet Vgs while the loads follow vdd minus the second-stage Vgs, and it was not changed here.
