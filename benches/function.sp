@@ -11,6 +11,7 @@ Vdacn dacn vcm dc 0 ac 0.5 180 sin(0 -0.15 1meg)
 
 .control
 set fourgridsize = 2000
+save v(outp) v(outn)
 tran 1n 6u 4.99u 1n
 fourier 1meg v(outp)-v(outn)
 

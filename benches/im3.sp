@@ -14,6 +14,7 @@ Vdacn2 tone_n vcm sin(0 -0.075 1.2meg)
 
 .control
 set fourgridsize = 4000
+save v(outp) v(outn)
 tran 1n 10u 4.99u 1n
 fourier 200k v(outp)-v(outn)
 

@@ -26,6 +26,14 @@ Vdacn dacn vcm 0
 
 .control
 set num_threads=1
+
+* Keep only what the settling measure reads, since a 130 us run of every
+* node and device current costs more than the simulation itself.
+save v(vdd) v(vcm)
+foreach node xs1.band s1 xs2.band s2 xs3.band xs3.low
+  save v(xdut.{$node}_p) v(xdut.{$node}_n)
+end
+
 set settle_worst = 0
 foreach ramp 1u 100u
   foreach late 0 5u
