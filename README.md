@@ -20,7 +20,7 @@ Section poles are for the 5 MHz range and halve in the 2.5 MHz range, where a sw
 
 ## Results
 
-Every figure below comes from the transistor schematic (no block is drawn yet) with the kit's models and estimated wire loads, mismatch off unless said. Each was printed by `signoff sim signoff/rosbiq.toml BENCH --corner CORNER --samples 0`, one bench at one corner, on the commit that raised the op-amp's CM loop margin (its design note is in doc/notes). The mismatch figures are from `signoff sim signoff/rosbiq.toml ac --corner tt` with its 8 fixed-seed samples on the same commit. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature. `signoff run` repeats all of this in CI.
+Every figure below comes from the transistor schematic (no block is drawn yet) with the kit's models and estimated wire loads, mismatch off unless said. Each was printed by `signoff run signoff/rosbiq.toml` in a run of `.ci/run` on a clean clone of commit 501d85a (SIGNOFF OPEN, with only the model bench's rows open, 34 minutes on 8 cores). The supply row is judged at tt alone, and its other columns come from `signoff sim signoff/rosbiq.toml supply --corner CORNER --samples 0` on the same circuit. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -38,10 +38,10 @@ Every figure below comes from the transistor schematic (no block is drawn yet) w
 | Supply current (mA) | at most 16 at tt | 11.78 | 10.63 | 11.71 | 11.74 | 12.69 |
 | Least differential phase margin (deg) | at least 45 | 75.8 | 81.7 | 77.8 | 74.1 | 70.2 |
 | Least CM phase margin (deg) | at least 45 | 61.6 | 62.0 | 64.0 | 58.2 | 58.4 |
-| Start-up settling (us) | at most 20 | STARTUP |
+| Start-up settling (us) | at most 20 | 5.03 | 5.09 | 5.05 | 5.02 | 5.01 |
 | Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.36 | -0.57 | -0.44 | -0.01 | 0.11 |
 
-Over the 8 mismatch samples at tt the cutoff after trim in the 5 MHz range spans 5.099 to 5.154 MHz and the ripple to 4 MHz spans 0.13 to 0.34 dB, every sample at code 3. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion.
+In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after trim in the 5 MHz range spans 5.099 to 5.154 MHz and the ripple to 4 MHz spans 0.13 to 0.34 dB, every sample at code 3. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion.
 
 ![Response at tt](doc/plots/response_tt.png)
 
