@@ -45,7 +45,7 @@ In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after 
 
 ![Response at tt](doc/plots/response_tt.png)
 
-The plot is made by `make plots` from the main job's ac run at tt.
+The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's response files at tt. The one shown was drawn from those of the CI run above.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons. The model bench's rows (section_q, model_cutoff_5m, model_cutoff_2m5, model_bench) wait for the real-number model.
 
