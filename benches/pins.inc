@@ -2,7 +2,9 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vcm vcm 0 0.85
+* vcm_level moves only in the vcm window run
+.param vcm_level=0.85
+Vcm vcm 0 {vcm_level}
 Iref vdd iref 10u
 
 * range 0 and trim code 4 until the control section sets them

@@ -20,6 +20,8 @@ INJECTIONS = {
 }
 SWEEP = "dec 40 1k 3g"
 SENSE_NODE = "cmsense"
+# op-amp outputs inside the drawn section, by stage
+FLAT_OUTPUTS = {1: ("band_p", "band_n"), 2: ("low_p", "low_n")}
 CHECK_HZ = 1.4e6
 
 
@@ -44,8 +46,13 @@ def element_nodes(words):
     return [1, 2]
 
 
-def probe_opamp(opamp_text):
-    """Copy rosbiq_opamp with break sources at its outputs.
+def opamp_cell(section):
+    """The op-amp cell of a section: the drawn S3 uses the one without wire loads."""
+    return "rosbiq_opamp" if section == 3 else "rosbiq_opamp_wired"
+
+
+def probe_opamp(opamp_text, cell):
+    """Copy an op-amp cell with break sources at its outputs.
 
     The output stage drives new nets outp_drv and outn_drv. The pins keep the
     section load and the common-mode sense elements, so both the differential
@@ -62,7 +69,7 @@ def probe_opamp(opamp_text):
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
-        if head == ".subckt" and words[1].lower() == "rosbiq_opamp":
+        if head == ".subckt" and words[1].lower() == cell:
             inside = True
             out.append(line.replace(words[1], "rosbiq_opamp_probe", 1))
             for side in ("p", "n"):
@@ -87,9 +94,9 @@ def probe_opamp(opamp_text):
                     words[k] = words[k] + "_drv"
         out.append(" ".join(words))
     if not inside:
-        raise ValueError("no rosbiq_opamp subcircuit in the cell netlist")
+        raise ValueError(f"no {cell} subcircuit in the cell netlist")
     if sensed < 2:
-        raise ValueError(f"rosbiq_opamp: no output sense elements on net {SENSE_NODE}")
+        raise ValueError(f"{cell}: no output sense elements on net {SENSE_NODE}")
     return "\n".join(out) + "\n"
 
 
@@ -108,14 +115,71 @@ def probe_section(section_text, section, stage):
             line = ".ends " + name + "_probe"
         elif head == instance:
             cell = [k for k, word in enumerate(words) if "=" not in word][-1]
-            if words[cell].lower() != "rosbiq_opamp":
-                raise ValueError(f"{name}: {instance} is not a rosbiq_opamp: {line}")
+            if words[cell].lower() != opamp_cell(section):
+                raise ValueError(f"{name}: {instance} is not a {opamp_cell(section)}: {line}")
             words[cell] = "rosbiq_opamp_probe"
             line = " ".join(words)
             found = True
         out.append(line)
     if not found:
         raise ValueError(f"{name}: no instance {instance}")
+    return "\n".join(out) + "\n"
+
+
+def subckt_text(netlist_text, name):
+    """One subcircuit of a netlist as text, or None where it is not there."""
+    out = []
+    for line in join_continuations(netlist_text):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and words[1].lower() == name:
+            out = [line]
+        elif out:
+            out.append(line)
+            if head.startswith(".ends"):
+                return "\n".join(out) + "\n"
+    return None
+
+
+def probe_flat_section(section_text, section, stage):
+    """Copy of an extracted (flat) section with break sources at one op-amp's outputs.
+
+    An element that joins an output to one of the op-amp's own inner nets,
+    other than the common-mode sense, belongs to the driving side.
+    """
+    name = f"rosbiq_biquad{section}"
+    inner = f"xoa{stage}_"
+    outputs = FLAT_OUTPUTS[stage]
+    out = []
+    moved = 0
+    for line in join_continuations(section_text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            out.append(line.replace(words[1], name + "_probe", 1))
+            for side, net in zip("pn", outputs):
+                out.append(f"Vbrk_{side} {net} {net}_drv dc 0 ac 0")
+                out.append(f"Ibrk_{side} 0 {net} dc 0 ac 0")
+            continue
+        if head.startswith(".ends"):
+            out.append(".ends " + name + "_probe")
+            break
+        if head.startswith("."):
+            out.append(line)
+            continue
+        nodes = element_nodes(words)
+        names = [words[k].lower() for k in nodes]
+        driving = any(net.startswith(inner) and net != inner + SENSE_NODE for net in names)
+        if driving and any(net in outputs for net in names):
+            for k in nodes:
+                if words[k].lower() in outputs:
+                    words[k] += "_drv"
+                    moved += 1
+        out.append(" ".join(words))
+    if moved < 2:
+        raise ValueError(f"{name}: no driving elements of xoa{stage} found on {outputs}")
     return "\n".join(out) + "\n"
 
 
@@ -149,8 +213,8 @@ def probe_runs(prefix, saved, stem):
     return lines
 
 
-def probe_vectors(prefix):
-    return [f"v({prefix}.out{side}_drv)" for side in "pn"] + [f"i(v.{prefix}.vbrk_{side})" for side in "pn"]
+def probe_vectors(prefix, outputs=("outp", "outn")):
+    return [f"v({prefix}.{net}_drv)" for net in outputs] + [f"i(v.{prefix}.vbrk_{side})" for side in "pn"]
 
 
 def loop_gains(stem):
@@ -173,18 +237,28 @@ def hold_code(code):
 
 
 def write_deck(workdir, section, stage, code=None):
-    probed = probe_section((SPICE / f"rosbiq_biquad{section}.spice").read_text(), section, stage)
-    opamp = probe_opamp(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    flat = subckt_text(netlist, f"rosbiq_biquad{section}")
+    if flat is not None:
+        # the drawn section comes extracted, with the op-amps flattened into it
+        probed = probe_flat_section(flat, section, stage)
+        opamp = ""
+        prefix = f"xdut.xs{section}"
+        outputs = FLAT_OUTPUTS[stage]
+    else:
+        probed = probe_section((SPICE / f"rosbiq_biquad{section}.spice").read_text(), section, stage)
+        opamp = probe_opamp(netlist, opamp_cell(section))
+        prefix = f"xdut.xs{section}.xoa{stage}"
+        outputs = ("outp", "outn")
     top = probe_filter((SPICE / "rosbiq_filter.spice").read_text(), section)
     fixture = (BENCHES / "fixture.inc").read_text()
     fixture = re.sub(r"(?m)^(XDUT .*) rosbiq_filter\s*$", r"\1 rosbiq_filter_probe", fixture)
-    prefix = f"xdut.xs{section}.xoa{stage}"
 
     lines = [f"ROSBIQ loop gain of S{section} OA{stage}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     for other in (1, 2, 3):
-        if other != section:
+        if other != section and subckt_text(netlist, f"rosbiq_biquad{other}") is None:
             lines.append(f".include {SPICE / f'rosbiq_biquad{other}.spice'}")
     lines += [opamp, probed, top, (BENCHES / "pins.inc").read_text(), fixture,
               "Vdacp dacp vcm dc 0 ac 0.5",
@@ -198,7 +272,7 @@ def write_deck(workdir, section, stage, code=None):
               "alter vdacn acmag = 0"]
     for rng in (0, 1):
         lines.append(f"alter vrange dc = {rng}*$vsup")
-        lines += probe_runs(prefix, probe_vectors(prefix), f"{workdir}/s{section}_oa{stage}_r{rng}")
+        lines += probe_runs(prefix, probe_vectors(prefix, outputs), f"{workdir}/s{section}_oa{stage}_r{rng}")
     lines += [".endc", ".end"]
     deck = Path(workdir) / f"loop_s{section}_oa{stage}.sp"
     deck.write_text("\n".join(lines) + "\n")

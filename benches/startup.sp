@@ -40,9 +40,15 @@ foreach ramp 1u 100u
     alterparam vdd_ramp=$ramp
     alterparam late=$late
     reset
+    * 21 us after the ramp covers the 20 us row. The slow ramp allows a
+    * longer step, and the step control still shortens it where anything moves.
     let ramp_end = $ramp
-    let stop = ramp_end + 30u
-    tran 10n $&stop 0 50n
+    let stop = ramp_end + 21u
+    let step_max = ramp_end/400
+    if step_max < 50n
+      let step_max = 50n
+    end
+    tran 10n $&stop 0 $&step_max
 
     * Settling is judged against the final vcm, so outputs that sit at 0 V
     * before vcm arrives do not count as settled.

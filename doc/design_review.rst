@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. A second reading of the plan added two cases (rows 12 and 13). Every finding is listed with its failing case, its severity, what was done and the bench or run that covers it. "Pending" in the last column means that the part is not built yet and stands in ``signoff/pending``.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. A second reading of the plan added two cases (rows 12 and 13), and a reading of the first transistor cut and the layout plan added rows 14 to 20. Every finding is listed with its failing case, its severity, what was done and the bench or run that covers it. "Pending" in the last column means that the part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -76,4 +76,39 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - No run puts the extracted S3 back into the filter, so strays across the crossed feedback wires could take S3's Q to the limit of 3 while every schematic row passes.
      - serious
      - The drawn section gets a run of the whole filter, and of S3 alone for Q, with its extracted netlist and parasitic capacitance at all five corners.
-     - pending until S3 is drawn.
+     - every bench of ``signoff/rosbiq.toml`` with S3 extracted at every corner, and the section bench of ``signoff/rosbiq_biquad3.toml`` (section_q_s3 row).
+   * - 14
+     - The resistor table sat at the passive values while the op-amps pull the cutoff about 3 % low, so ss ran out of trim at code 0 (-3.1 % at 27 C) and ss_hot read -6.2 %. tt fell between code 3 (+2.4 %) and code 4 (-6.0 %).
+     - serious
+     - Levels chosen again over the corners' spread: main leg 0.7813, branches 0.3047, 0.1484 and 0.0703, levels 0.766 to 1.280 with code 4 on the passive value. Every corner is within +-3.7 % in both ranges on the schematic.
+     - ac bench at every corner, printing the code and both ranges' errors at 27 C and at the corner (doc/notes/trim-centre.md).
+   * - 15
+     - A die whose RC lies between two codes keeps up to half a step after trim at 27 C, and the drift to 85 C or -40 C comes on top, which no corner of CI lands on.
+     - serious
+     - The die keeps one code set at 27 C. The steps are as even as three branches allow (5.7 % to 9.2 %).
+     - pending: the model's trim table over a continuous RC sweep comes with the model.
+   * - 16
+     - LVS merges series resistor segments and compares their summed length, but each drawn segment simulates with its own head, so a branch drawn as three segments of a one-segment schematic simulates 5 % high and S3's Q rises.
+     - serious
+     - Every section's resistors are written as the segments that the array draws (equal segments of at most 60 um a leg, 278 ohm of head each counted), and every capacitor as 3 pF MIM units.
+     - LVS of the drawn S3, the section bench on the extracted S3 (section_q_s3), and the whole filter's rows with S3 extracted.
+   * - 17
+     - CI took 28 to 34 minutes on 8 cores and about 178 minutes of CPU, half of it the start-up bench, and the extracted S3 would add more.
+     - serious
+     - The switch banks are one transmission gate a branch instead of units with their own inverters (about 330 MOSFET instances in the filter instead of 1,570, which set most of every deck's load time), the trim search walks from code 4 on short sweeps, and the start-up bench runs 21 us after each ramp with a step that scales with the ramp.
+     - the CI run's time of each bench, recorded in the README.
+   * - 18
+     - An ideal capacitor anywhere in S3's schematic hierarchy fails LVS, and most of the op-amp's wire loads sit on inner nets.
+     - minor
+     - S3 uses ``rosbiq_opamp`` with no wire loads. S1 and S2 use ``rosbiq_opamp_wired``, which ``spice/sections.py`` writes from it, and carry their own section wire loads.
+     - LVS of the drawn S3, and tests/test_netlists.py (the two copies differ only in their wire loads, and the drawn cells hold no ideal element).
+   * - 19
+     - The start-up row counts an op-amp settled within 10 mV of vcm, and a die with +7.7 mV of systematic and a few mV of random CM offset read 1000 at ss_cold.
+     - serious
+     - See doc/notes/opamp-cm-offset.md.
+     - supply bench at ss_cold and ff_hot with 8 fixed-seed samples.
+   * - 20
+     - The trim search kept every node of eighteen AC sweeps, about 2 GB a run, so eight runs at once took 16 of the machine's 24 GB.
+     - minor
+     - The search saves only the outputs and drops each plot after reading it. With the merged switches a run of the ac bench peaks near 0.3 GB.
+     - each bench's peak memory, recorded in the README.

@@ -21,6 +21,8 @@ Cwire_ibias3 ibias3 vss 20f
 Cwire_ibias4 ibias4 vss 20f
 Cwire_ibias5 ibias5 vss 20f
 Cwire_ibias6 ibias6 vss 20f
+Cwire_outp outp vss 20f
+Cwire_outn outn vss 20f
 Cwire_vcm vcm vss 100f
 
 .ends rosbiq_filter

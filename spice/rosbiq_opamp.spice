@@ -56,16 +56,5 @@ XRzn st1n zn vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ 1.55 pF, ft of 220 MHz with gm1
 XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ 1.55 pF
 
-* wiring
-Cwire_tail tail vss 8f
-Cwire_cmtail cmtail vss 4f
-Cwire_cmsense cmsense vss 4f
-Cwire_cmload cmload vss 6f
-Cwire_st1p st1p vss 10f
-Cwire_st1n st1n vss 10f
-Cwire_outp outp vss 20f
-Cwire_outn outn vss 20f
-Cwire_inp inp vss 6f
-Cwire_inn inn vss 6f
 
 .ends rosbiq_opamp

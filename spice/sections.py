@@ -1,36 +1,72 @@
 #!/usr/bin/env python3
-"""Netlister for rosbiq_biquad1..3: writes each section from the value table below."""
+"""Netlister for rosbiq_biquad1..3 and the wire-loaded op-amp copy."""
 import math
 import os
+import re
 import sys
 
-OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+HERE = os.path.dirname(os.path.abspath(__file__))
 
 # phase-lead capacitors in pF, from an AC fit of each section at tt, code 4
-LEAD = {"1": 1.10, "2": 0.75, "3": 0.44}
+LEAD = {1: 1.10, 2: 0.75, 3: 0.44}
 
 C = 12e-12
 SECTIONS = {1: (3.724e6, 0.5332), 2: (4.362e6, 0.8534), 3: (4.920e6, 2.6290)}
 DAC = 1000.0
+
+# res_high_po at 1.41 um, measured at tt and 27 C: every segment carries a head
 W = 1.41
-BODY = 325.0 / (W - 0.001) * (1 - 0.514e-3 * 3 + 1.22e-6 * 9)   # ohm per um at tt, 27 C
-HEAD = 345.8312 / (W - 0.001 + 0.1558)
-UNIT_RON_TT = 161.0                 # measured unit at 0.85 V, tt
-BRANCHES = [(2, 0.288, 4), (1, 0.137, 2), (0, 0.066, 1)]
-MAIN = 0.765
+HEAD = 277.9
+PER_UM = 230.31
+SEGMENT_MAX = 60.0
+
+# MIM units as the layout draws them, area and perimeter at tt
+MIM_AREA = 2.00e-15
+MIM_PERIMETER = 0.19e-15
+MIM_SHRINK = 0.025
+UNIT_C = 3e-12
+
+# Trim: the main leg and three switched branches, as conductance over the
+# passive value. Code 4 lands on the passive value and the levels run from
+# 0.766 to 1.28 of it. The op-amps pull each cutoff about 3% low, so the
+# range reaches further down than up, which centres ss and ff on it.
+MAIN = 0.7813
+BRANCHES = [(2, 0.3047, 4), (1, 0.1484, 2), (0, 0.0703, 1)]
+# Switch unit: the nfet sits in a deep n-well tub whose p-well is vcm, since
+# with its body at vss it is 18 times weaker at ss, 1.62 V, -40 C. The pfet
+# conducts only when fast and hot, so it stays small.
+SWITCH_N = 15.0
+SWITCH_P = 5.0
+UNIT_RON_TT = 161.0
 RANGE_UNITS = 16
 
-
-def res_len(r):
-    return (r - HEAD) / BODY - 0.247
-
-
-def mim_side(c):
-    return math.sqrt(c / 2e-15) - 0.15
+# Estimated wiring of the op-amp inner nets and the section nets, used outside S3
+OPAMP_WIRES = [("tail", 8), ("cmtail", 4), ("cmsense", 4), ("cmload", 6), ("st1p", 10), ("st1n", 10),
+               ("outp", 20), ("outn", 20), ("inp", 6), ("inn", 6)]
+SECTION_WIRES = [("sum_p", 50), ("sum_n", 50), ("int_p", 40), ("int_n", 40), ("band_p", 30), ("band_n", 30),
+                 ("low_p", 30), ("low_n", 30), ("en2", 60), ("en1", 40), ("en0", 30), ("range", 80), ("range_b", 80)]
 
 
 def fmt(x):
     return f"{x:.2f}".rstrip("0").rstrip(".")
+
+
+def segments(r):
+    """Equal series segments for R ohms at 1.41 um, heads counted."""
+    count = max(1, math.ceil((r - HEAD) / PER_UM / SEGMENT_MAX))
+    while r / count - HEAD < 2 * PER_UM and count > 1:
+        count -= 1
+    return count, round((r / count - HEAD) / PER_UM, 2)
+
+
+def mim_side(c):
+    """Side of a square MIM of c farads at tt, perimeter counted."""
+    a, b = MIM_AREA, 4 * MIM_PERIMETER
+    return round((-b + math.sqrt(b * b + 4 * a * c)) / (2 * a) + MIM_SHRINK, 2)
+
+
+UNIT_SIDE = mim_side(UNIT_C)
+UNITS_PER_C = round(C / UNIT_C)
 
 
 def mos(name, d, g, s, b, kind, w, l):
@@ -40,107 +76,146 @@ def mos(name, d, g, s, b, kind, w, l):
             f"ad={ad:.4g} as={ad:.4g} pd={pd:.4g} ps={pd:.4g}")
 
 
-def trimmed(lines, rnom, frm, to, tag):
-    lines.append(f"XR{tag} {frm} {to} vss sky130_fd_pr__res_high_po w={W} l={fmt(res_len(rnom / MAIN))}"
-                 f" $ main leg, {rnom / MAIN:.0f} ohm")
-    for bit, g, units in BRANCHES:
-        node = f"r{tag.lower()}{bit}"
-        r = rnom / g - UNIT_RON_TT / units
-        lines.append(f"XR{tag}{bit} {frm} {node} vss sky130_fd_pr__res_high_po w={W} l={fmt(res_len(r))}"
-                     f" $ {g} branch, {r:.0f} ohm")
-        for u in range(1, units + 1):
-            lines.append(f"XS{tag}{bit}_{u} {node} {to} en{bit} vcm vdd vss rosbiq_switch")
+def legs(n):
+    """Every trimmed leg of section n: (tag, bit or None, from, to, ohms)."""
+    f0, q = SECTIONS[n]
+    r = 1 / (2 * math.pi * f0 * C)
+    r1 = r - DAC if n == 1 else r
+    low = ("low_p", "low_n") if n == 3 else ("outp", "outn")
+    table = [("1p", "inp", "sum_n", r1), ("1n", "inn", "sum_p", r1),
+             ("Qp", "band_p", "sum_n", q * r), ("Qn", "band_n", "sum_p", q * r),
+             ("2p", "band_p", "int_n", r), ("2n", "band_n", "int_p", r),
+             ("3p", low[0], "sum_p", r), ("3n", low[1], "sum_n", r)]
+    out = []
+    for tag, frm, to, rnom in table:
+        out.append((tag, None, frm, to, rnom / MAIN))
+        for bit, g, units in BRANCHES:
+            out.append((tag, bit, frm, f"r{tag.lower()}{bit}", rnom / g - UNIT_RON_TT / units))
+    return out
+
+
+def resistor(lines, name, frm, to, ohms, note):
+    count, length = segments(ohms)
+    nodes = [frm] + [f"{name[1:].lower()}_{k}" for k in range(1, count)] + [to]
+    for k in range(count):
+        lines.append(f"{name}_{k + 1} {nodes[k]} {nodes[k + 1]} vss sky130_fd_pr__res_high_po w={W} l={fmt(length)}"
+                     + (f" $ {note}, {count} x {length:.2f} um for {ohms:.0f} ohm" if k == 0 else ""))
+
+
+def trimmed(lines, n, tag, vg):
+    for leg_tag, bit, frm, to, ohms in legs(n):
+        if leg_tag != tag:
+            continue
+        if bit is None:
+            resistor(lines, f"XR{tag}", frm, vg, ohms, "main leg")
+            continue
+        units = dict((b, u) for b, _, u in BRANCHES)[bit]
+        resistor(lines, f"XR{tag}{bit}", frm, to, ohms, f"bit {bit} branch")
+        lines.append(mos(f"XMs{tag}{bit}n", to, f"en{bit}", vg, "vcm", "nfet", units * SWITCH_N, 0.15)
+                     + f" $ {units} unit{'s' if units > 1 else ''}, under 5% of the branch at ss -40 C")
+        lines.append(mos(f"XMs{tag}{bit}p", to, f"trim{bit}", vg, "vdd", "pfet", units * SWITCH_P, 0.15)
+                     + f" $ {units} unit{'s' if units > 1 else ''}")
+
+
+def opamp_cell(n):
+    return "rosbiq_opamp" if n == 3 else "rosbiq_opamp_wired"
+
+
+def capacitor(lines, name, top, bottom, note):
+    for u in range(1, UNITS_PER_C + 1):
+        lines.append(f"{name}_{u} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={UNIT_SIDE} l={UNIT_SIDE}"
+                     + (f" $ {note}" if u == 1 else ""))
 
 
 def section(n):
     f0, q = SECTIONS[n]
     r = 1 / (2 * math.pi * f0 * C)
-    r1 = r - DAC if n == 1 else r
-    rq = q * r
     lowp, lown = ("low_p", "low_n") if n == 3 else ("outp", "outn")
-    L = []
     role = {1: "first", 2: "second", 3: "third"}[n]
-    L.append(f"* rosbiq_biquad{n}: {role} Tow-Thomas section, f0 {f0/1e6:.3f} MHz and Q {q:.4g} in the 5 MHz range")
-    L.append("* Written by spice/sections.py from its value table. Edit the table and run it again.")
-    L.append("")
-    L.append(f".subckt rosbiq_biquad{n} inp inn outp outn vcm range trim2 trim1 trim0 ibias1 ibias2 vdd vss")
-    L.append("")
-    L.append("* integrators")
-    L.append("XOA1 sum_p sum_n band_p band_n vcm ibias1 vdd vss rosbiq_opamp")
-    L.append(f"XOA2 int_p int_n {lowp} {lown} vcm ibias2 vdd vss rosbiq_opamp")
-    L.append("")
-    L.append("* trim bit inverters")
-    L.append("* A branch conducts while its bit is low, and rosbiq_switch conducts on a high gate.")
+    L = [f"* rosbiq_biquad{n}: {role} Tow-Thomas section, f0 {f0/1e6:.3f} MHz and Q {q:.4g} in the 5 MHz range",
+         "* Written by spice/sections.py from its value table. Edit the table and run it again.",
+         "",
+         f".subckt rosbiq_biquad{n} inp inn outp outn vcm range trim2 trim1 trim0 ibias1 ibias2 vdd vss",
+         "",
+         "* integrators",
+         f"XOA1 sum_p sum_n band_p band_n vcm ibias1 vdd vss {opamp_cell(n)}",
+         f"XOA2 int_p int_n {lowp} {lown} vcm ibias2 vdd vss {opamp_cell(n)}",
+         "",
+         "* trim and range inverters",
+         "* A branch conducts while its bit is low, so its nfet takes en and its pfet the bit itself."]
     for bit in (2, 1, 0):
-        L.append(mos(f"XMen{bit}n", f"en{bit}", f"trim{bit}", "vss", "vss", "nfet", 0.42, 0.15)
-                 + " $ minimum, static load")
-        L.append(mos(f"XMen{bit}p", f"en{bit}", f"trim{bit}", "vdd", "vdd", "pfet", 1.0, 0.15)
-                 + " $ minimum, static load")
-    L.append("")
+        L.append(mos(f"XMen{bit}n", f"en{bit}", f"trim{bit}", "vss", "vss", "nfet", 0.42, 0.15) + " $ minimum, static load")
+        L.append(mos(f"XMen{bit}p", f"en{bit}", f"trim{bit}", "vdd", "vdd", "pfet", 1.0, 0.15) + " $ minimum, static load")
+    L.append(mos("XMrangen", "range_b", "range", "vss", "vss", "nfet", 0.42, 0.15) + " $ minimum, static load")
+    L.append(mos("XMrangep", "range_b", "range", "vdd", "vdd", "pfet", 1.0, 0.15) + " $ minimum, static load")
     gl = ", ".join(f"{g}" for _, g, _ in BRANCHES)
-    L.append(f"* Each trimmed resistor is a main leg of {MAIN} of the nominal conductance and")
-    L.append(f"* branches of {gl} switched by trim2, trim1 and trim0. The branch")
-    L.append("* switches are 4, 2 and 1 units, each under 5% of its branch at ss, 1.62 V,")
-    L.append("* -40 C, and the branches are shortened by the switches' tt on-resistance.")
-    L.append("* Resistors are 1.41 um wide, where the head adds 221 ohm to the body.")
-    L.append("")
-    if n == 1:
-        L.append(f"* R1, {r1:.0f} ohm nominal, with the 1 kohm source it makes R")
-    else:
-        L.append(f"* R1, {r1:.0f} ohm nominal, equal to R for unity gain")
-    trimmed(L, r1, "inp", "sum_n", "1p")
-    trimmed(L, r1, "inn", "sum_p", "1n")
-    L.append("")
-    L.append(f"* RQ, {rq:.0f} ohm nominal, sets Q")
-    trimmed(L, rq, "band_p", "sum_n", "Qp")
-    trimmed(L, rq, "band_n", "sum_p", "Qn")
-    L.append("")
-    L.append(f"* R2, {r:.0f} ohm nominal, sets f0 with C")
-    trimmed(L, r, "band_p", "int_n", "2p")
-    trimmed(L, r, "band_n", "int_p", "2n")
-    L.append("")
-    L.append(f"* R3, {r:.0f} ohm nominal, crossed so that the loop inverts without a third op-amp")
-    trimmed(L, r, lowp, "sum_p", "3p")
-    trimmed(L, r, lown, "sum_n", "3n")
-    L.append("")
-    s12 = fmt(mim_side(C))
-    L.append("* integrating capacitors")
-    L.append(f"XC1p band_p sum_n sky130_fd_pr__cap_mim_m3_1 w={s12} l={s12} $ 12 pF, 5 MHz range")
-    L.append(f"XC1n band_n sum_p sky130_fd_pr__cap_mim_m3_1 w={s12} l={s12} $ 12 pF")
-    L.append(f"XC2p {lowp} int_n sky130_fd_pr__cap_mim_m3_1 w={s12} l={s12} $ 12 pF")
-    L.append(f"XC2n {lown} int_p sky130_fd_pr__cap_mim_m3_1 w={s12} l={s12} $ 12 pF")
-    L.append("")
-    L.append("* range capacitors, switched at the virtual-ground end")
-    L.append(f"* {RANGE_UNITS} units keep each range switch under 100 ohm at ss, 1.62 V, -40 C.")
+    L += ["",
+          f"* Each trimmed resistor is a main leg of {MAIN} of the nominal conductance and",
+          f"* branches of {gl} switched by trim2, trim1 and trim0 through",
+          f"* transmission gates of 4, 2 and 1 units ({SWITCH_N:g} um nfet, {SWITCH_P:g} um pfet each). Each",
+          "* branch is shortened by its switch's tt on-resistance.",
+          f"* Segments are at most {SEGMENT_MAX:g} um, as the array draws them, and each one's",
+          f"* {HEAD:.0f} ohm head is counted, since LVS compares only the summed length.",
+          ""]
+    r1 = r - DAC if n == 1 else r
+    L.append(f"* R1, {r1:.0f} ohm nominal, " + ("with the 1 kohm source it makes R" if n == 1 else "equal to R for unity gain"))
+    trimmed(L, n, "1p", "sum_n")
+    trimmed(L, n, "1n", "sum_p")
+    L += ["", f"* RQ, {q * r:.0f} ohm nominal, sets Q"]
+    trimmed(L, n, "Qp", "sum_n")
+    trimmed(L, n, "Qn", "sum_p")
+    L += ["", f"* R2, {r:.0f} ohm nominal, sets f0 with C"]
+    trimmed(L, n, "2p", "int_n")
+    trimmed(L, n, "2n", "int_p")
+    L += ["", f"* R3, {r:.0f} ohm nominal, crossed so that the loop inverts without a third op-amp"]
+    trimmed(L, n, "3p", "sum_p")
+    trimmed(L, n, "3n", "sum_n")
+    L += ["", f"* integrating capacitors, {UNITS_PER_C} MIM units of {UNIT_C * 1e12:g} pF each"]
+    capacitor(L, "XC1p", "band_p", "sum_n", "C1, 12 pF for the 5 MHz range")
+    capacitor(L, "XC1n", "band_n", "sum_p", "C1")
+    capacitor(L, "XC2p", lowp, "int_n", "C2")
+    capacitor(L, "XC2n", lown, "int_p", "C2")
+    L += ["", "* range capacitors, switched at the virtual-ground end"]
     for tag, top, vg in (("1p", "band_p", "sum_n"), ("1n", "band_n", "sum_p"),
                          ("2p", lowp, "int_n"), ("2n", lown, "int_p")):
-        node = f"cr{tag}"
-        L.append(f"XCR{tag} {top} {node} sky130_fd_pr__cap_mim_m3_1 w={s12} l={s12} $ 12 pF, doubles C")
-        for u in range(1, RANGE_UNITS + 1):
-            L.append(f"XSR{tag}_{u} {node} {vg} range vcm vdd vss rosbiq_switch")
-    L.append("")
-    cl = LEAD[str(n)]
-    sl = fmt(mim_side(cl * 1e-12))
-    L.append("* phase lead across R3")
-    L.append(f"XCLp {lowp} sum_p sky130_fd_pr__cap_mim_m3_1 w={sl} l={sl} $ {cl:g} pF, AC fit of Q at tt")
-    L.append(f"XCLn {lown} sum_n sky130_fd_pr__cap_mim_m3_1 w={sl} l={sl} $ {cl:g} pF")
+        capacitor(L, f"XCR{tag}", top, f"cr{tag}", "12 pF, doubles C")
+        L.append(mos(f"XMsr{tag}n", f"cr{tag}", "range", vg, "vcm", "nfet", RANGE_UNITS * SWITCH_N, 0.15)
+                 + f" $ {RANGE_UNITS} units, under 100 ohm at ss, 1.62 V, -40 C")
+        L.append(mos(f"XMsr{tag}p", f"cr{tag}", "range_b", vg, "vdd", "pfet", RANGE_UNITS * SWITCH_P, 0.15)
+                 + f" $ {RANGE_UNITS} units")
+    cl = LEAD[n]
+    sl = mim_side(cl * 1e-12)
+    L += ["", "* phase lead across R3",
+          f"XCLp {lowp} sum_p sky130_fd_pr__cap_mim_m3_1 w={sl} l={sl} $ {cl:g} pF, AC fit of Q at tt",
+          f"XCLn {lown} sum_n sky130_fd_pr__cap_mim_m3_1 w={sl} l={sl} $ {cl:g} pF"]
     if n == 3:
-        L.append("")
-        L.append("* output isolation, keeps the 2 pF load out of OA2's loop")
-        L.append("XRop low_p outp vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 ohm, wide since the head alone is 221 ohm at 1.41 um")
-        L.append("XRon low_n outn vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 ohm")
-    L.append("")
-    L.append("* wire loads")
-    for net, c in (("sum_p", 40), ("sum_n", 40), ("int_p", 30), ("int_n", 30),
-                   ("band_p", 20), ("band_n", 20), (lowp, 20), (lown, 20),
-                   ("en2", 60), ("en1", 40), ("en0", 30), ("range", 80)):
-        L.append(f"Cwire_{net} {net} vss {c}f")
-    L.append("")
-    L.append(f".ends rosbiq_biquad{n}")
+        L += ["", "* output isolation, keeps the 2 pF load out of OA2's loop",
+              "XRop low_p outp vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 ohm, wide since the head alone is 221 ohm at 1.41 um",
+              "XRon low_n outn vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 ohm"]
+    else:
+        L += ["", "* wire loads"]
+        L += [f"Cwire_{net} {net.replace('low_', 'out')} vss {c}f" for net, c in SECTION_WIRES]
+    L += ["", f".ends rosbiq_biquad{n}"]
     return "\n".join(L) + "\n"
 
 
-if __name__ == "__main__":
+def wired(text, cell, wires):
+    """Copy of a drawn cell with estimated wire loads, for the sections that are not drawn."""
+    body = re.sub(rf"(?m)^(\.subckt|\.ends) {cell}\b", rf"\1 {cell}_wired", text)
+    head = f"* {cell}_wired: {cell} with estimated wire loads, written by spice/sections.py\n"
+    loads = "* wire loads\n" + "".join(f"Cwire_{net} {net} vss {c}f\n" for net, c in wires)
+    return head + body.replace(f".ends {cell}_wired", loads + f"\n.ends {cell}_wired")
+
+
+def main(out):
     for n in (1, 2, 3):
-        with open(os.path.join(OUT, f"rosbiq_biquad{n}.spice"), "w") as fh:
+        with open(os.path.join(out, f"rosbiq_biquad{n}.spice"), "w") as fh:
             fh.write(section(n))
+    with open(os.path.join(HERE, "rosbiq_opamp.spice")) as fh:
+        text = fh.read()
+    with open(os.path.join(out, "rosbiq_opamp_wired.spice"), "w") as fh:
+        fh.write(wired(text, "rosbiq_opamp", OPAMP_WIRES))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else HERE)

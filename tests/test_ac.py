@@ -3,12 +3,14 @@ import math
 
 import pytest
 
-TRIM_BRANCHES = (0.288, 0.137, 0.066)
+TRIM_MAIN = 0.7813
+TRIM_BRANCHES = (0.3047, 0.1484, 0.0703)
 
 
 def code_scale(code):
+    """Trim conductance of a code over that of code 4 (which is 1.0003)."""
     bits = ((code >> 2) & 1, (code >> 1) & 1, code & 1)
-    return 0.765 + sum(g*(1 - b) for g, b in zip(TRIM_BRANCHES, bits))
+    return TRIM_MAIN + sum(g*(1 - b) for g, b in zip(TRIM_BRANCHES, bits))
 
 
 def f_3db(f0, q):
@@ -29,7 +31,7 @@ def f_3db(f0, q):
 def expected_code(f_code4, q, range_ratio):
     best, best_worse = None, None
     for code in range(8):
-        f0 = f_code4*code_scale(code)/0.968
+        f0 = f_code4*code_scale(code)
         errors = (f_3db(f0, q)/5e6 - 1, f_3db(f0/range_ratio, q)/2.5e6 - 1)
         worse = max(abs(e) for e in errors)
         if best is None or worse < best_worse:
@@ -58,7 +60,7 @@ def test_peaking_ripple_counts_the_peak(bench):
     run = bench("ac.sp", params={"q_ideal": 1.2})
     assert run.returncode == 0, run.log[-2000:]
     q = 1.2
-    f0 = 5e6*code_scale(int(run.figures["trim_code"]))/0.968
+    f0 = 5e6*code_scale(int(run.figures["trim_code"]))
     x = 4e6/f0
     peak = max(-10*math.log10((1 - y*y)**2 + (y/q)**2) for y in [x*k/4000 for k in range(4001)])
     assert run.figures["ripple_5m_db"] == pytest.approx(peak, abs=0.01)
@@ -67,6 +69,8 @@ def test_peaking_ripple_counts_the_peak(bench):
 @pytest.mark.parametrize("f_code4, range_ratio, worse_range", [
     (5.3e6, 2.1, "5m"),
     (4.7e6, 2.2, "2m5"),
+    (3.5e6, 1.9, "5m"),
+    (6.8e6, 1.9, "2m5"),
 ])
 def test_code_follows_the_worse_range(bench, f_code4, range_ratio, worse_range):
     run = bench("ac.sp", params={"f_code4": f_code4, "range_ratio": range_ratio})

@@ -21,7 +21,7 @@ def two_pole_margin(gain, pole1, pole2):
 
 
 def probe_deck(workdir):
-    opamp = stability.probe_opamp((CASES / "two_pole_opamp.spice").read_text())
+    opamp = stability.probe_opamp((CASES / "two_pole_opamp.spice").read_text(), "rosbiq_opamp")
     lines = ["two-pole op-amp loop probe", opamp,
              "X1 inp inn outp outn vcm ibias vdd 0 rosbiq_opamp_probe",
              "Vdd vdd 0 1.8", "Vcm vcm 0 0.85",
@@ -87,4 +87,38 @@ def test_truncated_data_fails(tmp_path):
 def test_opamp_without_sense_net_fails():
     text = (CASES / "two_pole_opamp.spice").read_text().replace("cmsense", "cmnode")
     with pytest.raises(ValueError):
-        stability.probe_opamp(text)
+        stability.probe_opamp(text, "rosbiq_opamp")
+
+
+FLAT_SECTION = """.subckt rosbiq_biquad3 inp inn outp outn vcm vdd vss
+X0 band_p xoa1_st1p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25
+X1 band_p xoa1_pload vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.5
+X2 band_n xoa1_st1n vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25
+X3 band_p xoa1_cmsense vss sky130_fd_pr__res_high_po_1p41 l=100
+X4 band_p sum_n sky130_fd_pr__cap_mim_m3_1 l=38.57 w=38.57
+C0 band_p vss 12.5f
+C1 band_n xoa1_zn 3.1f
+.ends
+"""
+
+
+def test_flat_probe_splits_only_the_driving_side():
+    probed = stability.probe_flat_section(FLAT_SECTION, 3, 1)
+    lines = {line.split()[0]: line.split() for line in probed.splitlines() if line and not line.startswith(".")}
+    assert lines["X0"][1] == "band_p_drv" and lines["X1"][1] == "band_p_drv"
+    assert lines["X2"][1] == "band_n_drv" and lines["C1"][1] == "band_n_drv"
+    # the CM sense, the section's capacitor and the wiring stay on the load side
+    assert lines["X3"][1] == "band_p" and lines["X4"][1] == "band_p" and lines["C0"][1] == "band_p"
+    assert lines["Vbrk_p"][1:3] == ["band_p", "band_p_drv"]
+    assert ".subckt rosbiq_biquad3_probe" in probed
+
+
+def test_flat_probe_without_the_op_amp_fails():
+    with pytest.raises(ValueError, match="no driving elements of xoa2"):
+        stability.probe_flat_section(FLAT_SECTION, 3, 2)
+
+
+def test_subckt_text_finds_one_subcircuit():
+    netlist = ".subckt other a b\nR1 a b 1\n.ends\n" + FLAT_SECTION
+    assert stability.subckt_text(netlist, "rosbiq_biquad3").startswith(".subckt rosbiq_biquad3")
+    assert stability.subckt_text(netlist, "rosbiq_biquad2") is None

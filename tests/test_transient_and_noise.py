@@ -32,7 +32,7 @@ def test_noise_bands_of_a_white_source(bench):
 def test_tone_gain(bench, f_code4):
     run = bench("function.sp", params={"f_code4": f_code4})
     assert run.returncode == 0, run.log[-2000:]
-    f0 = f_code4*code_scale(int(run.figures["trim_code"]))/0.968
+    f0 = f_code4*code_scale(int(run.figures["trim_code"]))
     expected = 20*math.log10(abs(response(1e6, f0, 0.70710678)))
     assert run.figures["gain_db"] == pytest.approx(expected, abs=0.01)
 
@@ -56,7 +56,7 @@ def cubic_im3(f0, q, cubic):
 def test_im3_of_a_cubic(bench, f_code4, q, larger):
     run = bench("im3.sp", params={"f_code4": f_code4, "q_ideal": q, "cubic": 0.6})
     assert run.returncode == 0, run.log[-2000:]
-    f0 = f_code4*code_scale(int(run.figures["trim_code"]))/0.968
+    f0 = f_code4*code_scale(int(run.figures["trim_code"]))
     low, high = cubic_im3(f0, q, 0.6)
     assert run.figures["im3_low_dbc"] == pytest.approx(low, abs=0.05)
     assert run.figures["im3_high_dbc"] == pytest.approx(high, abs=0.05)

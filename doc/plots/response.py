@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the filter's response from the ac bench's run at one corner: doc/plots/response_CORNER.png."""
+"""Plots the filter's response from one run of the ac bench: doc/plots/response_CORNER.png."""
 import sys
 from pathlib import Path
 
@@ -19,8 +19,10 @@ def read_response(path):
 
 
 def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    run = ROOT / "build" / "signoff" / "rosbiq.sim.ac" / "spec" / "ac" / corner
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: response.py RUN_FOLDER SOURCE")
+    run = Path(sys.argv[1])
+    corner = run.name
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for index, label in ((0, "5 MHz range"), (1, "2.5 MHz range")):
         freqs, gains = read_response(run / f"response_range{index}.txt")
@@ -30,7 +32,7 @@ def main():
     axes.set_ylim(-70, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title(f"ROSBIQ schematic, {corner}, searched trim code")
+    axes.set_title(f"ROSBIQ, {sys.argv[2]}, {corner}, searched trim code")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left")
     figure.tight_layout()

@@ -10,8 +10,8 @@ Vln low_n vcm {offset}
 
 * Gm-C loop whose gm follows the trim conductance and falls by range_ratio in the slow range
 .subckt rosbiq_filter inp inn outp outn vcm iref range trim2 trim1 trim0 vdd vss
-.param cunit=1p gm_code4={2*3.14159265*cunit*f_code4/0.968}
-Bscale scale 0 v = (0.765 + 0.288*(1-v(trim2)/vdd) + 0.137*(1-v(trim1)/vdd) + 0.066*(1-v(trim0)/vdd)) / (1 + (range_ratio - 1)*v(range)/vdd)
+.param cunit=1p gm_code4={2*3.14159265*cunit*f_code4}
+Bscale scale 0 v = (0.7813 + 0.3047*(1-v(trim2)/vdd) + 0.1484*(1-v(trim1)/vdd) + 0.0703*(1-v(trim0)/vdd)) / (1 + (range_ratio - 1)*v(range)/vdd)
 Bx1 0 x1 i = gm_code4*v(scale)*(v(inp)-v(inn)-v(x2)-v(x1)/q_ideal)
 Bx2 0 x2 i = gm_code4*v(scale)*v(x1)
 C1 x1 0 {cunit}

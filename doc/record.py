@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Writes a record page from a `signoff sim` output folder: figures by corner, then signoff's own table."""
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True, check=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def main(folder, title, command):
+    spec = Path(folder) / "spec"
+    rows = list(csv.DictReader((spec / "values.csv").open()))
+    table = (spec / "table.md").read_text().strip()
+    if not rows or not table:
+        raise SystemExit(f"{spec}: no figures")
+
+    places = list(dict.fromkeys(row["where"] for row in rows))
+    figures = {}
+    units = {}
+    for row in rows:
+        figures.setdefault(row["row"], {}).setdefault(row["where"], []).append(row["value"])
+        units[row["row"]] = row["unit"]
+
+    print(f"# {title}\n")
+    print(f"Written by doc/record.py from the run `{command}` on commit {commit()}, schematic or extracted "
+          "as the last column of the second table says. Values are as signoff printed them.\n")
+    print("| Row | Unit | " + " | ".join(places) + " |")
+    print("|---|---|" + "---|" * len(places))
+    for name, by_place in figures.items():
+        cells = [", ".join(by_place.get(place, ["not run"])) for place in places]
+        print(f"| {name} | {units[name]} | " + " | ".join(cells) + " |")
+    print("\nSignoff's table of the same run, worst over the places above:\n")
+    print(table)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: record.py FOLDER TITLE COMMAND")
+    main(*sys.argv[1:])
