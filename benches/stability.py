@@ -51,53 +51,63 @@ def opamp_cell(section):
     return "rosbiq_opamp" if section == 3 else "rosbiq_opamp_wired"
 
 
-def probe_opamp(opamp_text, cell):
-    """Copy an op-amp cell with break sources at its outputs.
+def split_outputs(netlist_text, cell, outputs, driving):
+    """Copy of subcircuit CELL as CELL_probe with break sources at its outputs.
 
-    The output stage drives new nets outp_drv and outn_drv. The pins keep the
-    section load and the common-mode sense elements, so both the differential
-    loop and the CMFB loop pass through the break. Each side gets a series
-    voltage source from NET_drv to NET and a current source into NET, both
-    zero until the control section sets their AC values.
+    Elements for which driving(names) holds move to new nets NET_drv, and the
+    rest stay on the outputs. Each side gets a series voltage source from NET
+    to NET_drv and a current source into NET, both zero until the control
+    section sets their AC values. Returns the copy and the number of moved
+    terminals.
     """
-    lines = join_continuations(opamp_text)
-    inside = False
     out = []
-    sensed = 0
-    for line in lines:
+    inside = False
+    moved = 0
+    for line in join_continuations(netlist_text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt" and words[1].lower() == cell:
             inside = True
-            out.append(line.replace(words[1], "rosbiq_opamp_probe", 1))
-            for side in ("p", "n"):
-                out.append(f"Vbrk_{side} out{side} out{side}_drv dc 0 ac 0")
-                out.append(f"Ibrk_{side} 0 out{side} dc 0 ac 0")
+            out.append(line.replace(words[1], cell + "_probe", 1))
+            for side, net in zip("pn", outputs):
+                out.append(f"Vbrk_{side} {net} {net}_drv dc 0 ac 0")
+                out.append(f"Ibrk_{side} 0 {net} dc 0 ac 0")
             continue
         if not inside:
             continue
         if head.startswith(".ends"):
-            out.append(".ends rosbiq_opamp_probe")
+            out.append(".ends " + cell + "_probe")
             break
         if head.startswith("."):
             out.append(line)
             continue
         nodes = element_nodes(words)
         names = [words[k].lower() for k in nodes]
-        if SENSE_NODE in names and ("outp" in names or "outn" in names):
-            sensed += 1
-        else:
+        if any(net in outputs for net in names) and driving(names):
             for k in nodes:
-                if words[k].lower() in ("outp", "outn"):
-                    words[k] = words[k] + "_drv"
+                if words[k].lower() in outputs:
+                    words[k] += "_drv"
+                    moved += 1
         out.append(" ".join(words))
     if not inside:
-        raise ValueError(f"no {cell} subcircuit in the cell netlist")
-    if sensed < 2:
+        raise ValueError(f"no {cell} subcircuit in the netlist")
+    return "\n".join(out) + "\n", moved
+
+
+def probe_opamp(opamp_text, cell):
+    """Copy of an op-amp cell with its output stage split from its pins.
+
+    The pins keep the section load and the common-mode sense elements, so
+    both the differential loop and the CMFB loop pass through the break.
+    """
+    text, _ = split_outputs(opamp_text, cell, ("outp", "outn"), lambda names: SENSE_NODE not in names)
+    sensed = [line for line in text.splitlines() if SENSE_NODE in line.split() and
+              {"outp", "outn"} & set(line.lower().split())]
+    if len(sensed) < 2:
         raise ValueError(f"{cell}: no output sense elements on net {SENSE_NODE}")
-    return "\n".join(out) + "\n"
+    return text
 
 
 def probe_section(section_text, section, stage):
@@ -117,7 +127,7 @@ def probe_section(section_text, section, stage):
             cell = [k for k, word in enumerate(words) if "=" not in word][-1]
             if words[cell].lower() != opamp_cell(section):
                 raise ValueError(f"{name}: {instance} is not a {opamp_cell(section)}: {line}")
-            words[cell] = "rosbiq_opamp_probe"
+            words[cell] = opamp_cell(section) + "_probe"
             line = " ".join(words)
             found = True
         out.append(line)
@@ -147,40 +157,14 @@ def probe_flat_section(section_text, section, stage):
     An element that joins an output to one of the op-amp's own inner nets,
     other than the common-mode sense, belongs to the driving side.
     """
-    name = f"rosbiq_biquad{section}"
     inner = f"xoa{stage}_"
     outputs = FLAT_OUTPUTS[stage]
-    out = []
-    moved = 0
-    for line in join_continuations(section_text):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            out.append(line.replace(words[1], name + "_probe", 1))
-            for side, net in zip("pn", outputs):
-                out.append(f"Vbrk_{side} {net} {net}_drv dc 0 ac 0")
-                out.append(f"Ibrk_{side} 0 {net} dc 0 ac 0")
-            continue
-        if head.startswith(".ends"):
-            out.append(".ends " + name + "_probe")
-            break
-        if head.startswith("."):
-            out.append(line)
-            continue
-        nodes = element_nodes(words)
-        names = [words[k].lower() for k in nodes]
-        driving = any(net.startswith(inner) and net != inner + SENSE_NODE for net in names)
-        if driving and any(net in outputs for net in names):
-            for k in nodes:
-                if words[k].lower() in outputs:
-                    words[k] += "_drv"
-                    moved += 1
-        out.append(" ".join(words))
+    text, moved = split_outputs(section_text, f"rosbiq_biquad{section}", outputs,
+                                lambda names: any(net.startswith(inner) and net != inner + SENSE_NODE
+                                                  for net in names))
     if moved < 2:
-        raise ValueError(f"{name}: no driving elements of xoa{stage} found on {outputs}")
-    return "\n".join(out) + "\n"
+        raise ValueError(f"rosbiq_biquad{section}: no driving elements of xoa{stage} found on {outputs}")
+    return text
 
 
 def probe_filter(filter_text, section):

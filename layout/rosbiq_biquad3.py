@@ -9,6 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import banks  # noqa: E402
 import mim_array  # noqa: E402
+import opamp  # noqa: E402
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "range", "trim2", "trim1", "trim0",
          "ibias1", "ibias2", "vdd", "vss"]
@@ -31,23 +32,14 @@ def um(value):
     return int(round(value * 1000))
 
 
-def blocks(layout):
+def blocks(layout, opamp_cell, opamp_pins):
     """Each drawn block with the section nets of its pins, left to right."""
     placed = []
-    opamp_cell = None
-    try:
-        import opamp
-        opamp_cell, opamp_pins = opamp.draw(layout)
-    except ImportError:
-        opamp_pins = None
-    if opamp_cell is not None:
-        for name in ("OA1", "OA2"):
-            nets = OPAMP_NETS[name]
-            placed.append((opamp_cell, [(nets.get(net, net), box) for net, box in opamp_pins]))
-    cell, pins = banks.draw(layout)
-    placed.append((cell, pins))
-    cell, pins = mim_array.draw(layout)
-    placed.append((cell, pins))
+    for name in ("OA1", "OA2"):
+        nets = OPAMP_NETS[name]
+        placed.append((opamp_cell, [(nets.get(net, net), box) for net, box in opamp_pins]))
+    placed.append(banks.draw(layout))
+    placed.append(mim_array.draw(layout))
     return placed
 
 
@@ -66,7 +58,7 @@ def via_stack(cell, layers, x1, x2, y1, y2):
             cell.shapes(layers["via2"]).insert(db.Box(um(x), um(y), um(x + CUT), um(y + CUT)))
 
 
-def draw(layout):
+def draw(layout, opamp_cell, opamp_pins):
     top = layout.create_cell("rosbiq_biquad3")
     layers = {"met2": layout.layer(*MET2), "via2": layout.layer(*VIA2), "met3": layout.layer(*MET3),
               "label": layout.layer(*PORT_LABEL)}
@@ -74,7 +66,7 @@ def draw(layout):
     # blocks side by side, pins on y = 0
     pins = []
     x = 0.0
-    for cell, block_pins in blocks(layout):
+    for cell, block_pins in blocks(layout, opamp_cell, opamp_pins):
         box = cell.dbbox()
         shift = um(x - box.left)
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(shift, 0)))
@@ -106,14 +98,28 @@ def draw(layout):
     return top
 
 
+def labelled_opamp(layout, cell, pins):
+    """The op-amp alone with its port labels, for its own DRC and LVS."""
+    top = layout.create_cell("rosbiq_opamp")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    label = layout.layer(*opamp.PIN_LABEL)
+    for net, box in pins:
+        top.shapes(label).insert(db.Text(net, db.Trans(box.center())))
+    return top
+
+
 def main(out):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = draw(layout)
     os.makedirs(out, exist_ok=True)
-    layout.write(os.path.join(out, "rosbiq_biquad3.gds"))
-    box = top.dbbox()
-    print(f"rosbiq_biquad3 {box.width():.1f} x {box.height():.1f} um")
+    for name in ("rosbiq_biquad3", "rosbiq_opamp"):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell, pins = opamp.draw(layout)
+        # the op-amp's own GDS names its top cell after the schematic
+        cell.name = "rosbiq_opamp_core"
+        top = draw(layout, cell, pins) if name == "rosbiq_biquad3" else labelled_opamp(layout, cell, pins)
+        layout.write(os.path.join(out, f"{name}.gds"))
+        box = top.dbbox()
+        print(f"{name} {box.width():.1f} x {box.height():.1f} um")
 
 
 if __name__ == "__main__":

@@ -102,19 +102,23 @@ def resistor(lines, name, frm, to, ohms, note):
                      + (f" $ {note}, {count} x {length:.2f} um for {ohms:.0f} ohm" if k == 0 else ""))
 
 
-def trimmed(lines, n, tag, vg):
+def trimmed(lines, n, tag):
+    """One trimmed resistor: its main leg, then each branch with its switch."""
+    ends = {bit: (frm, to) for leg_tag, bit, frm, to, _ in legs(n) if leg_tag == tag}
+    ground = ends[None][1]
     for leg_tag, bit, frm, to, ohms in legs(n):
         if leg_tag != tag:
             continue
         if bit is None:
-            resistor(lines, f"XR{tag}", frm, vg, ohms, "main leg")
+            resistor(lines, f"XR{tag}", frm, to, ohms, "main leg")
             continue
         units = dict((b, u) for b, _, u in BRANCHES)[bit]
+        plural = "s" if units > 1 else ""
         resistor(lines, f"XR{tag}{bit}", frm, to, ohms, f"bit {bit} branch")
-        lines.append(mos(f"XMs{tag}{bit}n", to, f"en{bit}", vg, "vcm", "nfet", units * SWITCH_N, 0.15)
-                     + f" $ {units} unit{'s' if units > 1 else ''}, under 5% of the branch at ss -40 C")
-        lines.append(mos(f"XMs{tag}{bit}p", to, f"trim{bit}", vg, "vdd", "pfet", units * SWITCH_P, 0.15)
-                     + f" $ {units} unit{'s' if units > 1 else ''}")
+        lines.append(mos(f"XMs{tag}{bit}n", to, f"en{bit}", ground, "vcm", "nfet", units * SWITCH_N, 0.15)
+                     + f" $ {units} unit{plural}, under 5% of the branch at ss -40 C")
+        lines.append(mos(f"XMs{tag}{bit}p", to, f"trim{bit}", ground, "vdd", "pfet", units * SWITCH_P, 0.15)
+                     + f" $ {units} unit{plural}")
 
 
 def opamp_cell(n):
@@ -158,19 +162,17 @@ def section(n):
           f"* {HEAD:.0f} ohm head is counted, since LVS compares only the summed length.",
           ""]
     r1 = r - DAC if n == 1 else r
-    L.append(f"* R1, {r1:.0f} ohm nominal, " + ("with the 1 kohm source it makes R" if n == 1 else "equal to R for unity gain"))
-    trimmed(L, n, "1p", "sum_n")
-    trimmed(L, n, "1n", "sum_p")
-    L += ["", f"* RQ, {q * r:.0f} ohm nominal, sets Q"]
-    trimmed(L, n, "Qp", "sum_n")
-    trimmed(L, n, "Qn", "sum_p")
-    L += ["", f"* R2, {r:.0f} ohm nominal, sets f0 with C"]
-    trimmed(L, n, "2p", "int_n")
-    trimmed(L, n, "2n", "int_p")
-    L += ["", f"* R3, {r:.0f} ohm nominal, crossed so that the loop inverts without a third op-amp"]
-    trimmed(L, n, "3p", "sum_p")
-    trimmed(L, n, "3n", "sum_n")
-    L += ["", f"* integrating capacitors, {UNITS_PER_C} MIM units of {UNIT_C * 1e12:g} pF each"]
+    headings = [("1", f"* R1, {r1:.0f} ohm nominal, "
+                 + ("with the 1 kohm source it makes R" if n == 1 else "equal to R for unity gain")),
+                ("Q", f"* RQ, {q * r:.0f} ohm nominal, sets Q"),
+                ("2", f"* R2, {r:.0f} ohm nominal, sets f0 with C"),
+                ("3", f"* R3, {r:.0f} ohm nominal, crossed so that the loop inverts without a third op-amp")]
+    for kind, heading in headings:
+        L += [heading]
+        for side in "pn":
+            trimmed(L, n, kind + side)
+        L += [""]
+    L += [f"* integrating capacitors, {UNITS_PER_C} MIM units of {UNIT_C * 1e12:g} pF each"]
     capacitor(L, "XC1p", "band_p", "sum_n", "C1, 12 pF for the 5 MHz range")
     capacitor(L, "XC1n", "band_n", "sum_p", "C1")
     capacitor(L, "XC2p", lowp, "int_n", "C2")
