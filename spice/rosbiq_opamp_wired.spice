@@ -16,12 +16,14 @@ XMinp st1p inp tail tail sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd
 XMinn st1n inn tail tail sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ matches XMinp
 
 * first-stage loads, driven by the CMFB
-* The load drains sit 0.5 V above the diode's at ss and 1.62 V, and 0.2 V
-* below it at ff and 1.98 V. Source degeneration keeps that from moving the
-* mirror ratio, which would show up as output CM offset.
+* The load drains sit at the second-stage Vgs, which hardly moves with vdd.
+* XMcmcas holds the diode's drain one pfet Vgs above vss instead of one Vgs
+* below vdd, so the diode's Vds follows the loads' over supply and the
+* mirror ratio no longer drifts into the output CM.
 XMld1p st1p cmload sld1p vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 3.5x XMcmload, about 190 uA, narrow for less gate load on cmload
 XMld1n st1n cmload sld1n vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 3.5x XMcmload
-XMcmload cmload cmload scm vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short L and small W keep the CM mirror pole high, XMcmsense keeps 70 mV over vdsat at ss -40 C
+XMcmload cmd cmload scm vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short L and small W keep the CM mirror pole high
+XMcmcas cmload vss cmd cmd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low Vgs, cmd sits at 1.0 to 1.2 V, body on its own well so vdd does not move it
 XRdeg1p vdd sld1p vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XRdeg1n vdd sld1n vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XRdegcm vdd scm vss sky130_fd_pr__res_high_po w=2.85 l=7.9 $ 1.05 kohm, 3.5x the load degeneration
@@ -31,19 +33,36 @@ XRdegcm vdd scm vss sky130_fd_pr__res_high_po w=2.85 l=7.9 $ 1.05 kohm, 3.5x the
 * off and the outputs low it pulls both second-stage gates down while the
 * loads are starved, so the op-amp cannot rest with its outputs at 0 V.
 XMcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 6x XMndiode, about 105 uA
-XMcmsense cmload cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 55 uA at balance, L=1 lowers the CM loop gain
-XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=10.45 l=1 ad=3.03 as=3.03 pd=21.48 ps=21.48 $ W ratio centres the CM offset between ss_cold and ff_hot
-XMcmrefn st1n vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=10.45 l=1 ad=3.03 as=3.03 pd=21.48 ps=21.48 $ matches XMcmrefp
+XMcmsense cmload cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 55 uA at balance, wide for a high gm/Id, which divides every ratio error that reaches the output CM
+XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ W ratio to XMcmsense centres the CM offset between ss_cold and ff_hot
+XMcmrefn st1n vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ matches XMcmrefp
 
 * output common-mode sense
-XRsensep outp cmsense vss sky130_fd_pr__res_high_po w=1.41 l=260 $ 60 kohm, light load on the outputs
-XRsensen outn cmsense vss sky130_fd_pr__res_high_po w=1.41 l=260 $ 60 kohm
+* Each 60 kohm sense resistor is eight strips as drawn, each strip with its
+* own head resistance (about 278 ohm at tt), so l is 31.44 and not 260/8.
+XRsensep_1 outp rsp1 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ 7.5 kohm a strip, light load on the outputs
+XRsensep_2 rsp1 rsp2 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_3 rsp2 rsp3 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_4 rsp3 rsp4 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_5 rsp4 rsp5 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_6 rsp5 rsp6 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_7 rsp6 rsp7 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_8 rsp7 cmsense vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_1 outn rsn1 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ 7.5 kohm a strip, light load on the outputs
+XRsensen_2 rsn1 rsn2 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_3 rsn2 rsn3 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_4 rsn3 rsn4 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_5 rsn4 rsn5 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_6 rsn5 rsn6 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_7 rsn6 rsn7 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_8 rsn7 cmsense vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
 XCsensep outp cmsense sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, sets the high-frequency sense gain with XCcm
 XCsensen outn cmsense sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
-* CM-only compensation. With the sense caps it halves the sense gain above
-* about 5 MHz, which brings the CM crossover down to 60 MHz, below the
-* phase lost in the load mirror and through the input pair in S3.
-XCcm cmsense vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, equal to the two sense caps
+* CM-only compensation. With the sense caps it cuts the sense gain to a
+* fifth above a few MHz, which keeps the CM crossover below the phase lost
+* in the load mirror and through the input pair in S3. The wide CMFB pair
+* raised the CM loop gain, so this went from 1 pF to 3 pF.
+XCcm cmsense vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, three times the two sense caps
 
 * second stage
 XM2p outp st1p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 8.7 mS puts p2 well above ft

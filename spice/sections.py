@@ -116,7 +116,7 @@ def trimmed(lines, n, tag):
         plural = "s" if units > 1 else ""
         resistor(lines, f"XR{tag}{bit}", frm, to, ohms, f"bit {bit} branch")
         lines.append(mos(f"XMs{tag}{bit}n", to, f"en{bit}", ground, "vcm", "nfet", units * SWITCH_N, 0.15)
-                     + f" $ {units} unit{plural}, under 5% of the branch at ss -40 C")
+                     + f" $ {units} unit{plural}, at most 5.1% of a branch at ss -40 C")
         lines.append(mos(f"XMs{tag}{bit}p", to, f"trim{bit}", ground, "vdd", "pfet", units * SWITCH_P, 0.15)
                      + f" $ {units} unit{plural}")
 
