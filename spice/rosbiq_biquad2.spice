@@ -25,121 +25,121 @@ XMrangep range_b range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * Segments are at most 60 um, as the array draws them, and each one's
 * 278 ohm head is counted, since LVS compares only the summed length.
 
-* R1, 3041 ohm nominal, equal to R for unity gain
-XR1p_1 inp sum_n vss sky130_fd_pr__res_high_po w=1.41 l=15.69 $ main leg, 1 x 15.69 um for 3892 ohm
-XR1p2_1 inp r1p2 vss sky130_fd_pr__res_high_po w=1.41 l=41.95 $ bit 2 branch, 1 x 41.95 um for 9939 ohm
+* R1, 3010 ohm nominal, equal to R for unity gain
+XR1p_1 inp sum_n vss sky130_fd_pr__res_high_po w=1.41 l=15.52 $ main leg, 1 x 15.52 um for 3853 ohm
+XR1p2_1 inp r1p2 vss sky130_fd_pr__res_high_po w=1.41 l=41.51 $ bit 2 branch, 1 x 41.51 um for 9839 ohm
 XMs1p2n r1p2 en2 sum_n vcm sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 4 units, at most 5.1% of a branch at ss -40 C
 XMs1p2p r1p2 trim2 sum_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units
-XR1p1_1 inp r1p1_1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1 $ bit 1 branch, 2 x 43.10 um for 20408 ohm
-XR1p1_2 r1p1_1 r1p1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1
+XR1p1_1 inp r1p1_1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65 $ bit 1 branch, 2 x 42.65 um for 20204 ohm
+XR1p1_2 r1p1_1 r1p1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65
 XMs1p1n r1p1 en1 sum_n vcm sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 units, at most 5.1% of a branch at ss -40 C
 XMs1p1p r1p1 trim1 sum_n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 units
-XR1p0_1 inp r1p0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.57 $ bit 0 branch, 4 x 45.57 um for 43090 ohm
-XR1p0_2 r1p0_1 r1p0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR1p0_3 r1p0_2 r1p0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR1p0_4 r1p0_3 r1p0 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
+XR1p0_1 inp r1p0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.1 $ bit 0 branch, 4 x 45.10 um for 42658 ohm
+XR1p0_2 r1p0_1 r1p0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR1p0_3 r1p0_2 r1p0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR1p0_4 r1p0_3 r1p0 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
 XMs1p0n r1p0 en0 sum_n vcm sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 unit, at most 5.1% of a branch at ss -40 C
 XMs1p0p r1p0 trim0 sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
-XR1n_1 inn sum_p vss sky130_fd_pr__res_high_po w=1.41 l=15.69 $ main leg, 1 x 15.69 um for 3892 ohm
-XR1n2_1 inn r1n2 vss sky130_fd_pr__res_high_po w=1.41 l=41.95 $ bit 2 branch, 1 x 41.95 um for 9939 ohm
+XR1n_1 inn sum_p vss sky130_fd_pr__res_high_po w=1.41 l=15.52 $ main leg, 1 x 15.52 um for 3853 ohm
+XR1n2_1 inn r1n2 vss sky130_fd_pr__res_high_po w=1.41 l=41.51 $ bit 2 branch, 1 x 41.51 um for 9839 ohm
 XMs1n2n r1n2 en2 sum_p vcm sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 4 units, at most 5.1% of a branch at ss -40 C
 XMs1n2p r1n2 trim2 sum_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units
-XR1n1_1 inn r1n1_1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1 $ bit 1 branch, 2 x 43.10 um for 20408 ohm
-XR1n1_2 r1n1_1 r1n1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1
+XR1n1_1 inn r1n1_1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65 $ bit 1 branch, 2 x 42.65 um for 20204 ohm
+XR1n1_2 r1n1_1 r1n1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65
 XMs1n1n r1n1 en1 sum_p vcm sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 units, at most 5.1% of a branch at ss -40 C
 XMs1n1p r1n1 trim1 sum_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 units
-XR1n0_1 inn r1n0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.57 $ bit 0 branch, 4 x 45.57 um for 43090 ohm
-XR1n0_2 r1n0_1 r1n0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR1n0_3 r1n0_2 r1n0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR1n0_4 r1n0_3 r1n0 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
+XR1n0_1 inn r1n0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.1 $ bit 0 branch, 4 x 45.10 um for 42658 ohm
+XR1n0_2 r1n0_1 r1n0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR1n0_3 r1n0_2 r1n0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR1n0_4 r1n0_3 r1n0 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
 XMs1n0n r1n0 en0 sum_p vcm sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 unit, at most 5.1% of a branch at ss -40 C
 XMs1n0p r1n0 trim0 sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
 
-* RQ, 2595 ohm nominal, sets Q
-XRQp_1 band_p sum_n vss sky130_fd_pr__res_high_po w=1.41 l=13.21 $ main leg, 1 x 13.21 um for 3321 ohm
-XRQp2_1 band_p rqp2 vss sky130_fd_pr__res_high_po w=1.41 l=35.59 $ bit 2 branch, 1 x 35.59 um for 8476 ohm
+* RQ, 2569 ohm nominal, sets Q
+XRQp_1 band_p sum_n vss sky130_fd_pr__res_high_po w=1.41 l=13.07 $ main leg, 1 x 13.07 um for 3288 ohm
+XRQp2_1 band_p rqp2 vss sky130_fd_pr__res_high_po w=1.41 l=35.22 $ bit 2 branch, 1 x 35.22 um for 8391 ohm
 XMsQp2n rqp2 en2 sum_n vcm sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 4 units, at most 5.1% of a branch at ss -40 C
 XMsQp2p rqp2 trim2 sum_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units
-XRQp1_1 band_p rqp1_1 vss sky130_fd_pr__res_high_po w=1.41 l=36.58 $ bit 1 branch, 2 x 36.58 um for 17405 ohm
-XRQp1_2 rqp1_1 rqp1 vss sky130_fd_pr__res_high_po w=1.41 l=36.58
+XRQp1_1 band_p rqp1_1 vss sky130_fd_pr__res_high_po w=1.41 l=36.2 $ bit 1 branch, 2 x 36.20 um for 17230 ohm
+XRQp1_2 rqp1_1 rqp1 vss sky130_fd_pr__res_high_po w=1.41 l=36.2
 XMsQp1n rqp1 en1 sum_n vcm sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 units, at most 5.1% of a branch at ss -40 C
 XMsQp1p rqp1 trim1 sum_n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 units
-XRQp0_1 band_p rqp0_1 vss sky130_fd_pr__res_high_po w=1.41 l=51.98 $ bit 0 branch, 3 x 51.98 um for 36750 ohm
-XRQp0_2 rqp0_1 rqp0_2 vss sky130_fd_pr__res_high_po w=1.41 l=51.98
-XRQp0_3 rqp0_2 rqp0 vss sky130_fd_pr__res_high_po w=1.41 l=51.98
+XRQp0_1 band_p rqp0_1 vss sky130_fd_pr__res_high_po w=1.41 l=51.45 $ bit 0 branch, 3 x 51.45 um for 36380 ohm
+XRQp0_2 rqp0_1 rqp0_2 vss sky130_fd_pr__res_high_po w=1.41 l=51.45
+XRQp0_3 rqp0_2 rqp0 vss sky130_fd_pr__res_high_po w=1.41 l=51.45
 XMsQp0n rqp0 en0 sum_n vcm sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 unit, at most 5.1% of a branch at ss -40 C
 XMsQp0p rqp0 trim0 sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
-XRQn_1 band_n sum_p vss sky130_fd_pr__res_high_po w=1.41 l=13.21 $ main leg, 1 x 13.21 um for 3321 ohm
-XRQn2_1 band_n rqn2 vss sky130_fd_pr__res_high_po w=1.41 l=35.59 $ bit 2 branch, 1 x 35.59 um for 8476 ohm
+XRQn_1 band_n sum_p vss sky130_fd_pr__res_high_po w=1.41 l=13.07 $ main leg, 1 x 13.07 um for 3288 ohm
+XRQn2_1 band_n rqn2 vss sky130_fd_pr__res_high_po w=1.41 l=35.22 $ bit 2 branch, 1 x 35.22 um for 8391 ohm
 XMsQn2n rqn2 en2 sum_p vcm sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 4 units, at most 5.1% of a branch at ss -40 C
 XMsQn2p rqn2 trim2 sum_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units
-XRQn1_1 band_n rqn1_1 vss sky130_fd_pr__res_high_po w=1.41 l=36.58 $ bit 1 branch, 2 x 36.58 um for 17405 ohm
-XRQn1_2 rqn1_1 rqn1 vss sky130_fd_pr__res_high_po w=1.41 l=36.58
+XRQn1_1 band_n rqn1_1 vss sky130_fd_pr__res_high_po w=1.41 l=36.2 $ bit 1 branch, 2 x 36.20 um for 17230 ohm
+XRQn1_2 rqn1_1 rqn1 vss sky130_fd_pr__res_high_po w=1.41 l=36.2
 XMsQn1n rqn1 en1 sum_p vcm sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 units, at most 5.1% of a branch at ss -40 C
 XMsQn1p rqn1 trim1 sum_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 units
-XRQn0_1 band_n rqn0_1 vss sky130_fd_pr__res_high_po w=1.41 l=51.98 $ bit 0 branch, 3 x 51.98 um for 36750 ohm
-XRQn0_2 rqn0_1 rqn0_2 vss sky130_fd_pr__res_high_po w=1.41 l=51.98
-XRQn0_3 rqn0_2 rqn0 vss sky130_fd_pr__res_high_po w=1.41 l=51.98
+XRQn0_1 band_n rqn0_1 vss sky130_fd_pr__res_high_po w=1.41 l=51.45 $ bit 0 branch, 3 x 51.45 um for 36380 ohm
+XRQn0_2 rqn0_1 rqn0_2 vss sky130_fd_pr__res_high_po w=1.41 l=51.45
+XRQn0_3 rqn0_2 rqn0 vss sky130_fd_pr__res_high_po w=1.41 l=51.45
 XMsQn0n rqn0 en0 sum_p vcm sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 unit, at most 5.1% of a branch at ss -40 C
 XMsQn0p rqn0 trim0 sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
 
-* R2, 3041 ohm nominal, sets f0 with C
-XR2p_1 band_p int_n vss sky130_fd_pr__res_high_po w=1.41 l=15.69 $ main leg, 1 x 15.69 um for 3892 ohm
-XR2p2_1 band_p r2p2 vss sky130_fd_pr__res_high_po w=1.41 l=41.95 $ bit 2 branch, 1 x 41.95 um for 9939 ohm
+* R2, 3010 ohm nominal, sets f0 with C
+XR2p_1 band_p int_n vss sky130_fd_pr__res_high_po w=1.41 l=15.52 $ main leg, 1 x 15.52 um for 3853 ohm
+XR2p2_1 band_p r2p2 vss sky130_fd_pr__res_high_po w=1.41 l=41.51 $ bit 2 branch, 1 x 41.51 um for 9839 ohm
 XMs2p2n r2p2 en2 int_n vcm sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 4 units, at most 5.1% of a branch at ss -40 C
 XMs2p2p r2p2 trim2 int_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units
-XR2p1_1 band_p r2p1_1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1 $ bit 1 branch, 2 x 43.10 um for 20408 ohm
-XR2p1_2 r2p1_1 r2p1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1
+XR2p1_1 band_p r2p1_1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65 $ bit 1 branch, 2 x 42.65 um for 20204 ohm
+XR2p1_2 r2p1_1 r2p1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65
 XMs2p1n r2p1 en1 int_n vcm sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 units, at most 5.1% of a branch at ss -40 C
 XMs2p1p r2p1 trim1 int_n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 units
-XR2p0_1 band_p r2p0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.57 $ bit 0 branch, 4 x 45.57 um for 43090 ohm
-XR2p0_2 r2p0_1 r2p0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR2p0_3 r2p0_2 r2p0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR2p0_4 r2p0_3 r2p0 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
+XR2p0_1 band_p r2p0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.1 $ bit 0 branch, 4 x 45.10 um for 42658 ohm
+XR2p0_2 r2p0_1 r2p0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR2p0_3 r2p0_2 r2p0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR2p0_4 r2p0_3 r2p0 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
 XMs2p0n r2p0 en0 int_n vcm sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 unit, at most 5.1% of a branch at ss -40 C
 XMs2p0p r2p0 trim0 int_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
-XR2n_1 band_n int_p vss sky130_fd_pr__res_high_po w=1.41 l=15.69 $ main leg, 1 x 15.69 um for 3892 ohm
-XR2n2_1 band_n r2n2 vss sky130_fd_pr__res_high_po w=1.41 l=41.95 $ bit 2 branch, 1 x 41.95 um for 9939 ohm
+XR2n_1 band_n int_p vss sky130_fd_pr__res_high_po w=1.41 l=15.52 $ main leg, 1 x 15.52 um for 3853 ohm
+XR2n2_1 band_n r2n2 vss sky130_fd_pr__res_high_po w=1.41 l=41.51 $ bit 2 branch, 1 x 41.51 um for 9839 ohm
 XMs2n2n r2n2 en2 int_p vcm sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 4 units, at most 5.1% of a branch at ss -40 C
 XMs2n2p r2n2 trim2 int_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units
-XR2n1_1 band_n r2n1_1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1 $ bit 1 branch, 2 x 43.10 um for 20408 ohm
-XR2n1_2 r2n1_1 r2n1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1
+XR2n1_1 band_n r2n1_1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65 $ bit 1 branch, 2 x 42.65 um for 20204 ohm
+XR2n1_2 r2n1_1 r2n1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65
 XMs2n1n r2n1 en1 int_p vcm sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 units, at most 5.1% of a branch at ss -40 C
 XMs2n1p r2n1 trim1 int_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 units
-XR2n0_1 band_n r2n0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.57 $ bit 0 branch, 4 x 45.57 um for 43090 ohm
-XR2n0_2 r2n0_1 r2n0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR2n0_3 r2n0_2 r2n0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR2n0_4 r2n0_3 r2n0 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
+XR2n0_1 band_n r2n0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.1 $ bit 0 branch, 4 x 45.10 um for 42658 ohm
+XR2n0_2 r2n0_1 r2n0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR2n0_3 r2n0_2 r2n0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR2n0_4 r2n0_3 r2n0 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
 XMs2n0n r2n0 en0 int_p vcm sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 unit, at most 5.1% of a branch at ss -40 C
 XMs2n0p r2n0 trim0 int_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
 
-* R3, 3041 ohm nominal, crossed so that the loop inverts without a third op-amp
-XR3p_1 outp sum_p vss sky130_fd_pr__res_high_po w=1.41 l=15.69 $ main leg, 1 x 15.69 um for 3892 ohm
-XR3p2_1 outp r3p2 vss sky130_fd_pr__res_high_po w=1.41 l=41.95 $ bit 2 branch, 1 x 41.95 um for 9939 ohm
+* R3, 3010 ohm nominal, crossed so that the loop inverts without a third op-amp
+XR3p_1 outp sum_p vss sky130_fd_pr__res_high_po w=1.41 l=15.52 $ main leg, 1 x 15.52 um for 3853 ohm
+XR3p2_1 outp r3p2 vss sky130_fd_pr__res_high_po w=1.41 l=41.51 $ bit 2 branch, 1 x 41.51 um for 9839 ohm
 XMs3p2n r3p2 en2 sum_p vcm sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 4 units, at most 5.1% of a branch at ss -40 C
 XMs3p2p r3p2 trim2 sum_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units
-XR3p1_1 outp r3p1_1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1 $ bit 1 branch, 2 x 43.10 um for 20408 ohm
-XR3p1_2 r3p1_1 r3p1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1
+XR3p1_1 outp r3p1_1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65 $ bit 1 branch, 2 x 42.65 um for 20204 ohm
+XR3p1_2 r3p1_1 r3p1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65
 XMs3p1n r3p1 en1 sum_p vcm sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 units, at most 5.1% of a branch at ss -40 C
 XMs3p1p r3p1 trim1 sum_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 units
-XR3p0_1 outp r3p0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.57 $ bit 0 branch, 4 x 45.57 um for 43090 ohm
-XR3p0_2 r3p0_1 r3p0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR3p0_3 r3p0_2 r3p0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR3p0_4 r3p0_3 r3p0 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
+XR3p0_1 outp r3p0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.1 $ bit 0 branch, 4 x 45.10 um for 42658 ohm
+XR3p0_2 r3p0_1 r3p0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR3p0_3 r3p0_2 r3p0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR3p0_4 r3p0_3 r3p0 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
 XMs3p0n r3p0 en0 sum_p vcm sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 unit, at most 5.1% of a branch at ss -40 C
 XMs3p0p r3p0 trim0 sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
-XR3n_1 outn sum_n vss sky130_fd_pr__res_high_po w=1.41 l=15.69 $ main leg, 1 x 15.69 um for 3892 ohm
-XR3n2_1 outn r3n2 vss sky130_fd_pr__res_high_po w=1.41 l=41.95 $ bit 2 branch, 1 x 41.95 um for 9939 ohm
+XR3n_1 outn sum_n vss sky130_fd_pr__res_high_po w=1.41 l=15.52 $ main leg, 1 x 15.52 um for 3853 ohm
+XR3n2_1 outn r3n2 vss sky130_fd_pr__res_high_po w=1.41 l=41.51 $ bit 2 branch, 1 x 41.51 um for 9839 ohm
 XMs3n2n r3n2 en2 sum_n vcm sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 4 units, at most 5.1% of a branch at ss -40 C
 XMs3n2p r3n2 trim2 sum_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units
-XR3n1_1 outn r3n1_1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1 $ bit 1 branch, 2 x 43.10 um for 20408 ohm
-XR3n1_2 r3n1_1 r3n1 vss sky130_fd_pr__res_high_po w=1.41 l=43.1
+XR3n1_1 outn r3n1_1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65 $ bit 1 branch, 2 x 42.65 um for 20204 ohm
+XR3n1_2 r3n1_1 r3n1 vss sky130_fd_pr__res_high_po w=1.41 l=42.65
 XMs3n1n r3n1 en1 sum_n vcm sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 units, at most 5.1% of a branch at ss -40 C
 XMs3n1p r3n1 trim1 sum_n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 units
-XR3n0_1 outn r3n0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.57 $ bit 0 branch, 4 x 45.57 um for 43090 ohm
-XR3n0_2 r3n0_1 r3n0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR3n0_3 r3n0_2 r3n0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
-XR3n0_4 r3n0_3 r3n0 vss sky130_fd_pr__res_high_po w=1.41 l=45.57
+XR3n0_1 outn r3n0_1 vss sky130_fd_pr__res_high_po w=1.41 l=45.1 $ bit 0 branch, 4 x 45.10 um for 42658 ohm
+XR3n0_2 r3n0_1 r3n0_2 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR3n0_3 r3n0_2 r3n0_3 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
+XR3n0_4 r3n0_3 r3n0 vss sky130_fd_pr__res_high_po w=1.41 l=45.1
 XMs3n0n r3n0 en0 sum_n vcm sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 unit, at most 5.1% of a branch at ss -40 C
 XMs3n0p r3n0 trim0 sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
 
@@ -192,18 +192,18 @@ XCLp outp sum_p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ 0.75 pF, AC fit of Q 
 XCLn outn sum_n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ 0.75 pF
 
 * wire loads
-Cwire_sum_p sum_p vss 50f
-Cwire_sum_n sum_n vss 50f
-Cwire_int_p int_p vss 40f
-Cwire_int_n int_n vss 40f
-Cwire_band_p band_p vss 30f
-Cwire_band_n band_n vss 30f
-Cwire_low_p outp vss 30f
-Cwire_low_n outn vss 30f
-Cwire_en2 en2 vss 60f
-Cwire_en1 en1 vss 40f
-Cwire_en0 en0 vss 30f
-Cwire_range range vss 80f
-Cwire_range_b range_b vss 80f
+Cwire_sum_p sum_p vss 834f
+Cwire_sum_n sum_n vss 865f
+Cwire_int_p int_p vss 678f
+Cwire_int_n int_n vss 648f
+Cwire_band_p band_p vss 648f
+Cwire_band_n band_n vss 623f
+Cwire_low_p outp vss 672f
+Cwire_low_n outn vss 703f
+Cwire_en2 en2 vss 183f
+Cwire_en1 en1 vss 148f
+Cwire_en0 en0 vss 121f
+Cwire_range range vss 326f
+Cwire_range_b range_b vss 266f
 
 .ends rosbiq_biquad2

@@ -78,15 +78,19 @@ XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ 1.55 pF
 
 
 * wire loads
-Cwire_tail tail vss 8f
-Cwire_cmtail cmtail vss 4f
-Cwire_cmsense cmsense vss 4f
-Cwire_cmload cmload vss 6f
-Cwire_st1p st1p vss 10f
-Cwire_st1n st1n vss 10f
-Cwire_outp outp vss 20f
-Cwire_outn outn vss 20f
-Cwire_inp inp vss 6f
-Cwire_inn inn vss 6f
+Cwire_tail tail vss 130f
+Cwire_cmtail cmtail vss 133f
+Cwire_cmsense cmsense vss 250f
+Cwire_cmload cmload vss 66f
+Cwire_cmd cmd vss 34f
+Cwire_scm scm vss 31f
+Cwire_sld1p sld1p vss 34f
+Cwire_sld1n sld1n vss 32f
+Cwire_st1p st1p vss 105f
+Cwire_st1n st1n vss 105f
+Cwire_pload pload vss 99f
+Cwire_nbias nbias vss 102f
+Cwire_zp zp vss 99f
+Cwire_zn zn vss 94f
 
 .ends rosbiq_opamp_wired

@@ -8,7 +8,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 # phase-lead capacitors in pF, from an AC fit of each section at tt, code 4
-LEAD = {1: 1.10, 2: 0.75, 3: 0.44}
+LEAD = {1: 1.10, 2: 0.75, 3: 0.56}
 
 C = 12e-12
 SECTIONS = {1: (3.724e6, 0.5332), 2: (4.362e6, 0.8534), 3: (4.920e6, 2.6290)}
@@ -32,6 +32,9 @@ UNIT_C = 3e-12
 # range reaches further down than up, which centres ss and ff on it.
 MAIN = 0.7813
 BRANCHES = [(2, 0.3047, 4), (1, 0.1484, 2), (0, 0.0703, 1)]
+# The drawn wiring pulls the cutoff a further 1% low, so every resistor sits
+# 1% under the passive value.
+SCALE = 0.99
 # Switch unit: the nfet sits in a deep n-well tub whose p-well is vcm, since
 # with its body at vss it is 18 times weaker at ss, 1.62 V, -40 C. The pfet
 # conducts only when fast and hot, so it stays small.
@@ -40,11 +43,14 @@ SWITCH_P = 5.0
 UNIT_RON_TT = 161.0
 RANGE_UNITS = 16
 
-# Estimated wiring of the op-amp inner nets and the section nets, used outside S3
-OPAMP_WIRES = [("tail", 8), ("cmtail", 4), ("cmsense", 4), ("cmload", 6), ("st1p", 10), ("st1n", 10),
-               ("outp", 20), ("outn", 20), ("inp", 6), ("inn", 6)]
-SECTION_WIRES = [("sum_p", 50), ("sum_n", 50), ("int_p", 40), ("int_n", 40), ("band_p", 30), ("band_n", 30),
-                 ("low_p", 30), ("low_n", 30), ("en2", 60), ("en1", 40), ("en0", 30), ("range", 80), ("range_b", 80)]
+# Wire loads of the sections that are not drawn, in fF, taken from the drawn
+# S3's extraction (each net's whole capacitance, coupling counted as to vss)
+OPAMP_WIRES = [("tail", 130), ("cmtail", 133), ("cmsense", 250), ("cmload", 66), ("cmd", 34), ("scm", 31),
+               ("sld1p", 34), ("sld1n", 32), ("st1p", 105), ("st1n", 105), ("pload", 99), ("nbias", 102),
+               ("zp", 99), ("zn", 94)]
+SECTION_WIRES = [("sum_p", 834), ("sum_n", 865), ("int_p", 678), ("int_n", 648), ("band_p", 648),
+                 ("band_n", 623), ("low_p", 672), ("low_n", 703), ("en2", 183), ("en1", 148), ("en0", 121),
+                 ("range", 326), ("range_b", 266)]
 
 
 def fmt(x):
@@ -79,7 +85,7 @@ def mos(name, d, g, s, b, kind, w, l):
 def legs(n):
     """Every trimmed leg of section n: (tag, bit or None, from, to, ohms)."""
     f0, q = SECTIONS[n]
-    r = 1 / (2 * math.pi * f0 * C)
+    r = SCALE / (2 * math.pi * f0 * C)
     r1 = r - DAC if n == 1 else r
     low = ("low_p", "low_n") if n == 3 else ("outp", "outn")
     table = [("1p", "inp", "sum_n", r1), ("1n", "inn", "sum_p", r1),
@@ -133,7 +139,7 @@ def capacitor(lines, name, top, bottom, note):
 
 def section(n):
     f0, q = SECTIONS[n]
-    r = 1 / (2 * math.pi * f0 * C)
+    r = SCALE / (2 * math.pi * f0 * C)
     lowp, lown = ("low_p", "low_n") if n == 3 else ("outp", "outn")
     role = {1: "first", 2: "second", 3: "third"}[n]
     L = [f"* rosbiq_biquad{n}: {role} Tow-Thomas section, f0 {f0/1e6:.3f} MHz and Q {q:.4g} in the 5 MHz range",

@@ -6,9 +6,9 @@ The op-amp is a two-stage Miller design. An NMOS pair (XMinp, XMinn, about 320 u
 
 Every current comes from the pfet diode XMbias on the ibias pin (20 uA at 1 uA/um, so the pin sits at 0.42 V at ss, 1.62 V, -40 C). An nfet diode sets the two tails, and a second, denser pfet diode sets the second-stage loads so that they stay at 190 um wide.
 
-The output common mode is sensed with 60 kohm of res_high_po per side, each bypassed by 0.5 pF, and cmsense carries 1 pF to vss (XCcm). The CMFB error amplifier (XMcmsense against XMcmrefp and XMcmrefn, about 105 uA from XMcmtail) controls the CM in two ways. The sense device feeds the diode XMcmload, which sets the first-stage loads (3.5 times its current). The reference side is split in two halves whose drains go straight to st1p and st1n. A low output CM therefore both starves the first-stage loads and pulls the second-stage gates down.
+The output common mode is sensed with 60 kohm of res_high_po per side (eight strips each), each bypassed by 0.5 pF, and cmsense carries 3 pF to vss (XCcm). The CMFB error amplifier (XMcmsense, 96/1 um, against XMcmrefp and XMcmrefn, 47.8/1 um each, about 105 uA from XMcmtail) controls the CM in two ways. The sense device feeds the diode XMcmload through the cascode XMcmcas, which holds the diode's drain one pfet Vgs above vss so that its Vds follows the loads' over supply, and the diode sets the first-stage loads (3.5 times its current). The reference side is split in two halves whose drains go straight to st1p and st1n. A low output CM therefore both starves the first-stage loads and pulls the second-stage gates down. The note on the output CM offset gives the reasons for these sizes.
 
-About 7/8 of the CM correction goes through the load mirror and 1/8 through the reference halves. The mirror pole and, in S3's OA2, the CM current that the input pair feeds into st1p and st1n both take phase near 100 MHz. We therefore keep the load gates small (42/0.35 um loads, 12/0.35 um diode) and let XCcm halve the sense gain above about 5 MHz, which puts the CM crossover near 60 MHz without touching the DC gain of the CM loop. The CM margin in the sections is in the failure note on the CM loop phase margin.
+About 7/8 of the CM correction goes through the load mirror and 1/8 through the reference halves. The mirror pole and, in S3's OA2, the CM current that the input pair feeds into st1p and st1n both take phase near 100 MHz. We therefore keep the load gates small (42/0.35 um loads, 12/0.35 um diode) and let XCcm cut the sense gain above a few MHz, which keeps the CM crossover low without touching the DC gain of the CM loop.
 
 ### Start-up
 
@@ -20,7 +20,7 @@ rosbiq_bias is a wide-swing cascode. The input device XMin has its gate on the i
 
 ## Results
 
-The op-amp was measured with plain ngspice decks on a lossy integrator like S3's OA1: 3 kohm in, 12 pF in parallel with 7 kohm as feedback, and 3 kohm to vcm plus 1.5 pF to ground on each output. The bias was an ideal 20 uA sink except where rosbiq_bias is named. Corners use the kit's mismatch-free models with res and cap moved as in the specification's corners. Loop gain was taken by Tian's voltage and current injection at the outputs, in differential and common mode, on a copy of the op-amp whose output devices and Miller network drive the outputs through the probe. That break also opens the CMFB loop, since the sense resistors sit on the far side.
+The figures in this section were taken on the first cut of the op-amp, before the CM repair (1 pF XCcm, 24/1 and 10.45/1 um CMFB pair, no cascode on the diode). The repaired op-amp's CM offset, phase margins, supply current and noise in the filter are in the note on the output CM offset, and its drawn layout is in layout/opamp.py. The op-amp was measured with plain ngspice decks on a lossy integrator like S3's OA1: 3 kohm in, 12 pF in parallel with 7 kohm as feedback, and 3 kohm to vcm plus 1.5 pF to ground on each output. The bias was an ideal 20 uA sink except where rosbiq_bias is named. Corners use the kit's mismatch-free models with res and cap moved as in the specification's corners. Loop gain was taken by Tian's voltage and current injection at the outputs, in differential and common mode, on a copy of the op-amp whose output devices and Miller network drive the outputs through the probe. That break also opens the CMFB loop, since the sense resistors sit on the far side.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
