@@ -8,9 +8,25 @@ from pathlib import Path
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True, check=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True, check=True).stdout.split("\n")
+    files = [line[3:] for line in changed if line.strip()]
+    return head + (f" with uncommitted changes to {', '.join(files)}" if files else "")
+
+
+def netlists(folder):
+    """Which cells the run simulated as schematics and which as extracted layouts."""
+    names = sorted(path.name for path in (Path(folder) / "netlists").glob("*.spice"))
+    if not names:
+        raise SystemExit(f"{folder}: no netlists")
+    schematic = [name.split(".")[0] for name in names if name.endswith(".schematic.spice")]
+    extracted = [name.split(".")[0] for name in names if not name.endswith(".schematic.spice")]
+    parts = []
+    if schematic:
+        parts.append("schematic " + ", ".join(schematic))
+    if extracted:
+        parts.append("extracted " + ", ".join(extracted))
+    return " and ".join(parts)
 
 
 def main(folder, title, command):
@@ -28,8 +44,9 @@ def main(folder, title, command):
         units[row["row"]] = row["unit"]
 
     print(f"# {title}\n")
-    print(f"Written by doc/record.py from the run `{command}` on commit {commit()}, schematic or extracted "
-          "as the last column of the second table says. Values are as signoff printed them.\n")
+    print(f"Written by doc/record.py from the run `{command}` on commit {commit()}. The run simulated "
+          f"{netlists(folder)}, the sections that are not drawn as their own schematics, and signoff's "
+          "status words below say schematic for any run that holds one. Values are as signoff printed them.\n")
     print("| Row | Unit | " + " | ".join(places) + " |")
     print("|---|---|" + "---|" * len(places))
     for name, by_place in figures.items():
