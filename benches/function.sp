@@ -12,7 +12,7 @@ Vdacn dacn vcm dc 0 ac 0.5 180 sin(0 -0.15 1meg)
 .control
 set fourgridsize = 2000
 save v(outp) v(outn)
-tran 1n 6u 4.99u 1n
+tran 2n 4u 2.99u 2n
 fourier 1meg v(outp)-v(outn)
 
 * Gain against the open-circuit DAC amplitude of 0.3 V differential

@@ -15,7 +15,8 @@ Vdacn2 tone_n vcm sin(0 -0.075 1.2meg)
 .control
 set fourgridsize = 4000
 save v(outp) v(outn)
-tran 1n 10u 4.99u 1n
+* a 2 ns step is 400 points a period of the higher tone
+tran 2n 10u 4.99u 2n
 fourier 200k v(outp)-v(outn)
 
 * The tones are harmonics 5 and 6 of the 5 us common period, the products 4 and 7

@@ -18,7 +18,8 @@ INJECTIONS = {
     "diff": (0.5, -0.5),
     "cm": (0.5, 0.5),
 }
-SWEEP = "dec 40 1k 3g"
+# every unity crossing lies far above 100 kHz, where the loop gain is over 40 dB
+SWEEP = "dec 25 100k 3g"
 SENSE_NODE = "cmsense"
 # op-amp outputs inside the drawn section, by stage
 FLAT_OUTPUTS = {1: ("band_p", "band_n"), 2: ("low_p", "low_n")}

@@ -44,9 +44,9 @@ foreach ramp 1u 100u
     * longer step, and the step control still shortens it where anything moves.
     let ramp_end = $ramp
     let stop = ramp_end + 21u
-    let step_max = ramp_end/400
-    if step_max < 50n
-      let step_max = 50n
+    let step_max = ramp_end/200
+    if step_max < 100n
+      let step_max = 100n
     end
     tran 10n $&stop 0 $&step_max
 
