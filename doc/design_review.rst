@@ -105,8 +105,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 19
      - The start-up row counts an op-amp settled within 10 mV of vcm, and a die with +7.7 mV of systematic and a few mV of random CM offset read 1000 at ss_cold.
      - serious
-     - See doc/notes/opamp-cm-offset.md.
-     - supply bench at ss_cold and ff_hot with 8 fixed-seed samples.
+     - The CM diode drains through a cascode (XMcmcas) that holds its drain one pfet Vgs above vss, the CMFB pair is four times wider for a higher gm/Id, and XCcm is 3 pF to keep the CM margin (doc/notes/opamp-cm-offset.md).
+     - supply bench at ss_cold and ff_hot with 8 fixed-seed samples, S3 extracted: every op-amp's CM within -1.8 to +6.8 mV of vcm at ss_cold and -6.4 to +1.3 mV at ff_hot.
    * - 20
      - The trim search kept every node of eighteen AC sweeps, about 2 GB a run, so eight runs at once took 16 of the machine's 24 GB.
      - minor

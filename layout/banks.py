@@ -8,6 +8,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "spice"))
 import sections  # noqa: E402
+import standalone  # noqa: E402
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
@@ -540,19 +541,5 @@ def draw(layout):
                       [("low_p", "outp"), ("low_n", "outn")], PINS)
 
 
-def write(layout, cell, pins, top_name, path):
-    top = layout.create_cell(top_name)
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
-    label = layout.layer(*PIN_LABEL)
-    for net, box in pins:
-        top.shapes(label).insert(db.Text(net, db.Trans(box.center().x, um(0.25))))
-    layout.write(path)
-
-
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds")
-    os.makedirs(out, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, pins = draw(layout)
-    write(layout, cell, pins, "rosbiq_banks", os.path.join(out, "banks.gds"))
+    standalone.main(draw, "rosbiq_banks")

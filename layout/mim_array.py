@@ -7,6 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice"))
 import sections  # noqa: E402
+import standalone  # noqa: E402
 
 LAYERS = {"met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
           "met4": (71, 20), "capm": (89, 44)}
@@ -235,22 +236,5 @@ def draw(layout):
     return cell, pins
 
 
-def main(out):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    block, pins = draw(layout)
-    top = layout.create_cell("mim_array")
-    top.insert(db.CellInstArray(block.cell_index(), db.Trans()))
-    label = layout.layer(*LABEL)
-    for net, pin in pins:
-        top.shapes(label).insert(db.Text(net, db.Trans(pin.center())))
-    os.makedirs(out, exist_ok=True)
-    layout.write(os.path.join(out, "mim_array.gds"))
-    box = block.dbbox()
-    print(f"rosbiq_mim_array {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height() / 1e6:.4f} mm2")
-    for net, pin in sorted(pins, key=lambda item: item[1].left):
-        print(f"  {net:8s} x = {pin.center().x / 1000:.2f}")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    standalone.main(draw, "mim_array")

@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as db
 
+import standalone
+
 GRID = 0.005
 
 LAYERS = {
@@ -517,22 +519,5 @@ def route(canvas, router, shared, bus_y):
     return pins
 
 
-def main(outdir):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, pins = draw(layout)
-    top = layout.create_cell("rosbiq_opamp")
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
-    label = layout.layer(*PIN_LABEL)
-    for net, box in pins:
-        top.shapes(label).insert(db.Text(net, db.Trans(box.center())))
-    os.makedirs(outdir, exist_ok=True)
-    layout.write(os.path.join(outdir, "opamp.gds"))
-    bbox = cell.dbbox()
-    print(f"bbox {bbox.width():.2f} x {bbox.height():.2f} um")
-    for net, box in pins:
-        print(f"pin {net} x = {box.center().x * layout.dbu:.3f}")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    standalone.main(draw, "rosbiq_opamp")

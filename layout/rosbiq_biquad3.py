@@ -10,6 +10,7 @@ sys.path.insert(0, HERE)
 import banks  # noqa: E402
 import mim_array  # noqa: E402
 import opamp  # noqa: E402
+import standalone  # noqa: E402
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "range", "trim2", "trim1", "trim0",
          "ibias1", "ibias2", "vdd", "vss"]
@@ -98,25 +99,16 @@ def draw(layout, opamp_cell, opamp_pins):
     return top
 
 
-def labelled_opamp(layout, cell, pins):
-    """The op-amp alone with its port labels, for its own DRC and LVS."""
-    top = layout.create_cell("rosbiq_opamp")
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
-    label = layout.layer(*opamp.PIN_LABEL)
-    for net, box in pins:
-        top.shapes(label).insert(db.Text(net, db.Trans(box.center())))
-    return top
-
-
 def main(out):
     os.makedirs(out, exist_ok=True)
     for name in ("rosbiq_biquad3", "rosbiq_opamp"):
         layout = db.Layout()
         layout.dbu = 0.001
         cell, pins = opamp.draw(layout)
-        # the op-amp's own GDS names its top cell after the schematic
-        cell.name = "rosbiq_opamp_core"
-        top = draw(layout, cell, pins) if name == "rosbiq_biquad3" else labelled_opamp(layout, cell, pins)
+        if name == "rosbiq_biquad3":
+            top = draw(layout, cell, pins)
+        else:
+            top = standalone.labelled(layout, cell, pins, name)
         layout.write(os.path.join(out, f"{name}.gds"))
         box = top.dbbox()
         print(f"{name} {box.width():.1f} x {box.height():.1f} um")
