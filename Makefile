@@ -50,14 +50,16 @@ signoff: $(GDS)
 
 # Records outside CI, committed with the run that made them
 crossings: $(STAMP) $(GDS)
+	$(PYTHON) doc/record.py --commit > build/crossings.commit
 	signoff sim crossings/rosbiq_crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    -j $(JOBS) --out build/crossings | tee build/crossings.log
-	$(PYTHON) doc/record.py build/crossings "Crossings" "make crossings" > doc/crossings.md
+	$(PYTHON) doc/record.py build/crossings "Crossings" "make crossings" build/crossings.commit > doc/crossings.md
 
 vcm-window: $(STAMP) $(GDS)
+	$(PYTHON) doc/record.py --commit > build/vcm-window.commit
 	signoff sim signoff/rosbiq.toml ac function --corner ss_cold --samples 0 \
 	    --at vcm_level=0.80,0.90 -j $(JOBS) --out build/vcm-window | tee build/vcm-window.log
-	$(PYTHON) doc/record.py build/vcm-window "The vcm window at ss_cold" "make vcm-window" > doc/vcm-window.md
+	$(PYTHON) doc/record.py build/vcm-window "The vcm window at ss_cold" "make vcm-window" build/vcm-window.commit > doc/vcm-window.md
 
 # Datasheet plots: the ac bench's response at tt, and the drawn section
 plots: $(STAMP) $(GDS)

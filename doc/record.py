@@ -7,6 +7,7 @@ from pathlib import Path
 
 
 def commit():
+    """The commit and any uncommitted changes, as git tells them now."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                              capture_output=True, text=True, check=True).stdout.split("\n")
@@ -29,7 +30,7 @@ def netlists(folder):
     return " and ".join(parts)
 
 
-def main(folder, title, command):
+def main(folder, title, command, started):
     spec = Path(folder) / "spec"
     rows = list(csv.DictReader((spec / "values.csv").open()))
     table = (spec / "table.md").read_text().strip()
@@ -44,7 +45,7 @@ def main(folder, title, command):
         units[row["row"]] = row["unit"]
 
     print(f"# {title}\n")
-    print(f"Written by doc/record.py from the run `{command}` on commit {commit()}. The run simulated "
+    print(f"Written by doc/record.py from the run `{command}` on commit {started}. The run simulated "
           f"{netlists(folder)}, the sections that are not drawn as their own schematics, and signoff's "
           "status words below say schematic for any run that holds one. Values are as signoff printed them.\n")
     print("| Row | Unit | " + " | ".join(places) + " |")
@@ -57,6 +58,9 @@ def main(folder, title, command):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: record.py FOLDER TITLE COMMAND")
-    main(*sys.argv[1:])
+    if len(sys.argv) == 2 and sys.argv[1] == "--commit":
+        print(commit())
+    elif len(sys.argv) == 5:
+        main(sys.argv[1], sys.argv[2], sys.argv[3], Path(sys.argv[4]).read_text().strip())
+    else:
+        raise SystemExit("usage: record.py --commit, or record.py FOLDER TITLE COMMAND COMMIT_FILE")
