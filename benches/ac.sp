@@ -2,6 +2,7 @@ ROSBIQ AC response, both ranges, searched and nominal trim code
 .include cells.inc
 .include pins.inc
 .include fixture.inc
+.include nodeset.inc
 
 Vdacp dacp vcm dc 0 ac 0.5
 Vdacn dacn vcm dc 0 ac 0.5 180

@@ -2,6 +2,7 @@ ROSBIQ 1 MHz tone gain, 600 mVpp differential, 5 MHz range
 .include cells.inc
 .include pins.inc
 .include fixture.inc
+.include nodeset.inc
 
 Vdacp dacp vcm dc 0 ac 0.5 sin(0 0.15 1meg)
 Vdacn dacn vcm dc 0 ac 0.5 180 sin(0 -0.15 1meg)

@@ -2,6 +2,7 @@ ROSBIQ two-tone IM3, 1.0 and 1.2 MHz, 5 MHz range
 .include cells.inc
 .include pins.inc
 .include fixture.inc
+.include nodeset.inc
 
 * 150 mV differential per tone, 300 mV differential peak in all
 Vdacp1 dacp tone_p dc 0 ac 0.5 sin(0 0.075 1meg)

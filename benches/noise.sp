@@ -2,6 +2,7 @@ ROSBIQ integrated output noise, 5 MHz range
 .include cells.inc
 .include pins.inc
 .include fixture.inc
+.include nodeset.inc
 
 Vdacp dacp vcm dc 0 ac 0.5
 Vdacn dacn vcm dc 0 ac 0.5 180

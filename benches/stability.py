@@ -246,6 +246,7 @@ def write_deck(workdir, section, stage, code=None):
         if other != section and subckt_text(netlist, f"rosbiq_biquad{other}") is None:
             lines.append(f".include {SPICE / f'rosbiq_biquad{other}.spice'}")
     lines += [opamp, probed, top, (BENCHES / "pins.inc").read_text(), fixture,
+              (BENCHES / "nodeset.inc").read_text(),
               "Vdacp dacp vcm dc 0 ac 0.5",
               "Vdacn dacn vcm dc 0 ac 0.5 180",
               f".include {BENCHES / 'trim_search.ctl'}" if code is None else "\n".join(hold_code(code)),

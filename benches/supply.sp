@@ -2,6 +2,7 @@ ROSBIQ idle supply current and bias operating point, 5 MHz range
 .include cells.inc
 .include pins.inc
 .include fixture.inc
+.include nodeset.inc
 
 Vdacp dacp vcm 0
 Vdacn dacn vcm 0
