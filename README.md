@@ -2,7 +2,7 @@
 
 ROSBIQ is the transmit baseband reconstruction filter for one I or Q channel of a SKY130 direct-conversion radio. It sits between the I/Q DAC, which drives it through 1 kohm per side, and the up-mixer's V-I converter (10 kohm in parallel with 2 pF per side). It is a sixth-order active-RC low-pass with a 5 MHz and a 2.5 MHz range, unity DC gain and a 3-bit resistor trim, and it passes 600 mVpp differential.
 
-The filter is three stagger-tuned, fully differential Tow-Thomas sections. Each section has two op-amps, and the inverting op-amp of the classic Tow-Thomas is replaced by crossing the second integrator's outputs back into the first. The sections' cutoffs and Qs differ, so the cascade has a flat passband and a steep skirt while no section Q goes above 2.63.
+The filter is three stagger-tuned, fully differential Tow-Thomas sections. Each section has two op-amps, and the inverting op-amp of the classic Tow-Thomas is replaced by crossing the second integrator's outputs back into the first. The sections' cutoffs and Qs differ, so the cascade has a flat passband and a steep skirt while no section Q is designed above 2.63.
 
 ```
               1k    +-----------+   +-----------+   +-----------+  150
@@ -16,36 +16,65 @@ The filter is three stagger-tuned, fully differential Tow-Thomas sections. Each 
    vcm, range, trim2..trim0 --> every section
 ```
 
-Section poles are for the 5 MHz range and halve in the 2.5 MHz range, where a switched 12 pF capacitor doubles each integrator's 12 pF.
+Section poles are for the 5 MHz range and halve in the 2.5 MHz range, where a switched 12 pF capacitor doubles each integrator's 12 pF. S3 is drawn (layout/rosbiq_biquad3.py) and every bench of the whole filter simulates its extracted netlist, while S1, S2 and the bias stay schematics with wire loads taken from S3's extraction.
+
+![S3 as drawn](doc/plots/layout_s3.png)
+
+From left to right: the two op-amps, the switch banks and the resistor array, and the common-centroid MIM array with its ring of dummies. Every connection between them runs through the channel of met3 tracks along the bottom.
 
 ## Results
 
-Every figure below comes from the transistor schematic (no block is drawn yet) with the kit's models and estimated wire loads, mismatch off unless said. Each was printed by `signoff run signoff/rosbiq.toml` in a run of `.ci/run` on a clean clone of commit 501d85a (SIGNOFF OPEN, with only the model bench's rows open, 34 minutes on 8 cores). The supply row is judged at tt alone, and its other columns come from `signoff sim signoff/rosbiq.toml supply --corner CORNER --samples 0` on the same circuit. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature.
+Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean clone of commit a14c865 with an empty HOME (SIGNOFF OPEN for `signoff/rosbiq.toml`, with only the model bench's rows open, and SIGNOFF PASS for `signoff/rosbiq_biquad3.toml`). In every bench S3 is its extracted netlist (capacitance only) and S1, S2 and the bias are schematics with estimated wire loads, mismatch off unless said. signoff's own table words these rows "on the schematic" because the run holds schematics. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature. The supply row is judged at tt alone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Trim code (searched at 27 C, 1.8 V) | | 3 | 0 | 0 | 7 | 7 |
-| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 5.120 | 4.929 | 4.688 | 4.977 | 4.704 |
-| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.583 | 2.445 | 2.349 | 2.524 | 2.380 |
-| Cutoff at code 4, 5 MHz range (MHz) | reported | 4.698 | 3.792 | 3.594 | 6.341 | 5.990 |
-| Cutoff at code 4, 2.5 MHz range (MHz) | reported | 2.373 | 1.895 | 1.810 | 3.203 | 3.019 |
-| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.21 | 0.14 | 0.13 | 0.43 | 0.45 |
-| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.17 | 0.43 | 0.35 | 0.26 | 0.36 |
-| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 (40 stretch) | 40.8 | 42.9 | 45.9 | 41.8 | 45.2 |
-| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 (40 stretch) | 40.2 | 42.5 | 45.3 | 41.3 | 44.6 |
-| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 (-60 stretch) | -103.3 | -99.3 | -100.1 | -107.5 | -103.6 |
-| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 215.0 | 196.3 | 238.2 | 201.6 | 244.4 |
-| Supply current (mA) | at most 16 at tt | 11.78 | 10.63 | 11.71 | 11.74 | 12.69 |
-| Least differential phase margin (deg) | at least 45 | 75.8 | 81.7 | 77.8 | 74.1 | 70.2 |
-| Least CM phase margin (deg) | at least 45 | 61.6 | 62.0 | 64.0 | 58.2 | 58.4 |
-| Start-up settling (us) | at most 20 | 5.03 | 5.09 | 5.05 | 5.02 | 5.01 |
-| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.36 | -0.57 | -0.44 | -0.01 | 0.11 |
+| Trim code (searched at 27 C, 1.8 V) | | 4 | 0 | 0 | 7 | 7 |
+| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 4.871 | 5.149 | 4.896 | 5.096 | 4.820 |
+| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.467 | 2.559 | 2.455 | 2.595 | 2.448 |
+| Cutoff at code 4, 5 MHz range (MHz) | reported | 4.871 | 3.923 | 3.720 | 6.589 | 6.231 |
+| Cutoff at code 4, 2.5 MHz range (MHz) | reported | 2.467 | 1.968 | 1.878 | 3.338 | 3.147 |
+| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.15 | 0.09 | 0.22 | 0.26 | 0.23 |
+| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.19 | 0.25 | 0.14 | 0.17 | 0.22 |
+| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 (40 stretch) | 43.0 | 40.4 | 43.5 | 40.1 | 43.4 |
+| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 (40 stretch) | 42.5 | 40.0 | 42.9 | 39.5 | 42.8 |
+| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 (-60 stretch) | -103.2 | -99.8 | -99.1 | -106.7 | -103.0 |
+| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 219.4 | 193.6 | 237.1 | 198.7 | 242.1 |
+| Supply current (mA) | at most 16 at tt | 11.69 | | | | |
+| Least differential phase margin (deg) | at least 45 | 66.2 | 72.0 | 68.7 | 64.2 | 61.2 |
+| Least CM phase margin (deg) | at least 45 | 56.0 | 50.0 | 57.5 | 52.3 | 50.5 |
+| Start-up settling (us) | at most 20 | 5.06 | 5.08 | 5.09 | 5.04 | 5.04 |
+| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.23 | -0.66 | -0.52 | -0.04 | 0.08 |
+| S3 alone, largest fitted Q of both ranges | at most 3 | 2.65 | 2.70 | 2.78 | 2.58 | 2.62 |
 
-In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after trim in the 5 MHz range spans 5.099 to 5.154 MHz and the ripple to 4 MHz spans 0.13 to 0.34 dB, every sample at code 3. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion.
+Every corner's cutoff is within 3.8% of nominal after trim in both ranges (ff_cold, 2.5 MHz range, +3.8%), which leaves 4.2% of the 8% limit. The 40 dB stretch is missed in the 2.5 MHz range at ff_cold (39.5 dB) and ss_cold (40.0 dB), where the trimmed cutoff sits 2 to 4% high. In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after trim in the 5 MHz range spans 4.864 to 4.896 MHz and the ripple to 4 MHz spans 0.07 to 0.18 dB. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion. The planted circuit fault (S1's range switches driven from the wrong polarity) failed the cutoff_5m row at every corner, and the planted layout fault (one MIM unit without via3) failed LVS.
+
+The S3 column is the section bench of `signoff/rosbiq_biquad3.toml`: S3 alone, extracted, driven from vcm through 5 ohm a side (S2's closed-loop output) and loaded by the V-I model, with its own trim search. The same configuration found no DRC error in the kit's KLayout deck or in Magic and an LVS match for S3 and for the op-amp alone.
+
+| Drawn section, from the extraction in the same run | Figure |
+|---|---|
+| S3 area (1096 by 290 um) | 0.318 mm2 |
+| S3 wiring capacitance, all nets | 12.2 pF |
+| One op-amp's area, drawn alone | 0.024 mm2 |
+| One op-amp's wiring capacitance | 1.68 pF |
 
 ![Response at tt](doc/plots/response_tt.png)
 
-The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's response files at tt. The one shown was drawn from those of the CI run above.
+The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's response files at tt. The one shown was drawn from a run of the ac bench at tt with S3 extracted (`signoff sim signoff/rosbiq.toml ac --corner tt --samples 0`) on the tree of commit a14c865.
+
+### Bench time and memory
+
+| Bench | CPU a run at tt (s) | Peak memory (GB) | Runs in CI |
+|---|---|---|---|
+| ac | 22 | 0.59 | 5 corners, 8 samples, 5 corners of the circuit fault |
+| supply | 16 | 0.59 | 5 corners |
+| noise | 23 | 0.59 | 5 corners |
+| im3 | 59 | 0.59 | 5 corners |
+| function | 43 | 0.59 | 5 corners |
+| startup | 400 | 0.58 | 5 corners |
+| stability | 65 | 0.93 | 5 corners |
+| section (S3 alone), with its extraction | 20 | 0.42 | 5 corners |
+
+The CPU times are one run at tt with S3 extracted, timed with /usr/bin/time (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`) while other runs shared the machine. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the planted circuit fault. The whole `.ci/run` above took 17 minutes of wall time on 8 cores and 77 minutes of CPU time (the user time of `time .ci/run`), while `make crossings` ran three jobs beside it.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons. The model bench's rows (section_q, model_cutoff_5m, model_cutoff_2m5, model_bench) wait for the real-number model.
 
@@ -67,32 +96,37 @@ Two commands do everything on a fresh machine of this kind, from the repository'
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: installs the Python packages it needs, runs every bench on the whole filter at tt and prints the table of rows |
-| `make test` | the measurement tests (pytest) and `signoff run` on every configuration in `signoff/` |
+| `make` | the main job: installs what it needs, draws S3, runs every bench on the whole filter at tt with each bench's CPU time and peak memory, and prints the table of rows |
+| `make test` | the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` prints `signoff/pending` and calls `make test`.
+`.ci/run` prints `signoff/pending` and calls `make test`. Records that are too long for CI are make targets whose results are committed: `make crossings` (doc/crossings.md) runs every bench at six corners between the signed-off ones, and `make vcm-window` (doc/vcm-window.md) runs the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V. `make layout` writes build/gds/rosbiq_biquad3.gds and build/gds/rosbiq_opamp.gds, and `make plots` draws the response and the layout picture.
 
-The project needs these tools, which the machine provides on its PATH:
+The project needs these tools, which the machine provides:
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off. It runs every bench at every corner and the mismatch samples, and holds each figure to the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
+| `signoff` | the project's sign-off. It runs every bench at every corner and the mismatch samples, checks DRC and LVS of the drawn section, extracts it, and holds each figure to the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 | every simulation |
+| Magic and netgen | DRC, extraction and LVS through `signoff` |
 | sky130A under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
-| Python 3 with pytest | measurement tests and the stability bench's script |
+| Python 3 with pytest | measurement tests, the stability and section benches' scripts |
+| `$PYTHON_EXE` with the klayout module | the layout script |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `spice/rosbiq_opamp.spice` | two-stage Miller fully differential op-amp with resistive CMFB, used six times |
+| `spice/rosbiq_opamp.spice` | two-stage Miller fully differential op-amp with resistive CMFB, used six times, as drawn |
+| `spice/rosbiq_opamp_wired.spice` | the same op-amp with wire loads, for S1 and S2, written by `spice/sections.py` |
 | `spice/rosbiq_bias.spice` | wide-swing cascoded mirror from iref |
-| `spice/rosbiq_switch.spice` | transmission-gate unit of the trim and range banks, nfet in a vcm p-well |
-| `spice/rosbiq_biquad1..3.spice` | the three sections, written by `spice/sections.py` from its value table |
+| `spice/rosbiq_biquad1..3.spice` | the three sections with their switches, written by `spice/sections.py` from its value table |
 | `spice/rosbiq_filter.spice` | top level |
-| `benches/` | one ngspice deck a bench, the shared trim search and common-mode check, and the stability script |
-| `signoff/rosbiq.toml` | cells and benches, including the locked `signoff/rosbiq.limits.toml` |
+| `layout/` | the drawn S3: `rosbiq_biquad3.py` places and wires `opamp.py`, `banks.py` (switches, inverters and the resistor array) and `mim_array.py` |
+| `benches/` | one ngspice deck a bench, the shared trim search and common-mode check, the stability script and the section fit |
+| `signoff/rosbiq.toml` | the whole filter with S3 extracted, its benches and the planted circuit fault |
+| `signoff/rosbiq_biquad3.toml` | S3 as drawn, its section bench and the planted layout fault |
 | `signoff/pending` | rows not met and parts not built yet |
-| `tests/` | tests of the measurement code on ideal networks |
+| `crossings/` | the configuration of the crossing corners, outside CI |
+| `tests/` | tests of the measurement code on ideal networks, and the planted faults in `tests/faults/` |
 | `doc/design_review.rst` | findings of the design review and what covers each |
 | `doc/notes/` | design notes and the failures met, with cause and fix |

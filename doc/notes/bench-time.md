@@ -28,3 +28,22 @@ One bench at tt, schematic, one core (`signoff sim signoff/rosbiq.toml BENCH --c
 | stability | about 8 minutes | 118 s | 0.47 GB |
 
 The ac bench's figures at tt moved by less than 0.02% of cutoff and 0.003 dB of ripple between the unit switches and the merged ones. The start-up bench at tt read 5.03 us, as the first cut did.
+
+## With S3 extracted
+
+The first `.ci/run` with S3 extracted took 37 minutes on 8 cores and 192 minutes of CPU, while other runs shared the machine. The extracted S3 brings 476 MOSFET fingers and about 1,800 parasitic capacitors, but most of the time went elsewhere: every operating point of the extracted filter failed direct Newton and fell back to gmin stepping, and every `ac` command computes its own operating point. The same failures were in the schematic runs too, only cheaper there. One ac run at tt took 88 s of CPU as it was, 61 s with KLU (which breaks .noise) and 29 s with a .nodeset of vcm on the twelve op-amp outputs, with the same figures to every printed digit. The nodesets are in benches/nodeset.inc, included by every deck that solves an operating point with vcm present, and in the stability decks. The start-up bench starts every output at 0 V on purpose and keeps no nodeset.
+
+One run at tt with S3 extracted and the nodesets, timed with /usr/bin/time while other runs shared the machine:
+
+| Bench | CPU | Peak memory |
+|---|---|---|
+| ac | 22 s | 0.59 GB |
+| supply | 16 s | 0.59 GB |
+| noise | 23 s | 0.59 GB |
+| im3 | 59 s | 0.59 GB |
+| function | 43 s | 0.59 GB |
+| startup | 400 s | 0.58 GB |
+| stability | 65 s | 0.93 GB |
+
+The stability bench took 546 s at tt before the nodesets, with the same margins. The im3 and function benches also moved from a 1 ns to a 2 ns largest step, and the function bench from 6 us to 4 us, which changed no figure by more than 0.003 dB at tt and at tt, 1.98 V, -40 C (the function gain read -0.288299 dB with 1 ns and -0.288379 dB with 2 ns and 4 us). A shorter IM3 run (8 us, measuring from 3 us) was tried and dropped, because the measurement test's slow ideal network (f0 near 1.3 MHz, Q 3) had not settled by 3 us and read 0.2 dB off.
+

@@ -4,7 +4,7 @@ Every bench drives the whole filter (`rosbiq_filter` as XDUT) from a DAC model o
 
 ## Trim search
 
-`benches/trim_search.ctl` is included by every deck that needs a trim code. It reads the corner supply from an operating point, moves to 1.8 V and 27 °C (`alterparam vdd=1.8`, `reset`, then `option temp=27`), and measures the -3 dB cutoff in both ranges for all eight codes. The code whose worse range is closest to its nominal cutoff (5 MHz and 2.5 MHz) is kept for both ranges. It then returns to the corner supply and temperature and measures both ranges again at that code and at the nominal code 4. The circuit is left at the corner, the searched code and the 5 MHz range.
+`benches/trim_search.ctl` is included by every deck that needs a trim code. It reads the corner supply from an operating point, moves to 1.8 V and 27 °C (`alterparam vdd=1.8`, `reset`, then `option temp=27`), and walks from code 4 toward the target: each range's error falls as the code rises, so the worse of the two ranges has one minimum over the codes, and the walk stops at the first code that is no better. Each -3 dB point is placed on 48 points from half to twice the target, with the DC gain read at 10 kHz, and a wide sweep runs only where the cutoff lies outside that span. The code whose worse range is closest to its nominal cutoff (5 MHz and 2.5 MHz) is kept for both ranges. It then returns to the corner supply and temperature and measures both ranges again at that code and at the nominal code 4, on 100 points a decade. The circuit is left at the corner, the searched code and the 5 MHz range. A deck may set `trim_target` before the include to search for another cutoff (the section bench uses S3's own -3 dB point, 1.514 f0). The search saves only outp and outn and destroys each plot after reading it.
 
 The -3 dB point is taken against the gain at 10 kHz. Ripple is the largest deviation from that gain up to 0.8 of the nominal cutoff, and the band edge is read separately because `meas max` and `meas min` see only sweep points. On an ideal Butterworth section the band edge alone moved the ripple by 0.015 dB.
 

@@ -27,4 +27,16 @@ The ac bench at the five corners (`signoff sim signoff/rosbiq.toml ac --corner t
 
 Every corner is within ±3.7% in both ranges, against the ±5% target, and the hot corners have 4.4% or more of the 8% left. The same run before the change had ss_hot at −6.2%.
 
+## With S3 extracted
+
+The extracted S3 and the wire loads of S1 and S2 (now taken from S3's extraction, about 0.85 pF on each virtual ground) pulled every cutoff about 1% lower: the ac bench at the five corners on that netlist gave -3.6% at tt and -4.6% at ff_hot in the 5 MHz range. The whole resistor table was therefore scaled to 0.99 of the passive values (`SCALE` in spice/sections.py). The CI run named in the README then gave:
+
+| Corner | Code | Cutoff, 5 MHz range | Cutoff, 2.5 MHz range |
+|---|---|---|---|
+| tt | 4 | 4.871 MHz (−2.6%) | 2.467 MHz (−1.3%) |
+| ss_cold | 0 | 5.149 MHz (+3.0%) | 2.559 MHz (+2.4%) |
+| ss_hot | 0 | 4.896 MHz (−2.1%) | 2.455 MHz (−1.8%) |
+| ff_cold | 7 | 5.096 MHz (+1.9%) | 2.595 MHz (+3.8%) |
+| ff_hot | 7 | 4.820 MHz (−3.6%) | 2.448 MHz (−2.1%) |
+
 The slow and fast corners now use the end codes, so a die beyond the corners' RC spread has no trim left. Dies between the corners are the subject of design review finding 15, which the model's trim table will sweep.
