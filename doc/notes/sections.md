@@ -67,6 +67,8 @@ We first sized the capacitors to put |H(f0)|/|H(0)| at the -90° point on the ta
 
 The lead scales with f0 in the same way as the op-amp lag when the range capacitors change C, so one value serves both ranges. A trim code changes R instead, which leaves the lead at f0 unchanged while the lag grows with f0. The Q therefore rises at low codes and falls at high ones, in S3 by 3.5% at code 0 and by 1.9% at code 7.
 
+S3's lead capacitor was fitted again on the drawn section. With the resistors in segments, the capacitors in units and the extracted wiring, the section bench (`signoff sim signoff/rosbiq_biquad3.toml section`, S3 extracted) gave a Q of 2.72 at tt and 2.85 at ss_hot in the 5 MHz range with 0.44 pF. With 0.56 pF it gives 2.65 at tt and 2.78 at ss_hot, the largest over both ranges and five corners, which keeps 7% under the specification's limit of 3. S1's and S2's capacitors keep their values, since their Qs are far from the limit and the passband ripple stays under 0.3 dB at every corner.
+
 ## Results
 
 The first cut's tables of f0 and Q for each section and code were taken with the earlier trim levels and unsegmented resistors, and they are not repeated here. The cutoff at every corner with the present levels is in the note on the trim off centre, and the filter's figures are in the README.
