@@ -76,6 +76,10 @@ The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's re
 
 The CPU times are one run at tt with S3 extracted, timed with /usr/bin/time (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`) while other runs shared the machine. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the planted circuit fault. The whole `.ci/run` above took 17 minutes of wall time on 8 cores and 77 minutes of CPU time (the user time of `time .ci/run`), while `make crossings` ran three jobs beside it.
 
+### Crossings and the vcm window
+
+`make crossings` ran every bench, S3 extracted, at six corners that the specification's ranges allow besides the five of the sign-off (crossings/rosbiq_crossings.toml): ss at 1.98 V and -40 C with res and cap low, ff at 1.62 V and 85 C, ss at 1.62 V and 85 C with res and cap low, ff at 1.98 V and -40 C with res and cap high, and tt at 1.62 V and 85 C and at 1.98 V and -40 C. Every binding row was met there (doc/crossings.md, on commit f9adcc2). The thinnest were the CM phase margin at ss, 1.98 V, -40 C with res and cap low (46.3 deg), the cutoff at tt, 1.62 V, 85 C (4.721 MHz, -5.6%) and the noise at ff, 1.62 V, 85 C (243.0 uVrms). The attenuation stretch was missed at ss with res and cap low and -40 C (39.3 and 38.7 dB). The supply bench first stopped there on the extracted S3 and was mended before this run (doc/notes/supply-bench-extracted.md). `make vcm-window` ran the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V (doc/vcm-window.md): every row was met at both ends. At 0.90 V the range switches' on-resistance rises, so the 2.5 MHz range reads 2.365 MHz (-5.4%) with 0.97 dB of ripple, against 2.559 MHz and 0.25 dB at 0.85 V, while at 0.80 V it reads 2.602 MHz with 0.11 dB.
+
 Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons. The model bench's rows (section_q, model_cutoff_5m, model_cutoff_2m5, model_bench) wait for the real-number model.
 
 ## Pins
