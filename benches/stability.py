@@ -152,6 +152,12 @@ def subckt_text(netlist_text, name):
     return None
 
 
+def is_hierarchical(section_text):
+    """A section netlist that still instantiates its op-amps (a schematic, not an extraction)."""
+    return any(line.split()[0].lower() in ("xoa1", "xoa2") for line in join_continuations(section_text)
+               if line.split())
+
+
 def probe_flat_section(section_text, section, stage):
     """Copy of an extracted (flat) section with break sources at one op-amp's outputs.
 
@@ -224,6 +230,8 @@ def hold_code(code):
 def write_deck(workdir, section, stage, code=None):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     flat = subckt_text(netlist, f"rosbiq_biquad{section}")
+    if flat is not None and is_hierarchical(flat):
+        flat = None
     if flat is not None:
         # the drawn section comes extracted, with the op-amps flattened into it
         probed = probe_flat_section(flat, section, stage)
@@ -231,7 +239,8 @@ def write_deck(workdir, section, stage, code=None):
         prefix = f"xdut.xs{section}"
         outputs = FLAT_OUTPUTS[stage]
     else:
-        probed = probe_section((SPICE / f"rosbiq_biquad{section}.spice").read_text(), section, stage)
+        probed = probe_section(subckt_text(netlist, f"rosbiq_biquad{section}")
+                               or (SPICE / f"rosbiq_biquad{section}.spice").read_text(), section, stage)
         opamp = probe_opamp(netlist, opamp_cell(section))
         prefix = f"xdut.xs{section}.xoa{stage}"
         outputs = ("outp", "outn")

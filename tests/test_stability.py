@@ -122,3 +122,10 @@ def test_subckt_text_finds_one_subcircuit():
     netlist = ".subckt other a b\nR1 a b 1\n.ends\n" + FLAT_SECTION
     assert stability.subckt_text(netlist, "rosbiq_biquad3").startswith(".subckt rosbiq_biquad3")
     assert stability.subckt_text(netlist, "rosbiq_biquad2") is None
+
+
+def test_schematic_section_is_not_taken_for_flat():
+    schematic = ".subckt rosbiq_biquad3 inp inn outp outn\nXOA1 sum_p sum_n band_p band_n vcm ibias1 vdd vss rosbiq_opamp\n.ends\n"
+    assert stability.is_hierarchical(schematic)
+    assert not stability.is_hierarchical(FLAT_SECTION)
+
