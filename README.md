@@ -26,25 +26,27 @@ From left to right: the two op-amps, the switch banks and the resistor array, an
 
 Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean clone of commit a14c865 with an empty HOME (SIGNOFF OPEN for `signoff/rosbiq.toml`, with only the model bench's rows open, and SIGNOFF PASS for `signoff/rosbiq_biquad3.toml`). In every bench S3 is its extracted netlist (capacitance only) and S1, S2 and the bias are schematics with estimated wire loads, mismatch off unless said. signoff's own table words these rows "on the schematic" because the run holds schematics. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature. The supply row is judged at tt alone.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Trim code (searched at 27 C, 1.8 V) | | 4 | 0 | 0 | 7 | 7 |
-| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 4.871 | 5.149 | 4.896 | 5.096 | 4.820 |
-| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.467 | 2.559 | 2.455 | 2.595 | 2.448 |
-| Cutoff at code 4, 5 MHz range (MHz) | reported | 4.871 | 3.923 | 3.720 | 6.589 | 6.231 |
-| Cutoff at code 4, 2.5 MHz range (MHz) | reported | 2.467 | 1.968 | 1.878 | 3.338 | 3.147 |
-| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.15 | 0.09 | 0.22 | 0.26 | 0.23 |
-| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.19 | 0.25 | 0.14 | 0.17 | 0.22 |
-| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 (40 stretch) | 43.0 | 40.4 | 43.5 | 40.1 | 43.4 |
-| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 (40 stretch) | 42.5 | 40.0 | 42.9 | 39.5 | 42.8 |
-| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 (-60 stretch) | -103.2 | -99.8 | -99.1 | -106.7 | -103.0 |
-| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 219.4 | 193.6 | 237.1 | 198.7 | 242.1 |
-| Supply current (mA) | at most 16 at tt | 11.69 | | | | |
-| Least differential phase margin (deg) | at least 45 | 66.2 | 72.0 | 68.7 | 64.2 | 61.2 |
-| Least CM phase margin (deg) | at least 45 | 56.0 | 50.0 | 57.5 | 52.3 | 50.5 |
-| Start-up settling (us) | at most 20 | 5.06 | 5.08 | 5.09 | 5.04 | 5.04 |
-| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.23 | -0.66 | -0.52 | -0.04 | 0.08 |
-| S3 alone, largest fitted Q of both ranges | at most 3 | 2.65 | 2.70 | 2.78 | 2.58 | 2.62 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt, S3 schematic |
+|---|---|---|---|---|---|---|---|
+| Trim code (searched at 27 C, 1.8 V) | | 4 | 0 | 0 | 7 | 7 | 4 |
+| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 4.871 | 5.149 | 4.896 | 5.096 | 4.820 | 4.886 |
+| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.467 | 2.559 | 2.455 | 2.595 | 2.448 | 2.471 |
+| Cutoff at code 4, 5 MHz range (MHz) | reported | 4.871 | 3.923 | 3.720 | 6.589 | 6.231 | 4.886 |
+| Cutoff at code 4, 2.5 MHz range (MHz) | reported | 2.467 | 1.968 | 1.878 | 3.338 | 3.147 | 2.471 |
+| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.15 | 0.09 | 0.22 | 0.26 | 0.23 | 0.33 |
+| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.19 | 0.25 | 0.14 | 0.17 | 0.22 | 0.27 |
+| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 (40 stretch) | 43.0 | 40.4 | 43.5 | 40.1 | 43.4 | 42.9 |
+| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 (40 stretch) | 42.5 | 40.0 | 42.9 | 39.5 | 42.8 | 42.4 |
+| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 (-60 stretch) | -103.2 | -99.8 | -99.1 | -106.7 | -103.0 | -103.2 |
+| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 219.4 | 193.6 | 237.1 | 198.7 | 242.1 | 217.5 |
+| Supply current (mA) | at most 16 at tt | 11.69 | | | | | not run |
+| Least differential phase margin (deg) | at least 45 | 66.2 | 72.0 | 68.7 | 64.2 | 61.2 | 69.7 |
+| Least CM phase margin (deg) | at least 45 | 56.0 | 50.0 | 57.5 | 52.3 | 50.5 | 56.9 |
+| Start-up settling (us) | at most 20 | 5.06 | 5.08 | 5.09 | 5.04 | 5.04 | 5.06 |
+| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.23 | -0.66 | -0.52 | -0.04 | 0.08 | -0.23 |
+| S3 alone, largest fitted Q of both ranges | at most 3 | 2.65 | 2.70 | 2.78 | 2.58 | 2.62 | 2.64 |
+
+The last column is one run of each bench at tt with S3 as its schematic instead (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0 --schematic`, and the section bench likewise) on the tree of commit fc85b37, and the stability bench on commit 426f9b5, whose probe also takes S3's schematic. The supply bench reads S3's tails by their extracted names and does not run on S3's schematic. The extraction lowers the cutoff by 0.3% and the passband ripple at tt by 0.1 to 0.2 dB, and takes 3.5 deg of differential and 1 deg of CM phase margin.
 
 Every corner's cutoff is within 3.8% of nominal after trim in both ranges (ff_cold, 2.5 MHz range, +3.8%), which leaves 4.2% of the 8% limit. The 40 dB stretch is missed in the 2.5 MHz range at ff_cold (39.5 dB) and ss_cold (40.0 dB), where the trimmed cutoff sits 2 to 4% high. In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after trim in the 5 MHz range spans 4.864 to 4.896 MHz and the ripple to 4 MHz spans 0.07 to 0.18 dB. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion. The planted circuit fault (S1's range switches driven from the wrong polarity) failed the cutoff_5m row at every corner, and the planted layout fault (one MIM unit without via3) failed LVS.
 
