@@ -96,7 +96,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - CI took 28 to 34 minutes on 8 cores and about 178 minutes of CPU, half of it the start-up bench, and the extracted S3 would add more.
      - serious
      - The switch banks are one transmission gate a branch instead of units with their own inverters (about 330 MOSFET instances in the filter instead of 1,570, which set most of every deck's load time), the trim search walks from code 4 on short sweeps, and the start-up bench runs 21 us after each ramp with a step that scales with the ramp.
-     - the CI run's time of each bench, recorded in the README. Every operating point of the extracted filter also fell back to gmin stepping until the op-amp outputs got nodesets at vcm. The clean-clone run of .ci/run with S3 extracted took 17 minutes on 8 cores and 77 minutes of CPU.
+     - the CI run's time of each bench, recorded in the README. Every operating point of the extracted filter also fell back to gmin stepping until the op-amp outputs got nodesets at vcm. The clean-clone run of .ci/run with S3 extracted took 11 minutes on 8 cores and 62 minutes of CPU.
    * - 18
      - An ideal capacitor anywhere in S3's schematic hierarchy fails LVS, and most of the op-amp's wire loads sit on inner nets.
      - minor

@@ -24,7 +24,7 @@ From left to right: the two op-amps, the switch banks and the resistor array, an
 
 ## Results
 
-Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean clone of commit a14c865 with an empty HOME (SIGNOFF OPEN for `signoff/rosbiq.toml`, with only the model bench's rows open, and SIGNOFF PASS for `signoff/rosbiq_biquad3.toml`). In every bench S3 is its extracted netlist (capacitance only) and S1, S2 and the bias are schematics with estimated wire loads, mismatch off unless said. signoff's own table words these rows "on the schematic" because the run holds schematics. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature. The supply row is judged at tt alone.
+Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean clone of commit a212797 with an empty HOME (SIGNOFF OPEN for `signoff/rosbiq.toml`, with only the model bench's rows open, and SIGNOFF PASS for `signoff/rosbiq_biquad3.toml`). In every bench S3 is its extracted netlist (capacitance only) and S1, S2 and the bias are schematics with estimated wire loads, mismatch off unless said. signoff's own table words these rows "on the schematic" because the run holds schematics. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature. The supply row is judged at tt alone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt, S3 schematic |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's re
 | stability | 65 | 0.93 | 5 corners |
 | section (S3 alone), with its extraction | 20 | 0.42 | 5 corners |
 
-The CPU times are one run at tt with S3 extracted, timed with /usr/bin/time (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`) while other runs shared the machine. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the planted circuit fault. The whole `.ci/run` above took 17 minutes of wall time on 8 cores and 77 minutes of CPU time (the user time of `time .ci/run`), while `make crossings` ran three jobs beside it.
+The CPU times are one run at tt with S3 extracted, timed with /usr/bin/time (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`) while other runs shared the machine. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the planted circuit fault. The whole `.ci/run` above took 11 minutes of wall time on 8 cores and 62 minutes of CPU time (the user time of `time .ci/run`). A run of commit a14c865, which had the same figures to every printed digit, took 17 minutes and 77 minutes of CPU while `make crossings` ran three jobs beside it.
 
 ### Crossings and the vcm window
 
