@@ -47,3 +47,4 @@ One run at tt with S3 extracted and the nodesets, timed with /usr/bin/time while
 
 The stability bench took 546 s at tt before the nodesets, with the same margins. The im3 and function benches also moved from a 1 ns to a 2 ns largest step, and the function bench from 6 us to 4 us, which changed no figure by more than 0.003 dB at tt and at tt, 1.98 V, -40 C (the function gain read -0.288299 dB with 1 ns and -0.288379 dB with 2 ns and 4 us). A shorter IM3 run (8 us, measuring from 3 us) was tried and dropped, because the measurement test's slow ideal network (f0 near 1.3 MHz, Q 3) had not settled by 3 us and read 0.2 dB off.
 
+The clean-clone `.ci/run` of commit a212797, with S3 extracted and the nodesets, took 11 minutes on 8 cores and 62 minutes of CPU, with every figure the same as before the nodesets.
