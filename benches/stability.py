@@ -23,12 +23,18 @@ SWEEP = "dec 25 100k 3g"
 SENSE_NODE = "cmsense"
 # op-amp outputs inside the drawn section, by stage
 FLAT_OUTPUTS = {1: ("band_p", "band_n"), 2: ("low_p", "low_n")}
+# The output stage's own nets: second-stage gates, load gate and Miller
+# network. Only elements that touch one of these drive the outputs, so the
+# sense resistors stay on the load side however many segments they have.
+DRIVE_NETS = ("st1p", "st1n", "pload", "zp", "zn")
 CHECK_HZ = 1.4e6
 
 
 def join_continuations(text):
     lines = []
     for line in text.splitlines():
+        # inline comments would read as nodes
+        line = line.split(" $ ")[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
@@ -103,12 +109,38 @@ def probe_opamp(opamp_text, cell):
     The pins keep the section load and the common-mode sense elements, so
     both the differential loop and the CMFB loop pass through the break.
     """
-    text, _ = split_outputs(opamp_text, cell, ("outp", "outn"), lambda names: SENSE_NODE not in names)
-    sensed = [line for line in text.splitlines() if SENSE_NODE in line.split() and
-              {"outp", "outn"} & set(line.lower().split())]
-    if len(sensed) < 2:
-        raise ValueError(f"{cell}: no output sense elements on net {SENSE_NODE}")
+    text, moved = split_outputs(opamp_text, cell, ("outp", "outn"),
+                                lambda names: any(net in DRIVE_NETS for net in names))
+    if moved < 2:
+        raise ValueError(f"{cell}: no output-stage elements on {DRIVE_NETS}")
+    if not sensed_through_resistors(text, ("outp", "outn")):
+        raise ValueError(f"{cell}: the pins reach no {SENSE_NODE} through resistors, so the CM loop would miss the break")
     return text
+
+
+def sensed_through_resistors(text, outputs):
+    """Whether every output reaches the CM sense net through resistors on the pin side of the break."""
+    links = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith((".", "*")):
+            continue
+        resistor = words[0][0].lower() == "r" or any("res_" in word.lower() for word in words)
+        if not resistor:
+            continue
+        ends = [words[k].lower() for k in element_nodes(words)][:2]
+        for a, b in (ends, ends[::-1]):
+            links.setdefault(a, set()).add(b)
+    for start in outputs:
+        seen, todo = {start}, [start]
+        while todo:
+            for net in links.get(todo.pop(), ()):
+                if net not in seen:
+                    seen.add(net)
+                    todo.append(net)
+        if SENSE_NODE not in seen:
+            return False
+    return True
 
 
 def probe_section(section_text, section, stage):
@@ -161,14 +193,13 @@ def is_hierarchical(section_text):
 def probe_flat_section(section_text, section, stage):
     """Copy of an extracted (flat) section with break sources at one op-amp's outputs.
 
-    An element that joins an output to one of the op-amp's own inner nets,
-    other than the common-mode sense, belongs to the driving side.
+    An element that joins an output to one of the op-amp's output-stage nets
+    belongs to the driving side.
     """
-    inner = f"xoa{stage}_"
+    drive = {f"xoa{stage}_{net}" for net in DRIVE_NETS}
     outputs = FLAT_OUTPUTS[stage]
     text, moved = split_outputs(section_text, f"rosbiq_biquad{section}", outputs,
-                                lambda names: any(net.startswith(inner) and net != inner + SENSE_NODE
-                                                  for net in names))
+                                lambda names: any(net in drive for net in names))
     if moved < 2:
         raise ValueError(f"rosbiq_biquad{section}: no driving elements of xoa{stage} found on {outputs}")
     return text

@@ -20,8 +20,16 @@ def two_pole_margin(gain, pole1, pole2):
     return 180 - math.degrees(math.atan(low/pole1) + math.atan(low/pole2))
 
 
-def probe_deck(workdir):
-    opamp = stability.probe_opamp((CASES / "two_pole_opamp.spice").read_text(), "rosbiq_opamp")
+SEGMENTED = {"Rsensep outp cmsense 30k": "Rsensep_1 outp rsp1 15k\nRsensep_2 rsp1 cmsense 15k",
+             "Rsensen outn cmsense 30k": "Rsensen_1 outn rsn1 15k\nRsensen_2 rsn1 cmsense 15k"}
+
+
+def probe_deck(workdir, segmented=False):
+    text = (CASES / "two_pole_opamp.spice").read_text()
+    if segmented:
+        for whole, segments in SEGMENTED.items():
+            text = text.replace(whole, segments)
+    opamp = stability.probe_opamp(text, "rosbiq_opamp")
     lines = ["two-pole op-amp loop probe", opamp,
              "X1 inp inn outp outn vcm ibias vdd 0 rosbiq_opamp_probe",
              "Vdd vdd 0 1.8", "Vcm vcm 0 0.85",
@@ -32,8 +40,10 @@ def probe_deck(workdir):
     return "\n".join(lines) + "\n"
 
 
-def test_margins_of_known_loops(spice, tmp_path):
-    run = spice(probe_deck(tmp_path))
+@pytest.mark.parametrize("segmented", [False, True])
+def test_margins_of_known_loops(spice, tmp_path, segmented):
+    # the sense resistors in series segments must stay on the load side
+    run = spice(probe_deck(tmp_path, segmented))
     assert run.returncode == 0, run.log[-2000:]
     freqs, gains = stability.loop_gains(tmp_path / "probe")
     # feedback factor 0.5 on a gain of 1000; the CM sense takes the full output
@@ -94,7 +104,7 @@ FLAT_SECTION = """.subckt rosbiq_biquad3 inp inn outp outn vcm vdd vss
 X0 band_p xoa1_st1p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25
 X1 band_p xoa1_pload vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.5
 X2 band_n xoa1_st1n vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25
-X3 band_p xoa1_cmsense vss sky130_fd_pr__res_high_po_1p41 l=100
+X3 band_p xoa1_rsp1 vss sky130_fd_pr__res_high_po_1p41 l=100
 X4 band_p sum_n sky130_fd_pr__cap_mim_m3_1 l=38.57 w=38.57
 C0 band_p vss 12.5f
 C1 band_n xoa1_zn 3.1f

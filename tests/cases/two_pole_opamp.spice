@@ -12,10 +12,10 @@ Cc1 c1 0 {1/(2*3.14159265*1e6*100k)}
 Gc2 0 c2 c1 0 1m
 Rc2 c2 0 1k
 Cc2 c2 0 {1/(2*3.14159265*200e6*1k)}
-Ecp stage_p 0 value={0.85 + v(c2) + v(d2)/2}
-Ecn stage_n 0 value={0.85 + v(c2) - v(d2)/2}
-Rop stage_p outp 10
-Ron stage_n outn 10
+Ecp st1p 0 value={0.85 + v(c2) + v(d2)/2}
+Ecn st1n 0 value={0.85 + v(c2) - v(d2)/2}
+Rop st1p outp 10
+Ron st1n outn 10
 Rsensep outp cmsense 30k
 Rsensen outn cmsense 30k
 Rbias vdd ibias 40k
