@@ -41,12 +41,12 @@ Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean
 | Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 219.4 | 193.6 | 237.1 | 198.7 | 242.1 | 217.5 |
 | Supply current (mA) | at most 16 at tt | 11.69 | | | | | not run |
 | Least differential phase margin (deg) | at least 45 | 66.2 | 72.0 | 68.7 | 64.2 | 61.2 | 69.7 |
-| Least CM phase margin (deg) | at least 45 | 56.0 | 50.0 | 57.5 | 52.3 | 50.5 | 56.9 |
+| Least CM phase margin (deg) | at least 45 | 54.6 | 49.2 | 56.3 | 50.7 | 49.3 | 56.9 |
 | Start-up settling (us) | at most 20 | 5.06 | 5.08 | 5.09 | 5.04 | 5.04 | 5.06 |
 | Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.23 | -0.66 | -0.52 | -0.04 | 0.08 | -0.23 |
 | S3 alone, largest fitted Q of both ranges | at most 3 | 2.65 | 2.70 | 2.78 | 2.58 | 2.62 | 2.64 |
 
-The last column is one run of each bench at tt with S3 as its schematic instead (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0 --schematic`, and the section bench likewise) on the tree of commit fc85b37, and the stability bench on commit 426f9b5, whose probe also takes S3's schematic. The supply bench reads S3's tails by their extracted names and does not run on S3's schematic. The extraction lowers the cutoff by 0.3% and the passband ripple at tt by 0.1 to 0.2 dB, and takes 3.5 deg of differential and 1 deg of CM phase margin.
+The last column is one run of each bench at tt with S3 as its schematic instead (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0 --schematic`, and the section bench likewise) on the tree of commit fc85b37, and the stability bench on commit 426f9b5, whose probe also takes S3's schematic. The CM phase margins are from the clean-clone CI run of commit f9d2b9d, whose probe keeps the segmented sense resistors on the pin side of the break (doc/notes/stability-probe-sense.md); the S3-schematic column's CM margin is from the older probe. The supply bench reads S3's tails by their extracted names and does not run on S3's schematic. The extraction lowers the cutoff by 0.3% and the passband ripple at tt by 0.1 to 0.2 dB, and takes 3.5 deg of differential and 1 deg of CM phase margin.
 
 Every corner's cutoff is within 3.8% of nominal after trim in both ranges (ff_cold, 2.5 MHz range, +3.8%), which leaves 4.2% of the 8% limit. The 40 dB stretch is missed in the 2.5 MHz range at ff_cold (39.5 dB) and ss_cold (40.0 dB), where the trimmed cutoff sits 2 to 4% high. In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after trim in the 5 MHz range spans 4.864 to 4.896 MHz and the ripple to 4 MHz spans 0.07 to 0.18 dB. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion. The planted circuit fault (S1's range switches driven from the wrong polarity) failed the cutoff_5m row at every corner, and the planted layout fault (one MIM unit without via3) failed LVS.
 
@@ -80,7 +80,7 @@ The CPU times are one run at tt with S3 extracted, timed with /usr/bin/time (`si
 
 ### Crossings and the vcm window
 
-`make crossings` ran every bench, S3 extracted, at six corners that the specification's ranges allow besides the five of the sign-off (crossings/rosbiq_crossings.toml): ss at 1.98 V and -40 C with res and cap low, ff at 1.62 V and 85 C, ss at 1.62 V and 85 C with res and cap low, ff at 1.98 V and -40 C with res and cap high, and tt at 1.62 V and 85 C and at 1.98 V and -40 C. Every binding row was met there (doc/crossings.md, on commit f9adcc2). The thinnest were the CM phase margin at ss, 1.98 V, -40 C with res and cap low (46.3 deg), the cutoff at tt, 1.62 V, 85 C (4.721 MHz, -5.6%) and the noise at ff, 1.62 V, 85 C (243.0 uVrms). The attenuation stretch was missed at ss with res and cap low and -40 C (39.3 and 38.7 dB). The supply bench first stopped there on the extracted S3 and was mended before this run (doc/notes/supply-bench-extracted.md). `make vcm-window` ran the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V (doc/vcm-window.md): every row was met at both ends. At 0.90 V the range switches' on-resistance rises, so the 2.5 MHz range reads 2.365 MHz (-5.4%) with 0.97 dB of ripple, against 2.559 MHz and 0.25 dB at 0.85 V, while at 0.80 V it reads 2.602 MHz with 0.11 dB.
+`make crossings` ran every bench, S3 extracted, at six corners that the specification's ranges allow besides the five of the sign-off (crossings/rosbiq_crossings.toml): ss at 1.98 V and -40 C with res and cap low, ff at 1.62 V and 85 C, ss at 1.62 V and 85 C with res and cap low, ff at 1.98 V and -40 C with res and cap high, and tt at 1.62 V and 85 C and at 1.98 V and -40 C. In that run every binding row was met (doc/crossings.md, on commit f9adcc2). The thinnest were the CM phase margin at ss, 1.98 V, -40 C with res and cap low (46.3 deg with the older probe), the cutoff at tt, 1.62 V, 85 C (4.721 MHz, -5.6%) and the noise at ff, 1.62 V, 85 C (243.0 uVrms). The attenuation stretch was missed at ss with res and cap low and -40 C (39.3 and 38.7 dB). With the fixed probe the stability bench gives 44.36 deg at that crossing (S1's OA2, 2.5 MHz range), under the 45 deg of the specification, so the CM margin there stands in `signoff/pending` as crossing_cm_margin. The supply bench first stopped there on the extracted S3 and was mended before this run (doc/notes/supply-bench-extracted.md). `make vcm-window` ran the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V (doc/vcm-window.md): every row was met at both ends. At 0.90 V the range switches' on-resistance rises, so the 2.5 MHz range reads 2.365 MHz (-5.4%) with 0.97 dB of ripple, against 2.559 MHz and 0.25 dB at 0.85 V, while at 0.80 V it reads 2.602 MHz with 0.11 dB.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons. The model bench's rows (section_q, model_cutoff_5m, model_cutoff_2m5, model_bench) wait for the real-number model.
 
