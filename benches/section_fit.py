@@ -28,23 +28,39 @@ def read_response(path):
     return np.array(freqs), np.array(values)
 
 
-def fit_biquad(freqs, response):
-    """f0 and Q of the least-squares fit 1/H = a0 + a1 s + a2 s^2, up to 1.3 f0."""
+def fit_section(freqs, response, band=BAND, signed=False, relative=False):
+    """f0, Q and DC gain of the least-squares fit 1/H = a0 + a1 s + a2 s^2, up to BAND f0.
+
+    signed admits an inverting section (all three coefficients negative).
+    relative weights each point by |H|, so that the fit spreads the relative
+    error of H itself, not that of 1/H, over the band.
+    """
     keep = np.ones(len(freqs), dtype=bool)
     for _ in range(3):
         # in MHz, so that the three columns have like sizes
         s = 2j*math.pi*freqs[keep]/1e6
         matrix = np.stack([np.ones_like(s), s, s*s], axis=1)
         target = 1/response[keep]
+        if relative:
+            weight = np.abs(response[keep])
+            matrix = matrix*weight[:, None]
+            target = target*weight
         stacked = np.concatenate([matrix.real, matrix.imag])
         a0, a1, a2 = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)[0]
-        if a0 <= 0 or a1 <= 0 or a2 <= 0:
+        sign = -1.0 if signed and a0 < 0 else 1.0
+        if a0*sign <= 0 or a1*sign <= 0 or a2*sign <= 0:
             raise ValueError("the response does not fit a second-order low-pass")
         f0 = 1e6*math.sqrt(a0/a2)/(2*math.pi)
-        keep = freqs <= BAND*f0
+        keep = freqs <= band*f0
         if keep.sum() < 10:
-            raise ValueError("too few points below 1.3 f0")
-    return f0, math.sqrt(a0*a2)/a1
+            raise ValueError(f"too few points below {band} f0")
+    return f0, math.sqrt(a0*a2)/abs(a1), 1/a0
+
+
+def fit_biquad(freqs, response):
+    """f0 and Q of the fit of fit_section, up to 1.3 f0."""
+    f0, q, _ = fit_section(freqs, response)
+    return f0, q
 
 
 def main(folder):
