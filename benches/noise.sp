@@ -16,13 +16,37 @@ Vdacn dacn vcm dc 0 ac 0.5 180
 noise v(outp,outn) vdacp dec 50 10k 100k
 let band_uv = 1e6*onoise_total
 set noise_low = "$&band_uv"
+
+* spot densities from the spectrum plot, on sweep points: 10 kHz and 100 kHz here
+setplot previous
+let density_nv = 1e9*onoise_spectrum[0]
+set density_10k = "$&density_nv"
+let density_nv = 1e9*onoise_spectrum[50]
+set density_100k = "$&density_nv"
+set wr_singlescale
+wrdata noise_density_low.txt onoise_spectrum
+setplot next
+
 noise v(outp,outn) vdacp lin 491 100k 5meg
 let band_uv = 1e6*onoise_total
 set noise_high = "$&band_uv"
+
+* 1 MHz and 4 MHz are points 90 and 390 of the 10 kHz steps
+setplot previous
+let density_nv = 1e9*onoise_spectrum[90]
+set density_1m = "$&density_nv"
+let density_nv = 1e9*onoise_spectrum[390]
+set density_4m = "$&density_nv"
+wrdata noise_density_high.txt onoise_spectrum
+setplot next
 
 let noise_uv = sqrt($noise_low^2 + $noise_high^2)
 echo "noise_uvrms = $&noise_uv"
 echo "noise_10k_100k_uvrms = $noise_low"
 echo "noise_100k_5m_uvrms = $noise_high"
+echo "density_10k_nv = $density_10k"
+echo "density_100k_nv = $density_100k"
+echo "density_1m_nv = $density_1m"
+echo "density_4m_nv = $density_4m"
 .endc
 .end

@@ -26,6 +26,20 @@ def test_noise_bands_of_a_white_source(bench):
     }
     for name, (low, high) in expected.items():
         assert run.figures[name] == pytest.approx(1e6*math.sqrt(density*(high - low)), rel=0.005)
+    for name in ("density_10k_nv", "density_100k_nv", "density_1m_nv", "density_4m_nv"):
+        assert run.figures[name] == pytest.approx(1e9*math.sqrt(density), rel=0.005)
+
+
+def test_noise_density_follows_its_frequency(bench):
+    # white noise through the ideal filter: the density at 4 MHz lies on its skirt
+    run = bench("noise.sp", params={"noise_ohm": 1e6, "noise_through_filter": 1})
+    assert run.returncode == 0, run.log[-2000:]
+    white = 1e9*math.sqrt(4*BOLTZMANN*300.15*1e6)
+    f0 = 5e6*code_scale(int(run.figures["trim_code"]))
+    for name, frequency in (("density_10k_nv", 1e4), ("density_100k_nv", 1e5),
+                            ("density_1m_nv", 1e6), ("density_4m_nv", 4e6)):
+        expected = white*abs(response(frequency, f0, 0.70710678))
+        assert run.figures[name] == pytest.approx(expected, rel=0.01)
 
 
 @pytest.mark.parametrize("f_code4", [5e6, 1.2e6])
