@@ -8,11 +8,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.deps
 GDS     := build/gds/rosbiq_biquad3.gds
 CROSSINGS := ss_cold_rclow,ff_hot_lowvdd,ss_hot_rclow,ff_cold_rchigh,tt_low_hot,tt_high_cold
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+MODEL_CORNERS := $(CORNERS),tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
+RECORDS := records/rosbiq_records.toml
+MODEL_RUN := build/model-corners/done
+RECORD_FIGURES := build/group-delay/figures.json build/trim-table/figures.json build/linearity/figures.json
+# numpy's own threads stay at one, beside the simulations' JOBS
+RECORD_PYTHON := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON)
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all filter-tt test pytest signoff layout plots crossings vcm-window clean
+.PHONY: all filter-tt test pytest signoff layout plots crossings vcm-window clean \
+        mismatch group-delay trim-table linearity model
 
 all: filter-tt
 
@@ -35,6 +43,10 @@ filter-tt: $(STAMP) $(GDS)
 	        signoff sim signoff/rosbiq.toml $$bench --corner tt --samples 0 --out build/tt/$$bench; \
 	done
 	@for bench in $(BENCHES); do cat build/tt/$$bench/spec/table.md; echo; done
+
+# The model bench at tt: section fits, the model's own testbench and its agreement
+model: $(STAMP) $(GDS)
+	signoff sim signoff/rosbiq.toml model --corner tt --samples 0 --out build/tt/model
 
 # Tests and sign-off
 test: pytest signoff
@@ -61,11 +73,54 @@ vcm-window: $(STAMP) $(GDS)
 	    --at vcm_level=0.80,0.90 -j $(JOBS) --out build/vcm-window | tee build/vcm-window.log
 	$(PYTHON) doc/record.py build/vcm-window "The vcm window at ss_cold" "make vcm-window" build/vcm-window.commit > doc/vcm-window.md
 
-# Datasheet plots: the ac bench's response at tt, and the drawn section
-plots: $(STAMP) $(GDS)
+# Records of long runs. Each run's log ends with signoff sim's exit status, and the page is
+# written whatever it was, so that a failure stands in the committed record.
+SIM_STATUS = && echo "signoff sim exit 0" || echo "signoff sim exit $$?"
+
+mismatch: $(STAMP) $(GDS)
+	$(PYTHON) doc/record.py --commit > build/mismatch.commit
+	{ signoff sim signoff/rosbiq.toml ac --corner tt --samples 30 -j $(JOBS) --out build/mismatch 2>&1 \
+	    $(SIM_STATUS); } | tee build/mismatch.log
+	$(RECORD_PYTHON) records/mismatch.py build/mismatch doc/mismatch.md --samples 30
+
+# The model bench at the sign-off corners and at tt's ends of supply and temperature, for the
+# model records. It reruns only when the model, its bench or the filter change.
+$(MODEL_RUN): $(STAMP) $(GDS) benches/model.py model/rosbiq_filter.sv $(RECORDS) $(wildcard spice/*.spice)
+	$(PYTHON) doc/record.py --commit > build/model-corners.commit
+	{ signoff sim $(RECORDS) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/model-corners 2>&1 $(SIM_STATUS); } | tee build/model-corners.log
+	tail -n 1 build/model-corners.log | grep -qx "signoff sim exit 0" && touch $@ || true
+
+group-delay: $(STAMP) $(GDS) $(MODEL_RUN)
+	$(PYTHON) doc/record.py --commit > build/group-delay.commit
+	{ signoff sim $(RECORDS) group_delay --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/group-delay 2>&1 \
+	    $(SIM_STATUS); } | tee build/group-delay.log
+	$(RECORD_PYTHON) records/group_delay.py build/group-delay build/model-corners doc/group-delay.md
+
+trim-table: $(STAMP) $(GDS) $(MODEL_RUN)
+	$(PYTHON) doc/record.py --commit > build/trim-table.commit
+	{ signoff sim $(RECORDS) rc_product --corner tt,tt_rc_high,tt_rc_low --samples 0 -j $(JOBS) \
+	    --out build/trim-table 2>&1 $(SIM_STATUS); } | tee build/trim-table.log
+	$(RECORD_PYTHON) records/trim_table.py build/trim-table build/model-corners doc/trim-table.md --jobs $(JOBS)
+
+linearity: $(STAMP) $(GDS) $(MODEL_RUN)
+	$(PYTHON) doc/record.py --commit > build/linearity.commit
+	{ signoff sim signoff/rosbiq.toml im3 --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/linearity 2>&1 \
+	    $(SIM_STATUS); } | tee build/linearity.log
+	$(RECORD_PYTHON) records/linearity.py build/linearity build/model-corners doc/linearity.md
+
+# A plot of a record draws from that record's last run, and runs it first when there is none
+$(RECORD_FIGURES):
+	$(MAKE) $(word 2,$(subst /, ,$@))
+
+# Datasheet plots: the ac bench's response and passband at tt, the records, and the drawn section
+plots: $(STAMP) $(GDS) $(RECORD_FIGURES)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/rosbiq.toml ac --corner tt --samples 0 --out build/tt/ac
 	$(PYTHON) doc/plots/response.py build/tt/ac/spec/ac/tt "S3 extracted"
+	$(PYTHON) doc/plots/group_delay.py build/group-delay/figures.json
+	$(PYTHON) doc/plots/trim_table.py build/trim-table/figures.json
+	$(PYTHON) doc/plots/linearity.py build/linearity/figures.json
 	$(LAYOUT_PYTHON) doc/plots/layout.py $(GDS) doc/plots/layout_s3.png
 
 clean:

@@ -105,7 +105,7 @@ Two commands do everything on a fresh machine of this kind, from the repository'
 | `make` | the main job: installs what it needs, draws S3, runs every bench on the whole filter at tt with each bench's CPU time and peak memory, and prints the table of rows |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` prints `signoff/pending` and calls `make test`. Records that are too long for CI are make targets whose results are committed: `make crossings` (doc/crossings.md) runs every bench at six corners between the signed-off ones, and `make vcm-window` (doc/vcm-window.md) runs the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V. `make layout` writes build/gds/rosbiq_biquad3.gds and build/gds/rosbiq_opamp.gds, and `make plots` draws the response and the layout picture.
+`.ci/run` prints `signoff/pending` and calls `make test`. Records that are too long for CI are make targets whose results are committed: `make crossings` (doc/crossings.md) runs every bench at six corners between the signed-off ones, `make vcm-window` (doc/vcm-window.md) runs the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V, and `make mismatch` (doc/mismatch.md) runs the ac bench on 30 mismatch samples at tt. The model's records run the model bench first at the five corners and at tt's four ends of supply and temperature (records/rosbiq_records.toml): `make group-delay` (doc/group-delay.md) compares the group delay of the transistors and the model at every corner, `make trim-table` (doc/trim-table.md) reads the model's cutoff at every code and sweeps the RC product between the slow and fast corners, and `make linearity` (doc/linearity.md) reads the model's IM3 from 100 to 1200 mVpp beside the im3 bench. Each record page names the commit and command of its run and lists what failed. `make layout` writes build/gds/rosbiq_biquad3.gds and build/gds/rosbiq_opamp.gds, and `make plots` draws the response and passband, the plots of the model's records (running a record first if it has no run in build/) and the layout picture.
 
 The project needs these tools, which the machine provides:
 
@@ -133,6 +133,8 @@ The project needs these tools, which the machine provides:
 | `signoff/rosbiq_biquad3.toml` | S3 as drawn, its section bench and the planted layout fault |
 | `signoff/pending` | rows not met and parts not built yet |
 | `crossings/` | the configuration of the crossing corners, outside CI |
+| `records/` | the configuration and scripts of the records outside CI (mismatch, group delay, trim table, linearity) |
+| `model/records_tb.sv` | the records' testbench: many copies of the model side by side, stepped or driven with two tones |
 | `tests/` | tests of the measurement code on ideal networks, and the planted faults in `tests/faults/` |
 | `doc/design_review.rst` | findings of the design review and what covers each |
 | `doc/notes/` | design notes and the failures met, with cause and fix |
