@@ -113,11 +113,13 @@ linearity: $(STAMP) $(GDS) $(MODEL_RUN)
 $(RECORD_FIGURES):
 	$(MAKE) $(word 2,$(subst /, ,$@))
 
-# Datasheet plots: the ac bench's response and passband at tt, the records, and the drawn section
+# Datasheet plots: the ac bench's response and passband and the noise density at tt, the records, and the drawn section
 plots: $(STAMP) $(GDS) $(RECORD_FIGURES)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/rosbiq.toml ac --corner tt --samples 0 --out build/tt/ac
 	$(PYTHON) doc/plots/response.py build/tt/ac/spec/ac/tt "S3 extracted"
+	signoff sim signoff/rosbiq.toml noise --corner tt --samples 0 --out build/tt/noise
+	$(PYTHON) doc/plots/noise.py build/tt/noise/spec/noise/tt "S3 extracted"
 	$(PYTHON) doc/plots/group_delay.py build/group-delay/figures.json
 	$(PYTHON) doc/plots/trim_table.py build/trim-table/figures.json
 	$(PYTHON) doc/plots/linearity.py build/linearity/figures.json
