@@ -31,7 +31,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The Q-rise formula of the three-op-amp Tow-Thomas over-corrects S3 to Q 2.43 when used to size the lead capacitor.
      - minor
      - Lead capacitors are sized from an AC fit of each section on transistors.
-     - ripple rows of the ac bench. The section_q row of the model bench is pending.
+     - ripple rows of the ac bench, and the section_q row of the model bench (every section's Q fitted from the whole filter's AC, both ranges) at every corner.
    * - 5
      - Three parallel trim branches can't give even ratio steps, and one trim setting serves both ranges. Binary weights leave +-6.3 % after the best code.
      - minor
@@ -46,12 +46,12 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The 1 kohm DAC resistance is part of S1's R1 and is not trimmed, so S1's gain moves with the code.
      - minor
      - The gain is no longer claimed constant. The model keeps a gain for each code.
-     - function bench at every corner. The model's fits are pending.
+     - function bench at every corner. The model bench fits S1 from the DAC's open-circuit voltage through the 1 kohm, with a gain for every code and range.
    * - 8
      - Fitting a third-order coefficient for every code would take most of CI.
      - minor
      - f0, Q and gain from AC for every code, the third-order term from one transient per section and range.
-     - pending with the model bench.
+     - the model bench's CPU time, 79 to 96 s a corner with S3 extracted (one run at tt, ss_hot and ff_cold each), recorded in the README with the CI run's time.
    * - 9
      - The loop gain at 1.4 MHz is about 28 dB at ss_hot, not 40 dB, so IM3 rests on the op-amp's own linearity.
      - minor
@@ -86,7 +86,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - A die whose RC lies between two codes keeps up to half a step after trim at 27 C, and the drift to 85 C or -40 C comes on top, which no corner of CI lands on.
      - serious
      - The die keeps one code set at 27 C. The steps are as even as three branches allow (5.7 % to 9.2 %).
-     - pending: the model's trim table over a continuous RC sweep comes with the model.
+     - the model's trim table over a continuous RC sweep (``make trim-table``). It finds three dies that leave the 8% after one trim, worst +8.24% in the 2.5 MHz range at -40 C and 1.98 V, which stand in ``signoff/pending`` (doc/notes/rc-sweep.md).
    * - 16
      - LVS merges series resistor segments and compares their summed length, but each drawn segment simulates with its own head, so a branch drawn as three segments of a one-segment schematic simulates 5 % high and S3's Q rises.
      - serious
