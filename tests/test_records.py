@@ -363,3 +363,10 @@ def test_testbench_refuses_an_unread_setting(tmp_path, icarus):
     write_rows(tmp_path / "p.txt")
     with pytest.raises(RecordError):
         model_record.run(tmp_path / "run", tmp_path / "p.txt", COPIES=1, CODE=4, SCALE_FIRTS=0.8)
+
+
+def test_testbench_runs_from_a_relative_folder(tmp_path, icarus, monkeypatch):
+    write_rows(tmp_path / "p.txt")
+    monkeypatch.chdir(tmp_path)
+    record = model_record.run(Path("runs") / "relative", Path("p.txt"), COPIES=1, CODE=4)
+    assert len(record.blocks) == 2
