@@ -24,7 +24,7 @@ From left to right: the two op-amps, the switch banks and the resistor array, an
 
 ## Results
 
-Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean clone of commit a212797 with an empty HOME (SIGNOFF OPEN for `signoff/rosbiq.toml`, with only the model bench's rows open, and SIGNOFF PASS for `signoff/rosbiq_biquad3.toml`). In every bench S3 is its extracted netlist (capacitance only) and S1, S2 and the bias are schematics with estimated wire loads, mismatch off unless said. signoff's own table words these rows "on the schematic" because the run holds schematics. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature. The supply row is judged at tt alone.
+Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean clone of commit b86da76 with an empty HOME (SIGNOFF PASS for `signoff/rosbiq.toml` and for `signoff/rosbiq_biquad3.toml`). In every bench S3 is its extracted netlist (capacitance only) and S1, S2 and the bias are schematics with estimated wire loads, mismatch off unless said. signoff's own table words these rows "on the schematic" because the run holds schematics. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature. The supply row is judged at tt alone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt, S3 schematic |
 |---|---|---|---|---|---|---|---|
@@ -45,10 +45,14 @@ Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean
 | Start-up settling (us) | at most 20 | 5.06 | 5.08 | 5.09 | 5.04 | 5.04 | 5.06 |
 | Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.23 | -0.66 | -0.52 | -0.04 | 0.08 | -0.23 |
 | S3 alone, largest fitted Q of both ranges | at most 3 | 2.65 | 2.70 | 2.78 | 2.58 | 2.62 | 2.64 |
+| Model bench, largest section Q of both ranges | at most 3 | 2.63 | 2.67 | 2.76 | 2.57 | 2.60 | not run |
+| Model cutoff against the transistors, 5 MHz range (%) | at most 3 | 0.07 | 0.03 | 0.03 | 0.07 | 0.06 | not run |
+| Model cutoff against the transistors, 2.5 MHz range (%) | at most 3 | 0.04 | 0.04 | 0.02 | 0.05 | 0.04 | not run |
+| Failed checks of the model's Icarus testbench | at most 0 | 0 | 0 | 0 | 0 | 0 | not run |
 
-The last column is one run of each bench at tt with S3 as its schematic instead (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0 --schematic`, and the section bench likewise) on the tree of commit fc85b37, and the stability bench on commit 426f9b5, whose probe also takes S3's schematic. The CM phase margins are from the clean-clone CI run of commit f9d2b9d, whose probe keeps the segmented sense resistors on the pin side of the break (doc/notes/stability-probe-sense.md); the S3-schematic column's CM margin is from the older probe. The supply bench reads S3's tails by their extracted names and does not run on S3's schematic. The extraction lowers the cutoff by 0.3% and the passband ripple at tt by 0.1 to 0.2 dB, and takes 3.5 deg of differential and 1 deg of CM phase margin.
+The last column is one run of each bench at tt with S3 as its schematic instead (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0 --schematic`, and the section bench likewise) on the tree of commit fc85b37, and the stability bench on commit 426f9b5, whose probe also takes S3's schematic. The stability probe keeps the segmented sense resistors on the pin side of the break since commit f9d2b9d (doc/notes/stability-probe-sense.md), and the S3-schematic column's CM margin is from the older probe. The supply bench reads S3's tails by their extracted names and does not run on S3's schematic. The extraction lowers the cutoff by 0.3% and the passband ripple at tt by 0.1 to 0.2 dB, and takes 3.5 deg of differential and 1 deg of CM phase margin.
 
-Every corner's cutoff is within 3.8% of nominal after trim in both ranges (ff_cold, 2.5 MHz range, +3.8%), which leaves 4.2% of the 8% limit. The 40 dB stretch is missed in the 2.5 MHz range at ff_cold (39.5 dB) and ss_cold (40.0 dB), where the trimmed cutoff sits 2 to 4% high. In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after trim in the 5 MHz range spans 4.864 to 4.896 MHz and the ripple to 4 MHz spans 0.07 to 0.18 dB. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion. The planted circuit fault (S1's range switches driven from the wrong polarity) failed the cutoff_5m row at every corner, and the planted layout fault (one MIM unit without via3) failed LVS.
+Every corner's cutoff is within 3.8% of nominal after trim in both ranges (ff_cold, 2.5 MHz range, +3.8%), which leaves 4.2% of the 8% limit. The 40 dB stretch is missed in the 2.5 MHz range at ff_cold (39.5 dB) and ss_cold (40.0 dB), where the trimmed cutoff sits 2 to 4% high. In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after trim in the 5 MHz range spans 4.864 to 4.896 MHz and the ripple to 4 MHz spans 0.07 to 0.18 dB. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion. The model bench fits every section's f0, Q and gain for every code and range from the whole filter's AC, with S3 extracted, and its model's -3 dB cutoff is within 0.08% of the transistor filter's at every corner (doc/notes/model-fit.md). The planted circuit faults were caught at every corner: S1's range switches driven from the wrong polarity failed the cutoff_5m row, and S3's Q typed as 3.269 for 2.629 in the value table raised the model bench's largest section Q to 3.18 to 3.35 and failed section_q. The planted layout fault (one MIM unit without via3) failed LVS.
 
 The S3 column is the section bench of `signoff/rosbiq_biquad3.toml`: S3 alone, extracted, driven from vcm through 5 ohm a side (S2's closed-loop output) and loaded by the V-I model, with its own trim search. The same configuration found no DRC error in the kit's KLayout deck or in Magic and an LVS match for S3 and for the op-amp alone.
 
@@ -74,15 +78,18 @@ The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's re
 | function | 43 | 0.59 | 5 corners |
 | startup | 400 | 0.58 | 5 corners |
 | stability | 65 | 0.93 | 5 corners |
+| model | 114 | 0.59 | 5 corners, 5 corners of the Q fault |
 | section (S3 alone), with its extraction | 20 | 0.42 | 5 corners |
 
-The CPU times are one run at tt with S3 extracted, timed with /usr/bin/time (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`) while other runs shared the machine. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the planted circuit fault. The whole `.ci/run` above took 11 minutes of wall time on 8 cores and 62 minutes of CPU time (the user time of `time .ci/run`). A run of commit a14c865, which had the same figures to every printed digit, took 17 minutes and 77 minutes of CPU while `make crossings` ran three jobs beside it.
+The CPU times are one run at tt with S3 extracted, timed with /usr/bin/time (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`) while other runs shared the machine, the model bench's on commit 001fe69 and the others on earlier commits. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the range-polarity fault, and the model bench also for the 5 corners of the Q fault. The whole `.ci/run` above took 16 minutes of wall time on 8 cores and 76 minutes of CPU time (the user time of `time .ci/run`), while `make group-delay`, `make trim-table` and `make linearity` ran four jobs beside it. Before the model bench, a run of commit a212797 took 11 minutes and 62 minutes of CPU.
 
 ### Crossings and the vcm window
 
 `make crossings` ran every bench, S3 extracted, at six corners that the specification's ranges allow besides the five of the sign-off (crossings/rosbiq_crossings.toml): ss at 1.98 V and -40 C with res and cap low, ff at 1.62 V and 85 C, ss at 1.62 V and 85 C with res and cap low, ff at 1.98 V and -40 C with res and cap high, and tt at 1.62 V and 85 C and at 1.98 V and -40 C. In that run every binding row was met (doc/crossings.md, on commit f9adcc2). The thinnest were the CM phase margin at ss, 1.98 V, -40 C with res and cap low (46.3 deg with the older probe), the cutoff at tt, 1.62 V, 85 C (4.721 MHz, -5.6%) and the noise at ff, 1.62 V, 85 C (243.0 uVrms). The attenuation stretch was missed at ss with res and cap low and -40 C (39.3 and 38.7 dB). With the fixed probe the stability bench gives 44.36 deg at that crossing (S1's OA2, 2.5 MHz range), under the 45 deg of the specification, so the CM margin there stands in `signoff/pending` as crossing_cm_margin. The supply bench first stopped there on the extracted S3 and was mended before this run (doc/notes/supply-bench-extracted.md). `make vcm-window` ran the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V (doc/vcm-window.md): every row was met at both ends. At 0.90 V the range switches' on-resistance rises, so the 2.5 MHz range reads 2.365 MHz (-5.4%) with 0.97 dB of ripple, against 2.559 MHz and 0.25 dB at 0.85 V, while at 0.80 V it reads 2.602 MHz with 0.11 dB.
 
-Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons. The model bench's rows (section_q, model_cutoff_5m, model_cutoff_2m5, model_bench) wait for the real-number model.
+Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons. Two figures are missed outside the sign-off's corners: the CM phase margin at one crossing (44.36 deg, above) and the RC sweep of `make trim-table`, where three dies between the corners leave the 8% after one trim at 27 C, at worst +8.24% in the 2.5 MHz range at -40 C and 1.98 V (doc/notes/rc-sweep.md).
+
+The datasheet, with pins, operating conditions, every figure at every corner and its source, area and plots, is doc/datasheet.md.
 
 ## Pins
 
@@ -105,7 +112,7 @@ Two commands do everything on a fresh machine of this kind, from the repository'
 | `make` | the main job: installs what it needs, draws S3, runs every bench on the whole filter at tt with each bench's CPU time and peak memory, and prints the table of rows |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` prints `signoff/pending` and calls `make test`. Records that are too long for CI are make targets whose results are committed: `make crossings` (doc/crossings.md) runs every bench at six corners between the signed-off ones, `make vcm-window` (doc/vcm-window.md) runs the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V, and `make mismatch` (doc/mismatch.md) runs the ac bench on 30 mismatch samples at tt. The model's records run the model bench first at the five corners and at tt's four ends of supply and temperature (records/rosbiq_records.toml): `make group-delay` (doc/group-delay.md) compares the group delay of the transistors and the model at every corner, `make trim-table` (doc/trim-table.md) reads the model's cutoff at every code and sweeps the RC product between the slow and fast corners, and `make linearity` (doc/linearity.md) reads the model's IM3 from 100 to 1200 mVpp beside the im3 bench. Each record page names the commit and command of its run and lists what failed. `make layout` writes build/gds/rosbiq_biquad3.gds and build/gds/rosbiq_opamp.gds, and `make plots` draws the response and passband, the plots of the model's records (running a record first if it has no run in build/) and the layout picture.
+`.ci/run` prints `signoff/pending` and calls `make test`. `make model` runs the model bench alone at tt: the section fits, the model's Icarus testbench and the model's cutoff against the transistors, with the parameter file in build/tt/model. Records that are too long for CI are make targets whose results are committed: `make crossings` (doc/crossings.md) runs every bench at six corners between the signed-off ones, `make vcm-window` (doc/vcm-window.md) runs the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V, and `make mismatch` (doc/mismatch.md) runs the ac bench on 30 mismatch samples at tt. The model's records run the model bench first at the five corners and at tt's four ends of supply and temperature (records/rosbiq_records.toml): `make group-delay` (doc/group-delay.md) compares the group delay of the transistors and the model at every corner, `make trim-table` (doc/trim-table.md) reads the model's cutoff at every code and sweeps the RC product between the slow and fast corners, and `make linearity` (doc/linearity.md) reads the model's IM3 from 100 to 1200 mVpp beside the im3 bench. Each record page names the commit and command of its run and lists what failed. `make layout` writes build/gds/rosbiq_biquad3.gds and build/gds/rosbiq_opamp.gds, and `make plots` draws the response and passband, the plots of the model's records (running a record first if it has no run in build/) and the layout picture.
 
 The project needs these tools, which the machine provides:
 
@@ -113,6 +120,7 @@ The project needs these tools, which the machine provides:
 |---|---|
 | `signoff` | the project's sign-off. It runs every bench at every corner and the mismatch samples, checks DRC and LVS of the drawn section, extracts it, and holds each figure to the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 | every simulation |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the real-number model's testbenches |
 | Magic and netgen | DRC, extraction and LVS through `signoff` |
 | sky130A under `$PDK_ROOT` | nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
 | Python 3 with pytest | measurement tests, the stability and section benches' scripts |
@@ -129,7 +137,10 @@ The project needs these tools, which the machine provides:
 | `spice/rosbiq_filter.spice` | top level |
 | `layout/` | the drawn S3: `rosbiq_biquad3.py` places and wires `opamp.py`, `banks.py` (switches, inverters and the resistor array) and `mim_array.py` |
 | `benches/` | one ngspice deck a bench, the shared trim search and common-mode check, the stability script and the section fit |
-| `signoff/rosbiq.toml` | the whole filter with S3 extracted, its benches and the planted circuit fault |
+| `signoff/rosbiq.toml` | the whole filter with S3 extracted, its benches and the two planted circuit faults |
+| `model/rosbiq_filter.sv` | the real-number model: three sections with f0, Q, gain and a cubic for each range and code, read from the model bench's parameter file |
+| `model/rosbiq_filter_tb.sv` | the model's self-checking Icarus testbench |
+| `doc/datasheet.md` | the datasheet |
 | `signoff/rosbiq_biquad3.toml` | S3 as drawn, its section bench and the planted layout fault |
 | `signoff/pending` | rows not met and parts not built yet |
 | `crossings/` | the configuration of the crossing corners, outside CI |
