@@ -107,7 +107,7 @@ S1 and S2 are not drawn. Each holds the same two op-amps, the same integrating, 
 
 ![Response at tt](plots/response_tt.png)
 
-The response and passband of both ranges at tt at the searched code, from a run of the ac bench with S3 extracted on commit 199f577 (`make plots`).
+The response and passband of both ranges at tt at the searched code, from a run of the ac bench with S3 extracted on commit acf15a0 (`make plots`).
 
 ![Passband at tt](plots/passband_tt.png)
 
