@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
 """Writes doc/group-delay.md from `make group-delay`: transistor and model group delay at every corner."""
-import argparse
-import json
-import sys
 
 import numpy as np
 
 import model_record
 from measure import NOMINAL_HZ, RANGE_NAMES, RecordError, flatness, group_delay, need, read_complex, read_figures
-from page import Run, failure_section, table, write
+from page import runs_with_models, failure_section, table, finish, run_record
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 BAND_LOW_HZ = 1e4
@@ -55,18 +52,7 @@ def model(models, corner, workdir):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("run")
-    parser.add_argument("models")
-    parser.add_argument("page")
-    args = parser.parse_args()
-
-    run = Run(args.run)
-    models = Run(args.models)
-    failures = []
-    for name, each in (("the group-delay run", run), ("the model bench run", models)):
-        if each.status != 0:
-            failures.append(f"signoff sim exited with {each.status} in {name}")
+    args, run, models, failures = runs_with_models("the group-delay run")
 
     results = {}
     for corner in CORNERS:
@@ -137,20 +123,11 @@ def main():
             compare_text,
             failure_section(failures),
             "![Group delay at tt](plots/group_delay_tt.png)\n"]
-    write(args.page, "\n".join(text))
-    (run.folder / "figures.json").write_text(json.dumps(results))
-
-    for corner in CORNERS:
-        for source, found in results[corner].items():
-            print(f"{corner} {source} code {found['code']}: flatness "
-                  + ", ".join(f"{RANGE_NAMES[r]} {found[r]['flatness_ns']:.2f} ns" for r in (0, 1)))
-    print(f"{len(failures)} failures" + "".join(f"\n  {line}" for line in failures))
-    return 1 if failures else 0
+    summary = [f"{corner} {source} code {found['code']}: flatness "
+               + ", ".join(f"{RANGE_NAMES[r]} {found[r]['flatness_ns']:.2f} ns" for r in (0, 1))
+               for corner in CORNERS for source, found in results[corner].items()]
+    return finish(args.page, "\n".join(text), run.folder, results, summary, failures)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RecordError as error:
-        print(f"group-delay record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_record("group-delay", main)

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
 """Writes doc/linearity.md from `make linearity`: the model's IM3 against amplitude, and the im3 bench."""
-import argparse
-import json
-import sys
 
 import numpy as np
 
 import model_record
 from measure import RecordError, im3_dbc, need, read_figures
-from page import Run, failure_section, limit_text, limits, table, within, write
+from page import runs_with_models, failure_section, limit_text, limits, table, within, finish, run_record
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 VPP_FIRST, VPP_LAST, STEPS = 0.1, 1.2, 12
@@ -30,19 +27,8 @@ def model(models, corner, workdir):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("run")
-    parser.add_argument("models")
-    parser.add_argument("page")
-    args = parser.parse_args()
-
-    run = Run(args.run)
-    models = Run(args.models)
+    args, run, models, failures = runs_with_models("the im3 bench run")
     low, high = limits()["im3"]
-    failures = []
-    for name, each in (("the im3 bench run", run), ("the model bench run", models)):
-        if each.status != 0:
-            failures.append(f"signoff sim exited with {each.status} in {name}")
 
     results = {}
     for corner in CORNERS:
@@ -124,19 +110,11 @@ def main():
             note_text,
             failure_section(failures),
             "![IM3 against amplitude](plots/linearity.png)\n"]
-    write(args.page, "\n".join(text))
-    (run.folder / "figures.json").write_text(json.dumps(results))
-
-    for corner, found in results.items():
-        print(f"{corner}: model {found.get('model_at_bench_dbc', float('nan')):.1f} dBc, "
-              f"bench {found.get('bench_dbc', float('nan')):.1f} dBc at 600 mVpp")
-    print(f"{len(failures)} failures" + "".join(f"\n  {line}" for line in failures))
-    return 1 if failures else 0
+    summary = [f"{corner}: model {found.get('model_at_bench_dbc', float('nan')):.1f} dBc, "
+               f"bench {found.get('bench_dbc', float('nan')):.1f} dBc at 600 mVpp"
+               for corner, found in results.items()]
+    return finish(args.page, "\n".join(text), run.folder, results, summary, failures)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RecordError as error:
-        print(f"linearity record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_record("linearity", main)

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Writes doc/mismatch.md from `make mismatch`: the ac bench's mismatch samples at tt."""
 import argparse
-import json
-import sys
 from collections import Counter
 
 from measure import RecordError, need, read_figures, spread
-from page import Run, failure_section, limit_text, limits, table, within, write
+from page import Run, failure_section, limit_text, limits, table, within, finish, run_record
 
 FIGURES = ["trim_code", "trim_error_5m_pct", "trim_error_2m5_pct",
            "fc_5m_mhz", "fc_2m5_mhz", "ripple_5m_db", "ripple_2m5_db"]
@@ -106,19 +104,10 @@ def main():
                     f"{sample['trim_error_2m5_pct']:+.2f}", f"{sample['fc_5m_mhz']:.4f}",
                     f"{sample['fc_2m5_mhz']:.4f}", f"{sample['ripple_5m_db']:.3f}",
                     f"{sample['ripple_2m5_db']:.3f}"] for index, sample in samples.items()])]
-    write(args.page, "\n".join(text))
-    (run.folder / "figures.json").write_text(json.dumps({"samples": samples, "spread": summary}, indent=1))
-
-    for figure, values in summary.items():
-        print(f"{figure}: min {values['min']:.5g}, max {values['max']:.5g}, mean {values['mean']:.5g}, "
-              f"sigma {values['sigma']:.3g}")
-    print(f"{len(failures)} failures" + "".join(f"\n  {line}" for line in failures))
-    return 1 if failures else 0
+    lines = [f"{figure}: min {values['min']:.5g}, max {values['max']:.5g}, mean {values['mean']:.5g}, "
+             f"sigma {values['sigma']:.3g}" for figure, values in summary.items()]
+    return finish(args.page, "\n".join(text), run.folder, {"samples": samples, "spread": summary}, lines, failures)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RecordError as error:
-        print(f"mismatch record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_record("mismatch", main)

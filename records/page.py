@@ -1,4 +1,5 @@
 """What every record page shares: the run it came from, the limits, and writing it."""
+import json
 import re
 import sys
 import tomllib
@@ -77,3 +78,37 @@ def table(head, rows):
     lines = ["| " + " | ".join(head) + " |", "|" + "---|"*len(head)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return "\n".join(lines) + "\n"
+
+
+def finish(page, text, folder, figures, summary, failures):
+    """Writes the page and its figures, prints the summary and failures, and gives the exit code."""
+    write(page, text)
+    (Path(folder) / "figures.json").write_text(json.dumps(figures, indent=1))
+    for line in summary:
+        print(line)
+    print(f"{len(failures)} failures" + "".join(f"\n  {line}" for line in failures))
+    return 1 if failures else 0
+
+
+def run_record(record_name, main):
+    """Runs a record's main, so that an unusable run stops it with one line and exit code 1."""
+    try:
+        sys.exit(main())
+    except RecordError as error:
+        print(f"{record_name} record failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def runs_with_models(run_name):
+    """Arguments RUN MODELS PAGE of a record beside the model bench, both runs, and their failed exits."""
+    import argparse
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run")
+    parser.add_argument("models")
+    parser.add_argument("page")
+    args = parser.parse_args()
+    run, models = Run(args.run), Run(args.models)
+    failures = [f"signoff sim exited with {each.status} in {name}"
+                for name, each in ((run_name, run), ("the model bench run", models)) if each.status != 0]
+    return args, run, models, failures

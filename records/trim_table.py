@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Writes doc/trim-table.md from `make trim-table`: the model's cutoff at every code, and the RC sweep."""
 import argparse
-import json
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import model_record
 from measure import NOMINAL_HZ, RecordError, need, read_figures, trim_walk
-from page import Run, failure_section, limits, table, within, write
+from page import Run, failure_section, limits, table, within, finish, run_record
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 ENDS = {"tt_cold_low": "-40 C, 1.62 V", "tt_cold_high": "-40 C, 1.98 V",
@@ -253,21 +251,12 @@ def main():
             failure_section(failures),
             "![Cutoff against code](plots/trim_codes.png)\n",
             "![RC sweep](plots/rc_sweep.png)\n"]
-    write(args.page, "\n".join(text))
     figures = {"tables": tables, "searched": searched, "rc": {"low": low, "high": high},
                "dies": [{"scale": die["scale"], "code": die["code"], "trim": die["errors"][die["code"]],
                          "ends": {end: die[end] for end in ENDS}, "worst": die["worst"]} for die in dies]}
-    (run.folder / "figures.json").write_text(json.dumps(figures))
-
-    print(f"RC_SCALE {low:.4f} to {high:.4f}, {len(dies)} dies, {len(sides)} code boundaries")
-    print(summary)
-    print(f"{len(failures)} failures" + "".join(f"\n  {line}" for line in failures))
-    return 1 if failures else 0
+    lines = [f"RC_SCALE {low:.4f} to {high:.4f}, {len(dies)} dies, {len(sides)} code boundaries", summary]
+    return finish(args.page, "\n".join(text), run.folder, figures, lines, failures)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RecordError as error:
-        print(f"trim-table record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_record("trim-table", main)

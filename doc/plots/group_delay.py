@@ -11,7 +11,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 import png  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 
 
 def main():
@@ -35,10 +34,7 @@ def main():
     panels[0].set_ylabel("group delay (ns)")
     panels[0].legend(loc="upper left")
     figure.suptitle("ROSBIQ group delay at tt")
-    figure.tight_layout()
-    out = ROOT / "doc" / "plots" / "group_delay_tt.png"
-    png.save(figure, out)
-    print(out)
+    png.finish(figure, "group_delay_tt.png")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 import png  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 
 
 def main():
@@ -38,10 +37,7 @@ def main():
     axes.set_title("ROSBIQ two-tone IM3, 1.0 and 1.2 MHz, 5 MHz range")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, loc="upper left")
-    figure.tight_layout()
-    out = ROOT / "doc" / "plots" / "linearity.png"
-    png.save(figure, out)
-    print(out)
+    png.finish(figure, "linearity.png")
 
 
 if __name__ == "__main__":

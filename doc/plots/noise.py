@@ -10,7 +10,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 import png  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 FILES = ("noise_density_low.txt", "noise_density_high.txt")
 
 
@@ -49,11 +48,7 @@ def main():
     axes.set_ylabel("output noise (nV/sqrt(Hz))")
     axes.set_title(f"ROSBIQ, {sys.argv[2]}, {corner}, 5 MHz range, differential")
     axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    out = ROOT / "doc" / "plots" / f"noise_{corner}.png"
-    png.save(figure, out)
-    plt.close(figure)
-    print(out)
+    png.finish(figure, f"noise_{corner}.png")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 import png  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 RANGES = ((0, "5 MHz range", 5e6), (1, "2.5 MHz range", 2.5e6))
 
 
@@ -50,11 +49,7 @@ def main():
     axes.set_title(f"ROSBIQ, {sys.argv[2]}, {corner}, searched trim code")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left")
-    figure.tight_layout()
-    out = ROOT / "doc" / "plots" / f"response_{corner}.png"
-    png.save(figure, out)
-    plt.close(figure)
-    print(out)
+    png.finish(figure, f"response_{corner}.png")
 
     # Passband to the nominal cutoff, against the gain at the first point
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=90)
@@ -72,10 +67,7 @@ def main():
     axes.set_title(f"ROSBIQ passband, {sys.argv[2]}, {corner}")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower left")
-    figure.tight_layout()
-    out = ROOT / "doc" / "plots" / f"passband_{corner}.png"
-    png.save(figure, out)
-    print(out)
+    png.finish(figure, f"passband_{corner}.png")
 
 
 if __name__ == "__main__":

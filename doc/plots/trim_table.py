@@ -11,7 +11,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 import png  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 RANGES = (("0", "5 MHz range", 5.0), ("1", "2.5 MHz range", 2.5))
 
 
@@ -38,11 +37,7 @@ def main():
     panels[0].set_ylabel("-3 dB cutoff (MHz)")
     panels[1].legend(fontsize=6, loc="upper right")
     figure.suptitle("ROSBIQ model, cutoff at every code (band: nominal ±8%)")
-    figure.tight_layout()
-    out = ROOT / "doc" / "plots" / "trim_codes.png"
-    png.save(figure, out)
-    plt.close(figure)
-    print(out)
+    png.finish(figure, "trim_codes.png")
 
     # Worst trimmed error of each die at the ends against its RC product
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=90)
@@ -63,10 +58,7 @@ def main():
     axes.set_title("ROSBIQ model, RC sweep trimmed once at 27 C, tt transistors")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, loc="lower right")
-    figure.tight_layout()
-    out = ROOT / "doc" / "plots" / "rc_sweep.png"
-    png.save(figure, out)
-    print(out)
+    png.finish(figure, "rc_sweep.png")
 
 
 if __name__ == "__main__":
