@@ -3,7 +3,7 @@
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 JOBS    ?= $(shell nproc)
-BENCHES := function ac im3 noise supply stability startup model
+BENCHES := function ac im3 noise supply stability startup startup_late startup_slow startup_slow_late model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.deps
 GDS     := build/gds/rosbiq_biquad3.gds

@@ -1,0 +1,5 @@
+ROSBIQ start-up from dead outputs, 100 us vdd ramp, iref and vcm 5 us late
+.include cells.inc
+.param vdd_ramp=100u late=5u
+.include startup.inc
+.end
