@@ -34,6 +34,7 @@ layout: $(GDS)
 
 $(GDS): layout/*.py spice/sections.py
 	$(LAYOUT_PYTHON) layout/rosbiq_biquad3.py build/gds
+	$(LAYOUT_PYTHON) layout/decoder.py build/gds
 
 # Main job: every bench once at tt, with each one's CPU time and peak memory
 filter-tt: $(STAMP) $(GDS)

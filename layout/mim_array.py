@@ -14,6 +14,7 @@ LAYERS = {"met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44)
 LABEL = (69, 5)
 
 SIDE = sections.UNIT_SIDE
+RANGE_WIDTH = sections.RANGE_UNIT_WIDTH
 UNITS = sections.UNITS_PER_C
 LEAD_SIDE = sections.mim_side(sections.LEAD[3] * 1e-12)
 
@@ -88,12 +89,13 @@ class Drawing:
     # The top plate is a 1 um met4 strap over two via3 rows, not a full sheet. Magic
     # counts met4 over met3 as wiring even where capm shields it, and a full sheet
     # would add about 130 fF to every unit in the extracted netlist.
-    def capacitor(self, x, y, side, strap):
-        self.box("capm", x, y, x + side, y + side)
-        self.box("met3", x - ENCLOSURE, y - ENCLOSURE, x + side + ENCLOSURE, y + side + ENCLOSURE)
-        self.box("met4", x + TOP_INSET, strap - STRAP / 2, x + side - TOP_INSET, strap + STRAP / 2)
-        count = int(side - 1.0) + 1
-        offset = (side - (count - 1)) / 2
+    def capacitor(self, x, y, side, strap, width=None):
+        width = width or side
+        self.box("capm", x, y, x + width, y + side)
+        self.box("met3", x - ENCLOSURE, y - ENCLOSURE, x + width + ENCLOSURE, y + side + ENCLOSURE)
+        self.box("met4", x + TOP_INSET, strap - STRAP / 2, x + width - TOP_INSET, strap + STRAP / 2)
+        count = int(width - 1.0) + 1
+        offset = (width - (count - 1)) / 2
         for i in range(count):
             self.cut("via3", x + offset + i, strap - 0.2)
             self.cut("via3", x + offset + i, strap + 0.2)
@@ -112,8 +114,12 @@ def draw(layout):
     assert UNITS % 2 == 0, "each column holds half of a capacitor's units"
 
     # Floorplan
+    # The range capacitors' units are wider than the others, so their columns are too
     pitch = SIDE + GAP
-    columns = [ENCLOSURE + k * (SIDE + CHANNEL) for k in range(len(PAIRS) + 1)]
+    widths = [SIDE] + [RANGE_WIDTH if name.startswith("CR") else SIDE for name, _, _ in PAIRS]
+    columns = [ENCLOSURE]
+    for width_k in widths[:-1]:
+        columns.append(columns[-1] + width_k + CHANNEL)
     width = 2 * (columns[-1] + SIDE + GAP / 2)
     stack = [BUS_BOTTOM + BUS_WIRE / 2 + k * BUS_PITCH for k in range(len(STACK))]
     bus_y = {net: y for net, y in zip(STACK, stack) if net != "vss"}
@@ -145,7 +151,7 @@ def draw(layout):
             for r, y in enumerate(rows):
                 top, bottom = first if r in first_rows else second
                 strap = y + SIDE / 2 + 1.5
-                drawing.capacitor(x, y, SIDE, strap)
+                drawing.capacitor(x, y, SIDE, strap, widths[k + 1])
 
                 tab = y + SIDE / 2 - 1.5
                 bottom_x = bottom_track[bottom]
