@@ -300,29 +300,29 @@ XCLp outp sum_p sky130_fd_pr__cap_mim_m3_1 w=23.29 l=23.29 $ 1.1 pF, AC fit of Q
 XCLn outn sum_n sky130_fd_pr__cap_mim_m3_1 w=23.29 l=23.29 $ 1.1 pF
 
 * wire loads
-Cwire_sum_p sum_p vss 834f
-Cwire_sum_n sum_n vss 865f
-Cwire_int_p int_p vss 678f
-Cwire_int_n int_n vss 648f
-Cwire_band_p band_p vss 648f
-Cwire_band_n band_n vss 623f
-Cwire_low_p outp vss 672f
-Cwire_low_n outn vss 703f
-Cwire_en0 en0 vss 150f
-Cwire_en1 en1 vss 150f
-Cwire_en2 en2 vss 150f
-Cwire_en3 en3 vss 150f
-Cwire_en4 en4 vss 150f
-Cwire_en5 en5 vss 150f
-Cwire_en6 en6 vss 150f
-Cwire_en0_b en0_b vss 150f
-Cwire_en1_b en1_b vss 150f
-Cwire_en2_b en2_b vss 150f
-Cwire_en3_b en3_b vss 150f
-Cwire_en4_b en4_b vss 150f
-Cwire_en5_b en5_b vss 150f
-Cwire_en6_b en6_b vss 150f
-Cwire_range range vss 326f
-Cwire_range_b range_b vss 266f
+Cwire_sum_p sum_p vss 924f
+Cwire_sum_n sum_n vss 926f
+Cwire_int_p int_p vss 700f
+Cwire_int_n int_n vss 668f
+Cwire_band_p band_p vss 681f
+Cwire_band_n band_n vss 656f
+Cwire_low_p outp vss 731f
+Cwire_low_n outn vss 737f
+Cwire_en0 en0 vss 127f
+Cwire_en1 en1 vss 140f
+Cwire_en2 en2 vss 137f
+Cwire_en3 en3 vss 134f
+Cwire_en4 en4 vss 133f
+Cwire_en5 en5 vss 129f
+Cwire_en6 en6 vss 129f
+Cwire_en0_b en0_b vss 140f
+Cwire_en1_b en1_b vss 137f
+Cwire_en2_b en2_b vss 134f
+Cwire_en3_b en3_b vss 132f
+Cwire_en4_b en4_b vss 130f
+Cwire_en5_b en5_b vss 127f
+Cwire_en6_b en6_b vss 108f
+Cwire_range range vss 411f
+Cwire_range_b range_b vss 315f
 
 .ends rosbiq_biquad1

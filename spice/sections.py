@@ -66,10 +66,11 @@ RANGE_RATIO = 1.018
 OPAMP_WIRES = [("tail", 130), ("cmtail", 133), ("cmsense", 250), ("cmload", 66), ("cmd", 34), ("scm", 31),
                ("sld1p", 34), ("sld1n", 32), ("st1p", 105), ("st1n", 105), ("pload", 99), ("nbias", 102),
                ("zp", 99), ("zn", 94)]
-SECTION_WIRES = [("sum_p", 834), ("sum_n", 865), ("int_p", 678), ("int_n", 648), ("band_p", 648),
-                 ("band_n", 623), ("low_p", 672), ("low_n", 703)]
-SECTION_WIRES += [(f"en{k}", 150) for k in range(7)] + [(f"en{k}_b", 150) for k in range(7)]
-SECTION_WIRES += [("range", 326), ("range_b", 266)]
+SECTION_WIRES = [("sum_p", 924), ("sum_n", 926), ("int_p", 700), ("int_n", 668), ("band_p", 681),
+                 ("band_n", 656), ("low_p", 731), ("low_n", 737),
+                 ("en0", 127), ("en1", 140), ("en2", 137), ("en3", 134), ("en4", 133), ("en5", 129), ("en6", 129),
+                 ("en0_b", 140), ("en1_b", 137), ("en2_b", 134), ("en3_b", 132), ("en4_b", 130), ("en5_b", 127),
+                 ("en6_b", 108), ("range", 411), ("range_b", 315)]
 
 
 def fmt(x):
