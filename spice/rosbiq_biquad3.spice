@@ -10,279 +10,255 @@ XOA2 int_p int_n low_p low_n vcm ibias2 vdd vss rosbiq_opamp
 * thermometer decoder and range inverter
 XDEC trim2 trim1 trim0 range en0 en1 en2 en3 en4 en5 en6 en0_b en1_b en2_b en3_b en4_b en5_b en6_b range_b vdd vss rosbiq_decoder
 
-* Each trimmed resistor is a main leg of 0.7833 of the nominal conductance and
-* branches 0 to 6 of 0.0870, 0.0811, 0.0756, 0.0705, 0.0657, 0.0612, 0.0571, each switched by one
+* Each trimmed resistor is a main leg of 0.7896 of the nominal conductance and
+* branches 0 to 6 of 0.0826, 0.0773, 0.0722, 0.0675, 0.0631, 0.0590, 0.0551, each switched by one
 * transmission gate (20 um nfet on en, 5 um pfet on en_b). Code c turns
-* branches 0 to c - 1 off, so the levels step by 7.29% of resistance. Each branch is
+* branches 0 to c - 1 off, so the levels step by 6.98% of resistance. Each branch is
 * shortened by its switch's tt on-resistance.
-* Segments are at most 60 um, as the array draws them, and each one's
+* Segments are at most 75 um, as the array draws them, and each one's
 * head (278 ohm at 1.41 um, 392 ohm at 0.69 um) is counted, since LVS
 * compares only the summed length.
 
 * R1, 2669 ohm nominal, equal to R for unity gain
-XR1p_1 inp sum_n vss sky130_fd_pr__res_high_po w=1.41 l=13.59 $ main leg, 1 x 13.59 um for 3407 ohm
-XR1p0_1 inp r1p0_1 vss sky130_fd_pr__res_high_po_0p69 l=30.27 $ branch 0, 2 x 30.27 um for 30543 ohm
-XR1p0_2 r1p0_1 r1p0 vss sky130_fd_pr__res_high_po_0p69 l=30.27
-XMs1p0n r1p0 en0 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.8% of the branch at ss, 1.62 V, -40 C
+XR1p_1 inp sum_n vss sky130_fd_pr__res_high_po w=1.41 l=13.47 $ main leg, 1 x 13.47 um for 3380 ohm
+XR1p0_1 inp r1p0 vss sky130_fd_pr__res_high_po_0p69 l=64.65 $ branch 0, 1 x 64.65 um for 32175 ohm
+XMs1p0n r1p0 en0 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
 XMs1p0p r1p0 en0_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1p1_1 inp r1p1_1 vss sky130_fd_pr__res_high_po_0p69 l=32.54 $ branch 1, 2 x 32.54 um for 32777 ohm
-XR1p1_2 r1p1_1 r1p1 vss sky130_fd_pr__res_high_po_0p69 l=32.54
-XMs1p1n r1p1 en1 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
+XR1p1_1 inp r1p1 vss sky130_fd_pr__res_high_po_0p69 l=69.24 $ branch 1, 1 x 69.24 um for 34429 ohm
+XMs1p1n r1p1 en1 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4% of the branch at ss, 1.62 V, -40 C
 XMs1p1p r1p1 en1_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1p2_1 inp r1p2_1 vss sky130_fd_pr__res_high_po_0p69 l=34.98 $ branch 2, 2 x 34.98 um for 35174 ohm
-XR1p2_2 r1p2_1 r1p2 vss sky130_fd_pr__res_high_po_0p69 l=34.98
-XMs1p2n r1p2 en2 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.3% of the branch at ss, 1.62 V, -40 C
+XR1p2_1 inp r1p2 vss sky130_fd_pr__res_high_po_0p69 l=74.14 $ branch 2, 1 x 74.14 um for 36841 ohm
+XMs1p2n r1p2 en2 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.2% of the branch at ss, 1.62 V, -40 C
 XMs1p2p r1p2 en2_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1p3_1 inp r1p3_1 vss sky130_fd_pr__res_high_po_0p69 l=37.59 $ branch 3, 2 x 37.59 um for 37745 ohm
-XR1p3_2 r1p3_1 r1p3 vss sky130_fd_pr__res_high_po_0p69 l=37.59
-XMs1p3n r1p3 en3 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.1% of the branch at ss, 1.62 V, -40 C
+XR1p3_1 inp r1p3_1 vss sky130_fd_pr__res_high_po_0p69 l=39.3 $ branch 3, 2 x 39.30 um for 39421 ohm
+XR1p3_2 r1p3_1 r1p3 vss sky130_fd_pr__res_high_po_0p69 l=39.3
+XMs1p3n r1p3 en3 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.0% of the branch at ss, 1.62 V, -40 C
 XMs1p3p r1p3 en3_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1p4_1 inp r1p4_1 vss sky130_fd_pr__res_high_po_0p69 l=40.4 $ branch 4, 2 x 40.40 um for 40504 ohm
-XR1p4_2 r1p4_1 r1p4 vss sky130_fd_pr__res_high_po_0p69 l=40.4
-XMs1p4n r1p4 en4 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9% of the branch at ss, 1.62 V, -40 C
+XR1p4_1 inp r1p4_1 vss sky130_fd_pr__res_high_po_0p69 l=42.11 $ branch 4, 2 x 42.11 um for 42182 ohm
+XR1p4_2 r1p4_1 r1p4 vss sky130_fd_pr__res_high_po_0p69 l=42.11
+XMs1p4n r1p4 en4 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8% of the branch at ss, 1.62 V, -40 C
 XMs1p4p r1p4 en4_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1p5_1 inp r1p5_1 vss sky130_fd_pr__res_high_po_0p69 l=43.41 $ branch 5, 2 x 43.41 um for 43464 ohm
-XR1p5_2 r1p5_1 r1p5 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XMs1p5n r1p5 en5 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7% of the branch at ss, 1.62 V, -40 C
+XR1p5_1 inp r1p5_1 vss sky130_fd_pr__res_high_po_0p69 l=45.11 $ branch 5, 2 x 45.11 um for 45135 ohm
+XR1p5_2 r1p5_1 r1p5 vss sky130_fd_pr__res_high_po_0p69 l=45.11
+XMs1p5n r1p5 en5 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.6% of the branch at ss, 1.62 V, -40 C
 XMs1p5p r1p5 en5_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1p6_1 inp r1p6_1 vss sky130_fd_pr__res_high_po_0p69 l=46.64 $ branch 6, 2 x 46.64 um for 46640 ohm
-XR1p6_2 r1p6_1 r1p6 vss sky130_fd_pr__res_high_po_0p69 l=46.64
-XMs1p6n r1p6 en6 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5% of the branch at ss, 1.62 V, -40 C
+XR1p6_1 inp r1p6_1 vss sky130_fd_pr__res_high_po_0p69 l=48.32 $ branch 6, 2 x 48.32 um for 48294 ohm
+XR1p6_2 r1p6_1 r1p6 vss sky130_fd_pr__res_high_po_0p69 l=48.32
+XMs1p6n r1p6 en6 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4% of the branch at ss, 1.62 V, -40 C
 XMs1p6p r1p6 en6_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1n_1 inn sum_p vss sky130_fd_pr__res_high_po w=1.41 l=13.59 $ main leg, 1 x 13.59 um for 3407 ohm
-XR1n0_1 inn r1n0_1 vss sky130_fd_pr__res_high_po_0p69 l=30.27 $ branch 0, 2 x 30.27 um for 30543 ohm
-XR1n0_2 r1n0_1 r1n0 vss sky130_fd_pr__res_high_po_0p69 l=30.27
-XMs1n0n r1n0 en0 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.8% of the branch at ss, 1.62 V, -40 C
+XR1n_1 inn sum_p vss sky130_fd_pr__res_high_po w=1.41 l=13.47 $ main leg, 1 x 13.47 um for 3380 ohm
+XR1n0_1 inn r1n0 vss sky130_fd_pr__res_high_po_0p69 l=64.65 $ branch 0, 1 x 64.65 um for 32175 ohm
+XMs1n0n r1n0 en0 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
 XMs1n0p r1n0 en0_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1n1_1 inn r1n1_1 vss sky130_fd_pr__res_high_po_0p69 l=32.54 $ branch 1, 2 x 32.54 um for 32777 ohm
-XR1n1_2 r1n1_1 r1n1 vss sky130_fd_pr__res_high_po_0p69 l=32.54
-XMs1n1n r1n1 en1 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
+XR1n1_1 inn r1n1 vss sky130_fd_pr__res_high_po_0p69 l=69.24 $ branch 1, 1 x 69.24 um for 34429 ohm
+XMs1n1n r1n1 en1 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4% of the branch at ss, 1.62 V, -40 C
 XMs1n1p r1n1 en1_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1n2_1 inn r1n2_1 vss sky130_fd_pr__res_high_po_0p69 l=34.98 $ branch 2, 2 x 34.98 um for 35174 ohm
-XR1n2_2 r1n2_1 r1n2 vss sky130_fd_pr__res_high_po_0p69 l=34.98
-XMs1n2n r1n2 en2 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.3% of the branch at ss, 1.62 V, -40 C
+XR1n2_1 inn r1n2 vss sky130_fd_pr__res_high_po_0p69 l=74.14 $ branch 2, 1 x 74.14 um for 36841 ohm
+XMs1n2n r1n2 en2 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.2% of the branch at ss, 1.62 V, -40 C
 XMs1n2p r1n2 en2_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1n3_1 inn r1n3_1 vss sky130_fd_pr__res_high_po_0p69 l=37.59 $ branch 3, 2 x 37.59 um for 37745 ohm
-XR1n3_2 r1n3_1 r1n3 vss sky130_fd_pr__res_high_po_0p69 l=37.59
-XMs1n3n r1n3 en3 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.1% of the branch at ss, 1.62 V, -40 C
+XR1n3_1 inn r1n3_1 vss sky130_fd_pr__res_high_po_0p69 l=39.3 $ branch 3, 2 x 39.30 um for 39421 ohm
+XR1n3_2 r1n3_1 r1n3 vss sky130_fd_pr__res_high_po_0p69 l=39.3
+XMs1n3n r1n3 en3 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.0% of the branch at ss, 1.62 V, -40 C
 XMs1n3p r1n3 en3_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1n4_1 inn r1n4_1 vss sky130_fd_pr__res_high_po_0p69 l=40.4 $ branch 4, 2 x 40.40 um for 40504 ohm
-XR1n4_2 r1n4_1 r1n4 vss sky130_fd_pr__res_high_po_0p69 l=40.4
-XMs1n4n r1n4 en4 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9% of the branch at ss, 1.62 V, -40 C
+XR1n4_1 inn r1n4_1 vss sky130_fd_pr__res_high_po_0p69 l=42.11 $ branch 4, 2 x 42.11 um for 42182 ohm
+XR1n4_2 r1n4_1 r1n4 vss sky130_fd_pr__res_high_po_0p69 l=42.11
+XMs1n4n r1n4 en4 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8% of the branch at ss, 1.62 V, -40 C
 XMs1n4p r1n4 en4_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1n5_1 inn r1n5_1 vss sky130_fd_pr__res_high_po_0p69 l=43.41 $ branch 5, 2 x 43.41 um for 43464 ohm
-XR1n5_2 r1n5_1 r1n5 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XMs1n5n r1n5 en5 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7% of the branch at ss, 1.62 V, -40 C
+XR1n5_1 inn r1n5_1 vss sky130_fd_pr__res_high_po_0p69 l=45.11 $ branch 5, 2 x 45.11 um for 45135 ohm
+XR1n5_2 r1n5_1 r1n5 vss sky130_fd_pr__res_high_po_0p69 l=45.11
+XMs1n5n r1n5 en5 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.6% of the branch at ss, 1.62 V, -40 C
 XMs1n5p r1n5 en5_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1n6_1 inn r1n6_1 vss sky130_fd_pr__res_high_po_0p69 l=46.64 $ branch 6, 2 x 46.64 um for 46640 ohm
-XR1n6_2 r1n6_1 r1n6 vss sky130_fd_pr__res_high_po_0p69 l=46.64
-XMs1n6n r1n6 en6 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5% of the branch at ss, 1.62 V, -40 C
+XR1n6_1 inn r1n6_1 vss sky130_fd_pr__res_high_po_0p69 l=48.32 $ branch 6, 2 x 48.32 um for 48294 ohm
+XR1n6_2 r1n6_1 r1n6 vss sky130_fd_pr__res_high_po_0p69 l=48.32
+XMs1n6n r1n6 en6 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4% of the branch at ss, 1.62 V, -40 C
 XMs1n6p r1n6 en6_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * RQ, 7016 ohm nominal, sets Q
-XRQp_1 band_p sum_n vss sky130_fd_pr__res_high_po w=1.41 l=37.69 $ main leg, 1 x 37.69 um for 8957 ohm
-XRQp0_1 band_p rqp0_1 vss sky130_fd_pr__res_high_po_0p69 l=53.78 $ branch 0, 3 x 53.78 um for 80487 ohm
-XRQp0_2 rqp0_1 rqp0_2 vss sky130_fd_pr__res_high_po_0p69 l=53.78
-XRQp0_3 rqp0_2 rqp0 vss sky130_fd_pr__res_high_po_0p69 l=53.78
-XMsQp0n rqp0 en0 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.5% of the branch at ss, 1.62 V, -40 C
+XRQp_1 band_p sum_n vss sky130_fd_pr__res_high_po w=1.41 l=37.37 $ main leg, 1 x 37.37 um for 8886 ohm
+XRQp0_1 band_p rqp0_1 vss sky130_fd_pr__res_high_po_0p69 l=56.69 $ branch 0, 3 x 56.69 um for 84778 ohm
+XRQp0_2 rqp0_1 rqp0_2 vss sky130_fd_pr__res_high_po_0p69 l=56.69
+XRQp0_3 rqp0_2 rqp0 vss sky130_fd_pr__res_high_po_0p69 l=56.69
+XMsQp0n rqp0 en0 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4% of the branch at ss, 1.62 V, -40 C
 XMsQp0p rqp0 en0_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQp1_1 band_p rqp1_1 vss sky130_fd_pr__res_high_po_0p69 l=57.76 $ branch 1, 3 x 57.76 um for 86360 ohm
-XRQp1_2 rqp1_1 rqp1_2 vss sky130_fd_pr__res_high_po_0p69 l=57.76
-XRQp1_3 rqp1_2 rqp1 vss sky130_fd_pr__res_high_po_0p69 l=57.76
-XMsQp1n rqp1 en1 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4% of the branch at ss, 1.62 V, -40 C
+XRQp1_1 band_p rqp1_1 vss sky130_fd_pr__res_high_po_0p69 l=60.71 $ branch 1, 3 x 60.71 um for 90705 ohm
+XRQp1_2 rqp1_1 rqp1_2 vss sky130_fd_pr__res_high_po_0p69 l=60.71
+XRQp1_3 rqp1_2 rqp1 vss sky130_fd_pr__res_high_po_0p69 l=60.71
+XMsQp1n rqp1 en1 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.3% of the branch at ss, 1.62 V, -40 C
 XMsQp1p rqp1 en1_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQp2_1 band_p rqp2_1 vss sky130_fd_pr__res_high_po_0p69 l=46.33 $ branch 2, 4 x 46.33 um for 92662 ohm
-XRQp2_2 rqp2_1 rqp2_2 vss sky130_fd_pr__res_high_po_0p69 l=46.33
-XRQp2_3 rqp2_2 rqp2_3 vss sky130_fd_pr__res_high_po_0p69 l=46.33
-XRQp2_4 rqp2_3 rqp2 vss sky130_fd_pr__res_high_po_0p69 l=46.33
-XMsQp2n rqp2 en2 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.3% of the branch at ss, 1.62 V, -40 C
+XRQp2_1 band_p rqp2_1 vss sky130_fd_pr__res_high_po_0p69 l=65.01 $ branch 2, 3 x 65.01 um for 97046 ohm
+XRQp2_2 rqp2_1 rqp2_2 vss sky130_fd_pr__res_high_po_0p69 l=65.01
+XRQp2_3 rqp2_2 rqp2 vss sky130_fd_pr__res_high_po_0p69 l=65.01
+XMsQp2n rqp2 en2 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.2% of the branch at ss, 1.62 V, -40 C
 XMsQp2p rqp2 en2_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQp3_1 band_p rqp3_1 vss sky130_fd_pr__res_high_po_0p69 l=49.76 $ branch 3, 4 x 49.76 um for 99422 ohm
-XRQp3_2 rqp3_1 rqp3_2 vss sky130_fd_pr__res_high_po_0p69 l=49.76
-XRQp3_3 rqp3_2 rqp3_3 vss sky130_fd_pr__res_high_po_0p69 l=49.76
-XRQp3_4 rqp3_3 rqp3 vss sky130_fd_pr__res_high_po_0p69 l=49.76
-XMsQp3n rqp3 en3 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.2% of the branch at ss, 1.62 V, -40 C
+XRQp3_1 band_p rqp3_1 vss sky130_fd_pr__res_high_po_0p69 l=69.61 $ branch 3, 3 x 69.61 um for 103829 ohm
+XRQp3_2 rqp3_1 rqp3_2 vss sky130_fd_pr__res_high_po_0p69 l=69.61
+XRQp3_3 rqp3_2 rqp3 vss sky130_fd_pr__res_high_po_0p69 l=69.61
+XMsQp3n rqp3 en3 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.1% of the branch at ss, 1.62 V, -40 C
 XMsQp3p rqp3 en3_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQp4_1 band_p rqp4_1 vss sky130_fd_pr__res_high_po_0p69 l=53.45 $ branch 4, 4 x 53.45 um for 106676 ohm
-XRQp4_2 rqp4_1 rqp4_2 vss sky130_fd_pr__res_high_po_0p69 l=53.45
-XRQp4_3 rqp4_2 rqp4_3 vss sky130_fd_pr__res_high_po_0p69 l=53.45
-XRQp4_4 rqp4_3 rqp4 vss sky130_fd_pr__res_high_po_0p69 l=53.45
+XRQp4_1 band_p rqp4_1 vss sky130_fd_pr__res_high_po_0p69 l=55.7 $ branch 4, 4 x 55.70 um for 111087 ohm
+XRQp4_2 rqp4_1 rqp4_2 vss sky130_fd_pr__res_high_po_0p69 l=55.7
+XRQp4_3 rqp4_2 rqp4_3 vss sky130_fd_pr__res_high_po_0p69 l=55.7
+XRQp4_4 rqp4_3 rqp4 vss sky130_fd_pr__res_high_po_0p69 l=55.7
 XMsQp4n rqp4 en4 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.1% of the branch at ss, 1.62 V, -40 C
 XMsQp4p rqp4 en4_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQp5_1 band_p rqp5_1 vss sky130_fd_pr__res_high_po_0p69 l=57.41 $ branch 5, 4 x 57.41 um for 114457 ohm
-XRQp5_2 rqp5_1 rqp5_2 vss sky130_fd_pr__res_high_po_0p69 l=57.41
-XRQp5_3 rqp5_2 rqp5_3 vss sky130_fd_pr__res_high_po_0p69 l=57.41
-XRQp5_4 rqp5_3 rqp5 vss sky130_fd_pr__res_high_po_0p69 l=57.41
+XRQp5_1 band_p rqp5_1 vss sky130_fd_pr__res_high_po_0p69 l=59.64 $ branch 5, 4 x 59.64 um for 118850 ohm
+XRQp5_2 rqp5_1 rqp5_2 vss sky130_fd_pr__res_high_po_0p69 l=59.64
+XRQp5_3 rqp5_2 rqp5_3 vss sky130_fd_pr__res_high_po_0p69 l=59.64
+XRQp5_4 rqp5_3 rqp5 vss sky130_fd_pr__res_high_po_0p69 l=59.64
 XMsQp5n rqp5 en5 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.0% of the branch at ss, 1.62 V, -40 C
 XMsQp5p rqp5 en5_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQp6_1 band_p rqp6_1 vss sky130_fd_pr__res_high_po_0p69 l=49.16 $ branch 6, 5 x 49.16 um for 122806 ohm
-XRQp6_2 rqp6_1 rqp6_2 vss sky130_fd_pr__res_high_po_0p69 l=49.16
-XRQp6_3 rqp6_2 rqp6_3 vss sky130_fd_pr__res_high_po_0p69 l=49.16
-XRQp6_4 rqp6_3 rqp6_4 vss sky130_fd_pr__res_high_po_0p69 l=49.16
-XRQp6_5 rqp6_4 rqp6 vss sky130_fd_pr__res_high_po_0p69 l=49.16
-XMsQp6n rqp6 en6 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.0% of the branch at ss, 1.62 V, -40 C
+XRQp6_1 band_p rqp6_1 vss sky130_fd_pr__res_high_po_0p69 l=63.87 $ branch 6, 4 x 63.87 um for 127156 ohm
+XRQp6_2 rqp6_1 rqp6_2 vss sky130_fd_pr__res_high_po_0p69 l=63.87
+XRQp6_3 rqp6_2 rqp6_3 vss sky130_fd_pr__res_high_po_0p69 l=63.87
+XRQp6_4 rqp6_3 rqp6 vss sky130_fd_pr__res_high_po_0p69 l=63.87
+XMsQp6n rqp6 en6 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.9% of the branch at ss, 1.62 V, -40 C
 XMsQp6p rqp6 en6_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQn_1 band_n sum_p vss sky130_fd_pr__res_high_po w=1.41 l=37.69 $ main leg, 1 x 37.69 um for 8957 ohm
-XRQn0_1 band_n rqn0_1 vss sky130_fd_pr__res_high_po_0p69 l=53.78 $ branch 0, 3 x 53.78 um for 80487 ohm
-XRQn0_2 rqn0_1 rqn0_2 vss sky130_fd_pr__res_high_po_0p69 l=53.78
-XRQn0_3 rqn0_2 rqn0 vss sky130_fd_pr__res_high_po_0p69 l=53.78
-XMsQn0n rqn0 en0 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.5% of the branch at ss, 1.62 V, -40 C
+XRQn_1 band_n sum_p vss sky130_fd_pr__res_high_po w=1.41 l=37.37 $ main leg, 1 x 37.37 um for 8886 ohm
+XRQn0_1 band_n rqn0_1 vss sky130_fd_pr__res_high_po_0p69 l=56.69 $ branch 0, 3 x 56.69 um for 84778 ohm
+XRQn0_2 rqn0_1 rqn0_2 vss sky130_fd_pr__res_high_po_0p69 l=56.69
+XRQn0_3 rqn0_2 rqn0 vss sky130_fd_pr__res_high_po_0p69 l=56.69
+XMsQn0n rqn0 en0 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4% of the branch at ss, 1.62 V, -40 C
 XMsQn0p rqn0 en0_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQn1_1 band_n rqn1_1 vss sky130_fd_pr__res_high_po_0p69 l=57.76 $ branch 1, 3 x 57.76 um for 86360 ohm
-XRQn1_2 rqn1_1 rqn1_2 vss sky130_fd_pr__res_high_po_0p69 l=57.76
-XRQn1_3 rqn1_2 rqn1 vss sky130_fd_pr__res_high_po_0p69 l=57.76
-XMsQn1n rqn1 en1 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4% of the branch at ss, 1.62 V, -40 C
+XRQn1_1 band_n rqn1_1 vss sky130_fd_pr__res_high_po_0p69 l=60.71 $ branch 1, 3 x 60.71 um for 90705 ohm
+XRQn1_2 rqn1_1 rqn1_2 vss sky130_fd_pr__res_high_po_0p69 l=60.71
+XRQn1_3 rqn1_2 rqn1 vss sky130_fd_pr__res_high_po_0p69 l=60.71
+XMsQn1n rqn1 en1 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.3% of the branch at ss, 1.62 V, -40 C
 XMsQn1p rqn1 en1_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQn2_1 band_n rqn2_1 vss sky130_fd_pr__res_high_po_0p69 l=46.33 $ branch 2, 4 x 46.33 um for 92662 ohm
-XRQn2_2 rqn2_1 rqn2_2 vss sky130_fd_pr__res_high_po_0p69 l=46.33
-XRQn2_3 rqn2_2 rqn2_3 vss sky130_fd_pr__res_high_po_0p69 l=46.33
-XRQn2_4 rqn2_3 rqn2 vss sky130_fd_pr__res_high_po_0p69 l=46.33
-XMsQn2n rqn2 en2 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.3% of the branch at ss, 1.62 V, -40 C
+XRQn2_1 band_n rqn2_1 vss sky130_fd_pr__res_high_po_0p69 l=65.01 $ branch 2, 3 x 65.01 um for 97046 ohm
+XRQn2_2 rqn2_1 rqn2_2 vss sky130_fd_pr__res_high_po_0p69 l=65.01
+XRQn2_3 rqn2_2 rqn2 vss sky130_fd_pr__res_high_po_0p69 l=65.01
+XMsQn2n rqn2 en2 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.2% of the branch at ss, 1.62 V, -40 C
 XMsQn2p rqn2 en2_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQn3_1 band_n rqn3_1 vss sky130_fd_pr__res_high_po_0p69 l=49.76 $ branch 3, 4 x 49.76 um for 99422 ohm
-XRQn3_2 rqn3_1 rqn3_2 vss sky130_fd_pr__res_high_po_0p69 l=49.76
-XRQn3_3 rqn3_2 rqn3_3 vss sky130_fd_pr__res_high_po_0p69 l=49.76
-XRQn3_4 rqn3_3 rqn3 vss sky130_fd_pr__res_high_po_0p69 l=49.76
-XMsQn3n rqn3 en3 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.2% of the branch at ss, 1.62 V, -40 C
+XRQn3_1 band_n rqn3_1 vss sky130_fd_pr__res_high_po_0p69 l=69.61 $ branch 3, 3 x 69.61 um for 103829 ohm
+XRQn3_2 rqn3_1 rqn3_2 vss sky130_fd_pr__res_high_po_0p69 l=69.61
+XRQn3_3 rqn3_2 rqn3 vss sky130_fd_pr__res_high_po_0p69 l=69.61
+XMsQn3n rqn3 en3 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.1% of the branch at ss, 1.62 V, -40 C
 XMsQn3p rqn3 en3_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQn4_1 band_n rqn4_1 vss sky130_fd_pr__res_high_po_0p69 l=53.45 $ branch 4, 4 x 53.45 um for 106676 ohm
-XRQn4_2 rqn4_1 rqn4_2 vss sky130_fd_pr__res_high_po_0p69 l=53.45
-XRQn4_3 rqn4_2 rqn4_3 vss sky130_fd_pr__res_high_po_0p69 l=53.45
-XRQn4_4 rqn4_3 rqn4 vss sky130_fd_pr__res_high_po_0p69 l=53.45
+XRQn4_1 band_n rqn4_1 vss sky130_fd_pr__res_high_po_0p69 l=55.7 $ branch 4, 4 x 55.70 um for 111087 ohm
+XRQn4_2 rqn4_1 rqn4_2 vss sky130_fd_pr__res_high_po_0p69 l=55.7
+XRQn4_3 rqn4_2 rqn4_3 vss sky130_fd_pr__res_high_po_0p69 l=55.7
+XRQn4_4 rqn4_3 rqn4 vss sky130_fd_pr__res_high_po_0p69 l=55.7
 XMsQn4n rqn4 en4 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.1% of the branch at ss, 1.62 V, -40 C
 XMsQn4p rqn4 en4_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQn5_1 band_n rqn5_1 vss sky130_fd_pr__res_high_po_0p69 l=57.41 $ branch 5, 4 x 57.41 um for 114457 ohm
-XRQn5_2 rqn5_1 rqn5_2 vss sky130_fd_pr__res_high_po_0p69 l=57.41
-XRQn5_3 rqn5_2 rqn5_3 vss sky130_fd_pr__res_high_po_0p69 l=57.41
-XRQn5_4 rqn5_3 rqn5 vss sky130_fd_pr__res_high_po_0p69 l=57.41
+XRQn5_1 band_n rqn5_1 vss sky130_fd_pr__res_high_po_0p69 l=59.64 $ branch 5, 4 x 59.64 um for 118850 ohm
+XRQn5_2 rqn5_1 rqn5_2 vss sky130_fd_pr__res_high_po_0p69 l=59.64
+XRQn5_3 rqn5_2 rqn5_3 vss sky130_fd_pr__res_high_po_0p69 l=59.64
+XRQn5_4 rqn5_3 rqn5 vss sky130_fd_pr__res_high_po_0p69 l=59.64
 XMsQn5n rqn5 en5 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.0% of the branch at ss, 1.62 V, -40 C
 XMsQn5p rqn5 en5_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRQn6_1 band_n rqn6_1 vss sky130_fd_pr__res_high_po_0p69 l=49.16 $ branch 6, 5 x 49.16 um for 122806 ohm
-XRQn6_2 rqn6_1 rqn6_2 vss sky130_fd_pr__res_high_po_0p69 l=49.16
-XRQn6_3 rqn6_2 rqn6_3 vss sky130_fd_pr__res_high_po_0p69 l=49.16
-XRQn6_4 rqn6_3 rqn6_4 vss sky130_fd_pr__res_high_po_0p69 l=49.16
-XRQn6_5 rqn6_4 rqn6 vss sky130_fd_pr__res_high_po_0p69 l=49.16
-XMsQn6n rqn6 en6 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.0% of the branch at ss, 1.62 V, -40 C
+XRQn6_1 band_n rqn6_1 vss sky130_fd_pr__res_high_po_0p69 l=63.87 $ branch 6, 4 x 63.87 um for 127156 ohm
+XRQn6_2 rqn6_1 rqn6_2 vss sky130_fd_pr__res_high_po_0p69 l=63.87
+XRQn6_3 rqn6_2 rqn6_3 vss sky130_fd_pr__res_high_po_0p69 l=63.87
+XRQn6_4 rqn6_3 rqn6 vss sky130_fd_pr__res_high_po_0p69 l=63.87
+XMsQn6n rqn6 en6 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.9% of the branch at ss, 1.62 V, -40 C
 XMsQn6p rqn6 en6_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * R2, 2669 ohm nominal, sets f0 with C
-XR2p_1 band_p int_n vss sky130_fd_pr__res_high_po w=1.41 l=13.59 $ main leg, 1 x 13.59 um for 3407 ohm
-XR2p0_1 band_p r2p0_1 vss sky130_fd_pr__res_high_po_0p69 l=30.27 $ branch 0, 2 x 30.27 um for 30543 ohm
-XR2p0_2 r2p0_1 r2p0 vss sky130_fd_pr__res_high_po_0p69 l=30.27
-XMs2p0n r2p0 en0 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.8% of the branch at ss, 1.62 V, -40 C
+XR2p_1 band_p int_n vss sky130_fd_pr__res_high_po w=1.41 l=13.47 $ main leg, 1 x 13.47 um for 3380 ohm
+XR2p0_1 band_p r2p0 vss sky130_fd_pr__res_high_po_0p69 l=64.65 $ branch 0, 1 x 64.65 um for 32175 ohm
+XMs2p0n r2p0 en0 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
 XMs2p0p r2p0 en0_b int_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2p1_1 band_p r2p1_1 vss sky130_fd_pr__res_high_po_0p69 l=32.54 $ branch 1, 2 x 32.54 um for 32777 ohm
-XR2p1_2 r2p1_1 r2p1 vss sky130_fd_pr__res_high_po_0p69 l=32.54
-XMs2p1n r2p1 en1 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
+XR2p1_1 band_p r2p1 vss sky130_fd_pr__res_high_po_0p69 l=69.24 $ branch 1, 1 x 69.24 um for 34429 ohm
+XMs2p1n r2p1 en1 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4% of the branch at ss, 1.62 V, -40 C
 XMs2p1p r2p1 en1_b int_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2p2_1 band_p r2p2_1 vss sky130_fd_pr__res_high_po_0p69 l=34.98 $ branch 2, 2 x 34.98 um for 35174 ohm
-XR2p2_2 r2p2_1 r2p2 vss sky130_fd_pr__res_high_po_0p69 l=34.98
-XMs2p2n r2p2 en2 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.3% of the branch at ss, 1.62 V, -40 C
+XR2p2_1 band_p r2p2 vss sky130_fd_pr__res_high_po_0p69 l=74.14 $ branch 2, 1 x 74.14 um for 36841 ohm
+XMs2p2n r2p2 en2 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.2% of the branch at ss, 1.62 V, -40 C
 XMs2p2p r2p2 en2_b int_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2p3_1 band_p r2p3_1 vss sky130_fd_pr__res_high_po_0p69 l=37.59 $ branch 3, 2 x 37.59 um for 37745 ohm
-XR2p3_2 r2p3_1 r2p3 vss sky130_fd_pr__res_high_po_0p69 l=37.59
-XMs2p3n r2p3 en3 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.1% of the branch at ss, 1.62 V, -40 C
+XR2p3_1 band_p r2p3_1 vss sky130_fd_pr__res_high_po_0p69 l=39.3 $ branch 3, 2 x 39.30 um for 39421 ohm
+XR2p3_2 r2p3_1 r2p3 vss sky130_fd_pr__res_high_po_0p69 l=39.3
+XMs2p3n r2p3 en3 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.0% of the branch at ss, 1.62 V, -40 C
 XMs2p3p r2p3 en3_b int_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2p4_1 band_p r2p4_1 vss sky130_fd_pr__res_high_po_0p69 l=40.4 $ branch 4, 2 x 40.40 um for 40504 ohm
-XR2p4_2 r2p4_1 r2p4 vss sky130_fd_pr__res_high_po_0p69 l=40.4
-XMs2p4n r2p4 en4 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9% of the branch at ss, 1.62 V, -40 C
+XR2p4_1 band_p r2p4_1 vss sky130_fd_pr__res_high_po_0p69 l=42.11 $ branch 4, 2 x 42.11 um for 42182 ohm
+XR2p4_2 r2p4_1 r2p4 vss sky130_fd_pr__res_high_po_0p69 l=42.11
+XMs2p4n r2p4 en4 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8% of the branch at ss, 1.62 V, -40 C
 XMs2p4p r2p4 en4_b int_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2p5_1 band_p r2p5_1 vss sky130_fd_pr__res_high_po_0p69 l=43.41 $ branch 5, 2 x 43.41 um for 43464 ohm
-XR2p5_2 r2p5_1 r2p5 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XMs2p5n r2p5 en5 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7% of the branch at ss, 1.62 V, -40 C
+XR2p5_1 band_p r2p5_1 vss sky130_fd_pr__res_high_po_0p69 l=45.11 $ branch 5, 2 x 45.11 um for 45135 ohm
+XR2p5_2 r2p5_1 r2p5 vss sky130_fd_pr__res_high_po_0p69 l=45.11
+XMs2p5n r2p5 en5 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.6% of the branch at ss, 1.62 V, -40 C
 XMs2p5p r2p5 en5_b int_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2p6_1 band_p r2p6_1 vss sky130_fd_pr__res_high_po_0p69 l=46.64 $ branch 6, 2 x 46.64 um for 46640 ohm
-XR2p6_2 r2p6_1 r2p6 vss sky130_fd_pr__res_high_po_0p69 l=46.64
-XMs2p6n r2p6 en6 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5% of the branch at ss, 1.62 V, -40 C
+XR2p6_1 band_p r2p6_1 vss sky130_fd_pr__res_high_po_0p69 l=48.32 $ branch 6, 2 x 48.32 um for 48294 ohm
+XR2p6_2 r2p6_1 r2p6 vss sky130_fd_pr__res_high_po_0p69 l=48.32
+XMs2p6n r2p6 en6 int_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4% of the branch at ss, 1.62 V, -40 C
 XMs2p6p r2p6 en6_b int_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2n_1 band_n int_p vss sky130_fd_pr__res_high_po w=1.41 l=13.59 $ main leg, 1 x 13.59 um for 3407 ohm
-XR2n0_1 band_n r2n0_1 vss sky130_fd_pr__res_high_po_0p69 l=30.27 $ branch 0, 2 x 30.27 um for 30543 ohm
-XR2n0_2 r2n0_1 r2n0 vss sky130_fd_pr__res_high_po_0p69 l=30.27
-XMs2n0n r2n0 en0 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.8% of the branch at ss, 1.62 V, -40 C
+XR2n_1 band_n int_p vss sky130_fd_pr__res_high_po w=1.41 l=13.47 $ main leg, 1 x 13.47 um for 3380 ohm
+XR2n0_1 band_n r2n0 vss sky130_fd_pr__res_high_po_0p69 l=64.65 $ branch 0, 1 x 64.65 um for 32175 ohm
+XMs2n0n r2n0 en0 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
 XMs2n0p r2n0 en0_b int_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2n1_1 band_n r2n1_1 vss sky130_fd_pr__res_high_po_0p69 l=32.54 $ branch 1, 2 x 32.54 um for 32777 ohm
-XR2n1_2 r2n1_1 r2n1 vss sky130_fd_pr__res_high_po_0p69 l=32.54
-XMs2n1n r2n1 en1 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
+XR2n1_1 band_n r2n1 vss sky130_fd_pr__res_high_po_0p69 l=69.24 $ branch 1, 1 x 69.24 um for 34429 ohm
+XMs2n1n r2n1 en1 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4% of the branch at ss, 1.62 V, -40 C
 XMs2n1p r2n1 en1_b int_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2n2_1 band_n r2n2_1 vss sky130_fd_pr__res_high_po_0p69 l=34.98 $ branch 2, 2 x 34.98 um for 35174 ohm
-XR2n2_2 r2n2_1 r2n2 vss sky130_fd_pr__res_high_po_0p69 l=34.98
-XMs2n2n r2n2 en2 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.3% of the branch at ss, 1.62 V, -40 C
+XR2n2_1 band_n r2n2 vss sky130_fd_pr__res_high_po_0p69 l=74.14 $ branch 2, 1 x 74.14 um for 36841 ohm
+XMs2n2n r2n2 en2 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.2% of the branch at ss, 1.62 V, -40 C
 XMs2n2p r2n2 en2_b int_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2n3_1 band_n r2n3_1 vss sky130_fd_pr__res_high_po_0p69 l=37.59 $ branch 3, 2 x 37.59 um for 37745 ohm
-XR2n3_2 r2n3_1 r2n3 vss sky130_fd_pr__res_high_po_0p69 l=37.59
-XMs2n3n r2n3 en3 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.1% of the branch at ss, 1.62 V, -40 C
+XR2n3_1 band_n r2n3_1 vss sky130_fd_pr__res_high_po_0p69 l=39.3 $ branch 3, 2 x 39.30 um for 39421 ohm
+XR2n3_2 r2n3_1 r2n3 vss sky130_fd_pr__res_high_po_0p69 l=39.3
+XMs2n3n r2n3 en3 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.0% of the branch at ss, 1.62 V, -40 C
 XMs2n3p r2n3 en3_b int_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2n4_1 band_n r2n4_1 vss sky130_fd_pr__res_high_po_0p69 l=40.4 $ branch 4, 2 x 40.40 um for 40504 ohm
-XR2n4_2 r2n4_1 r2n4 vss sky130_fd_pr__res_high_po_0p69 l=40.4
-XMs2n4n r2n4 en4 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9% of the branch at ss, 1.62 V, -40 C
+XR2n4_1 band_n r2n4_1 vss sky130_fd_pr__res_high_po_0p69 l=42.11 $ branch 4, 2 x 42.11 um for 42182 ohm
+XR2n4_2 r2n4_1 r2n4 vss sky130_fd_pr__res_high_po_0p69 l=42.11
+XMs2n4n r2n4 en4 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8% of the branch at ss, 1.62 V, -40 C
 XMs2n4p r2n4 en4_b int_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2n5_1 band_n r2n5_1 vss sky130_fd_pr__res_high_po_0p69 l=43.41 $ branch 5, 2 x 43.41 um for 43464 ohm
-XR2n5_2 r2n5_1 r2n5 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XMs2n5n r2n5 en5 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7% of the branch at ss, 1.62 V, -40 C
+XR2n5_1 band_n r2n5_1 vss sky130_fd_pr__res_high_po_0p69 l=45.11 $ branch 5, 2 x 45.11 um for 45135 ohm
+XR2n5_2 r2n5_1 r2n5 vss sky130_fd_pr__res_high_po_0p69 l=45.11
+XMs2n5n r2n5 en5 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.6% of the branch at ss, 1.62 V, -40 C
 XMs2n5p r2n5 en5_b int_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2n6_1 band_n r2n6_1 vss sky130_fd_pr__res_high_po_0p69 l=46.64 $ branch 6, 2 x 46.64 um for 46640 ohm
-XR2n6_2 r2n6_1 r2n6 vss sky130_fd_pr__res_high_po_0p69 l=46.64
-XMs2n6n r2n6 en6 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5% of the branch at ss, 1.62 V, -40 C
+XR2n6_1 band_n r2n6_1 vss sky130_fd_pr__res_high_po_0p69 l=48.32 $ branch 6, 2 x 48.32 um for 48294 ohm
+XR2n6_2 r2n6_1 r2n6 vss sky130_fd_pr__res_high_po_0p69 l=48.32
+XMs2n6n r2n6 en6 int_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4% of the branch at ss, 1.62 V, -40 C
 XMs2n6p r2n6 en6_b int_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * R3, 2669 ohm nominal, crossed so that the loop inverts without a third op-amp
-XR3p_1 low_p sum_p vss sky130_fd_pr__res_high_po w=1.41 l=13.59 $ main leg, 1 x 13.59 um for 3407 ohm
-XR3p0_1 low_p r3p0_1 vss sky130_fd_pr__res_high_po_0p69 l=30.27 $ branch 0, 2 x 30.27 um for 30543 ohm
-XR3p0_2 r3p0_1 r3p0 vss sky130_fd_pr__res_high_po_0p69 l=30.27
-XMs3p0n r3p0 en0 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.8% of the branch at ss, 1.62 V, -40 C
+XR3p_1 low_p sum_p vss sky130_fd_pr__res_high_po w=1.41 l=13.47 $ main leg, 1 x 13.47 um for 3380 ohm
+XR3p0_1 low_p r3p0 vss sky130_fd_pr__res_high_po_0p69 l=64.65 $ branch 0, 1 x 64.65 um for 32175 ohm
+XMs3p0n r3p0 en0 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
 XMs3p0p r3p0 en0_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3p1_1 low_p r3p1_1 vss sky130_fd_pr__res_high_po_0p69 l=32.54 $ branch 1, 2 x 32.54 um for 32777 ohm
-XR3p1_2 r3p1_1 r3p1 vss sky130_fd_pr__res_high_po_0p69 l=32.54
-XMs3p1n r3p1 en1 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
+XR3p1_1 low_p r3p1 vss sky130_fd_pr__res_high_po_0p69 l=69.24 $ branch 1, 1 x 69.24 um for 34429 ohm
+XMs3p1n r3p1 en1 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4% of the branch at ss, 1.62 V, -40 C
 XMs3p1p r3p1 en1_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3p2_1 low_p r3p2_1 vss sky130_fd_pr__res_high_po_0p69 l=34.98 $ branch 2, 2 x 34.98 um for 35174 ohm
-XR3p2_2 r3p2_1 r3p2 vss sky130_fd_pr__res_high_po_0p69 l=34.98
-XMs3p2n r3p2 en2 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.3% of the branch at ss, 1.62 V, -40 C
+XR3p2_1 low_p r3p2 vss sky130_fd_pr__res_high_po_0p69 l=74.14 $ branch 2, 1 x 74.14 um for 36841 ohm
+XMs3p2n r3p2 en2 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.2% of the branch at ss, 1.62 V, -40 C
 XMs3p2p r3p2 en2_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3p3_1 low_p r3p3_1 vss sky130_fd_pr__res_high_po_0p69 l=37.59 $ branch 3, 2 x 37.59 um for 37745 ohm
-XR3p3_2 r3p3_1 r3p3 vss sky130_fd_pr__res_high_po_0p69 l=37.59
-XMs3p3n r3p3 en3 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.1% of the branch at ss, 1.62 V, -40 C
+XR3p3_1 low_p r3p3_1 vss sky130_fd_pr__res_high_po_0p69 l=39.3 $ branch 3, 2 x 39.30 um for 39421 ohm
+XR3p3_2 r3p3_1 r3p3 vss sky130_fd_pr__res_high_po_0p69 l=39.3
+XMs3p3n r3p3 en3 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.0% of the branch at ss, 1.62 V, -40 C
 XMs3p3p r3p3 en3_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3p4_1 low_p r3p4_1 vss sky130_fd_pr__res_high_po_0p69 l=40.4 $ branch 4, 2 x 40.40 um for 40504 ohm
-XR3p4_2 r3p4_1 r3p4 vss sky130_fd_pr__res_high_po_0p69 l=40.4
-XMs3p4n r3p4 en4 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9% of the branch at ss, 1.62 V, -40 C
+XR3p4_1 low_p r3p4_1 vss sky130_fd_pr__res_high_po_0p69 l=42.11 $ branch 4, 2 x 42.11 um for 42182 ohm
+XR3p4_2 r3p4_1 r3p4 vss sky130_fd_pr__res_high_po_0p69 l=42.11
+XMs3p4n r3p4 en4 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8% of the branch at ss, 1.62 V, -40 C
 XMs3p4p r3p4 en4_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3p5_1 low_p r3p5_1 vss sky130_fd_pr__res_high_po_0p69 l=43.41 $ branch 5, 2 x 43.41 um for 43464 ohm
-XR3p5_2 r3p5_1 r3p5 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XMs3p5n r3p5 en5 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7% of the branch at ss, 1.62 V, -40 C
+XR3p5_1 low_p r3p5_1 vss sky130_fd_pr__res_high_po_0p69 l=45.11 $ branch 5, 2 x 45.11 um for 45135 ohm
+XR3p5_2 r3p5_1 r3p5 vss sky130_fd_pr__res_high_po_0p69 l=45.11
+XMs3p5n r3p5 en5 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.6% of the branch at ss, 1.62 V, -40 C
 XMs3p5p r3p5 en5_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3p6_1 low_p r3p6_1 vss sky130_fd_pr__res_high_po_0p69 l=46.64 $ branch 6, 2 x 46.64 um for 46640 ohm
-XR3p6_2 r3p6_1 r3p6 vss sky130_fd_pr__res_high_po_0p69 l=46.64
-XMs3p6n r3p6 en6 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5% of the branch at ss, 1.62 V, -40 C
+XR3p6_1 low_p r3p6_1 vss sky130_fd_pr__res_high_po_0p69 l=48.32 $ branch 6, 2 x 48.32 um for 48294 ohm
+XR3p6_2 r3p6_1 r3p6 vss sky130_fd_pr__res_high_po_0p69 l=48.32
+XMs3p6n r3p6 en6 sum_p vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4% of the branch at ss, 1.62 V, -40 C
 XMs3p6p r3p6 en6_b sum_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3n_1 low_n sum_n vss sky130_fd_pr__res_high_po w=1.41 l=13.59 $ main leg, 1 x 13.59 um for 3407 ohm
-XR3n0_1 low_n r3n0_1 vss sky130_fd_pr__res_high_po_0p69 l=30.27 $ branch 0, 2 x 30.27 um for 30543 ohm
-XR3n0_2 r3n0_1 r3n0 vss sky130_fd_pr__res_high_po_0p69 l=30.27
-XMs3n0n r3n0 en0 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.8% of the branch at ss, 1.62 V, -40 C
+XR3n_1 low_n sum_n vss sky130_fd_pr__res_high_po w=1.41 l=13.47 $ main leg, 1 x 13.47 um for 3380 ohm
+XR3n0_1 low_n r3n0 vss sky130_fd_pr__res_high_po_0p69 l=64.65 $ branch 0, 1 x 64.65 um for 32175 ohm
+XMs3n0n r3n0 en0 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
 XMs3n0p r3n0 en0_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3n1_1 low_n r3n1_1 vss sky130_fd_pr__res_high_po_0p69 l=32.54 $ branch 1, 2 x 32.54 um for 32777 ohm
-XR3n1_2 r3n1_1 r3n1 vss sky130_fd_pr__res_high_po_0p69 l=32.54
-XMs3n1n r3n1 en1 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.6% of the branch at ss, 1.62 V, -40 C
+XR3n1_1 low_n r3n1 vss sky130_fd_pr__res_high_po_0p69 l=69.24 $ branch 1, 1 x 69.24 um for 34429 ohm
+XMs3n1n r3n1 en1 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4% of the branch at ss, 1.62 V, -40 C
 XMs3n1p r3n1 en1_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3n2_1 low_n r3n2_1 vss sky130_fd_pr__res_high_po_0p69 l=34.98 $ branch 2, 2 x 34.98 um for 35174 ohm
-XR3n2_2 r3n2_1 r3n2 vss sky130_fd_pr__res_high_po_0p69 l=34.98
-XMs3n2n r3n2 en2 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.3% of the branch at ss, 1.62 V, -40 C
+XR3n2_1 low_n r3n2 vss sky130_fd_pr__res_high_po_0p69 l=74.14 $ branch 2, 1 x 74.14 um for 36841 ohm
+XMs3n2n r3n2 en2 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.2% of the branch at ss, 1.62 V, -40 C
 XMs3n2p r3n2 en2_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3n3_1 low_n r3n3_1 vss sky130_fd_pr__res_high_po_0p69 l=37.59 $ branch 3, 2 x 37.59 um for 37745 ohm
-XR3n3_2 r3n3_1 r3n3 vss sky130_fd_pr__res_high_po_0p69 l=37.59
-XMs3n3n r3n3 en3 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.1% of the branch at ss, 1.62 V, -40 C
+XR3n3_1 low_n r3n3_1 vss sky130_fd_pr__res_high_po_0p69 l=39.3 $ branch 3, 2 x 39.30 um for 39421 ohm
+XR3n3_2 r3n3_1 r3n3 vss sky130_fd_pr__res_high_po_0p69 l=39.3
+XMs3n3n r3n3 en3 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.0% of the branch at ss, 1.62 V, -40 C
 XMs3n3p r3n3 en3_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3n4_1 low_n r3n4_1 vss sky130_fd_pr__res_high_po_0p69 l=40.4 $ branch 4, 2 x 40.40 um for 40504 ohm
-XR3n4_2 r3n4_1 r3n4 vss sky130_fd_pr__res_high_po_0p69 l=40.4
-XMs3n4n r3n4 en4 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.9% of the branch at ss, 1.62 V, -40 C
+XR3n4_1 low_n r3n4_1 vss sky130_fd_pr__res_high_po_0p69 l=42.11 $ branch 4, 2 x 42.11 um for 42182 ohm
+XR3n4_2 r3n4_1 r3n4 vss sky130_fd_pr__res_high_po_0p69 l=42.11
+XMs3n4n r3n4 en4 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8% of the branch at ss, 1.62 V, -40 C
 XMs3n4p r3n4 en4_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3n5_1 low_n r3n5_1 vss sky130_fd_pr__res_high_po_0p69 l=43.41 $ branch 5, 2 x 43.41 um for 43464 ohm
-XR3n5_2 r3n5_1 r3n5 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XMs3n5n r3n5 en5 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.7% of the branch at ss, 1.62 V, -40 C
+XR3n5_1 low_n r3n5_1 vss sky130_fd_pr__res_high_po_0p69 l=45.11 $ branch 5, 2 x 45.11 um for 45135 ohm
+XR3n5_2 r3n5_1 r3n5 vss sky130_fd_pr__res_high_po_0p69 l=45.11
+XMs3n5n r3n5 en5 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.6% of the branch at ss, 1.62 V, -40 C
 XMs3n5p r3n5 en5_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3n6_1 low_n r3n6_1 vss sky130_fd_pr__res_high_po_0p69 l=46.64 $ branch 6, 2 x 46.64 um for 46640 ohm
-XR3n6_2 r3n6_1 r3n6 vss sky130_fd_pr__res_high_po_0p69 l=46.64
-XMs3n6n r3n6 en6 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5% of the branch at ss, 1.62 V, -40 C
+XR3n6_1 low_n r3n6_1 vss sky130_fd_pr__res_high_po_0p69 l=48.32 $ branch 6, 2 x 48.32 um for 48294 ohm
+XR3n6_2 r3n6_1 r3n6 vss sky130_fd_pr__res_high_po_0p69 l=48.32
+XMs3n6n r3n6 en6 sum_n vcm sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4% of the branch at ss, 1.62 V, -40 C
 XMs3n6p r3n6 en6_b sum_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * integrating capacitors, 4 MIM units of 3 pF each

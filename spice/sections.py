@@ -18,7 +18,7 @@ DAC = 1000.0
 W = 1.41
 HEAD = 277.9
 PER_UM = 230.31
-SEGMENT_MAX = 60.0
+SEGMENT_MAX = 75.0
 
 # Branch strips are 0.69 um wide, which halves their length. A branch carries at most 9% of
 # the conductance, so its extra CD spread and mismatch hardly move the level. They are written
@@ -37,10 +37,10 @@ UNIT_C = 3e-12
 
 # Trim: a main leg and seven switched branches, as conductance over the passive value.
 # Code c switches off branches 0 to c - 1, and the levels run in even steps of ratio from
-# 0.780 (code 0) to 1.277 (code 7) of the passive resistance. The op-amps pull each cutoff
+# 0.790 (code 0) to 1.266 (code 7) of the passive resistance. The op-amps pull each cutoff
 # about 3% low, so the range reaches further down than up, which centres ss and ff on it.
-MAIN = 0.7833
-TOP = 1.2816
+MAIN = 0.7896
+TOP = 1.2664
 STEP = (TOP / MAIN) ** (1 / 7)
 BRANCHES = [MAIN * STEP ** (6 - k) * (STEP - 1) for k in range(7)]
 # The drawn wiring pulls the cutoff a further 1% low, so every resistor sits
@@ -66,8 +66,8 @@ RANGE_RATIO = 1.018
 OPAMP_WIRES = [("tail", 130), ("cmtail", 133), ("cmsense", 250), ("cmload", 66), ("cmd", 34), ("scm", 31),
                ("sld1p", 34), ("sld1n", 32), ("st1p", 105), ("st1n", 105), ("pload", 99), ("nbias", 102),
                ("zp", 99), ("zn", 94)]
-SECTION_WIRES = [("sum_p", 924), ("sum_n", 926), ("int_p", 700), ("int_n", 668), ("band_p", 681),
-                 ("band_n", 656), ("low_p", 731), ("low_n", 737),
+SECTION_WIRES = [("sum_p", 915), ("sum_n", 917), ("int_p", 691), ("int_n", 661), ("band_p", 683),
+                 ("band_n", 654), ("low_p", 720), ("low_n", 731),
                  ("en0", 127), ("en1", 140), ("en2", 137), ("en3", 134), ("en4", 133), ("en5", 129), ("en6", 129),
                  ("en0_b", 140), ("en1_b", 137), ("en2_b", 134), ("en3_b", 132), ("en4_b", 130), ("en5_b", 127),
                  ("en6_b", 108), ("range", 411), ("range_b", 315)]
