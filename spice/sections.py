@@ -49,7 +49,7 @@ SCALE = 0.99
 # Switch unit: the nfet sits in a deep n-well tub whose p-well is vcm, since
 # with its body at vss it is 18 times weaker at ss, 1.62 V, -40 C. The pfet
 # conducts only when fast and hot, so it stays small. One unit takes at most
-# 4.3% of the largest branch (S1's R1, 27 kohm) at ss, 1.62 V, -40 C.
+# 5.1% of the largest branch (branch 0 of S1's RQ, 23 kohm) at ss, 1.62 V, -40 C.
 SWITCH_N = 20.0
 SWITCH_P = 5.0
 UNIT_RON_TT = 117.0

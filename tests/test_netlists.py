@@ -34,3 +34,27 @@ def test_drawn_cells_hold_no_ideal_element():
     for name in ("rosbiq_opamp.spice", "rosbiq_biquad3.spice"):
         for line in elements((ROOT / "spice" / name).read_text()):
             assert line[0].upper() in "X.", f"{name}: {line}"
+
+
+def test_trim_levels_step_evenly_in_ratio():
+    sys.path.insert(0, str(ROOT / "spice"))
+    import sections
+    for n in (1, 2, 3):
+        legs = sections.legs(n)
+        for tag in {leg[0] for leg in legs}:
+            mine = [leg for leg in legs if leg[0] == tag]
+            main = next(1 / ohms for _, k, _, _, ohms in mine if k is None)
+            branches = {k: 1 / (ohms + sections.UNIT_RON_TT) for _, k, _, _, ohms in mine if k is not None}
+            levels = [main + sum(g for k, g in branches.items() if k >= code) for code in range(8)]
+            steps = [levels[code] / levels[code + 1] for code in range(7)]
+            assert max(steps) / min(steps) < 1.0001, (n, tag, steps)
+            assert 1.06 < steps[0] < 1.08, (n, tag)
+
+
+def test_branch_switches_take_about_five_percent_at_most():
+    sys.path.insert(0, str(ROOT / "spice"))
+    import sections
+    for n in (1, 2, 3):
+        for _, k, _, _, ohms in sections.legs(n):
+            if k is not None:
+                assert sections.UNIT_RON_SS_COLD / (ohms + sections.UNIT_RON_TT) < 0.052
