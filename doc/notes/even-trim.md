@@ -34,7 +34,7 @@ Branch strips are res_high_po 0.69 µm wide, against 1.41 µm for the main legs.
 ## Attempts
 
 1. Levels with the old ends, 0.766 to 1.280 (G7 = 0.7813, G0 = 1.3047, steps of 7.60%). The ac bench with S3 as its schematic (`signoff sim signoff/rosbiq.toml ac --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic -j 2`) put ss at code 0 +3.05% (5 MHz) and +2.96% (2.5 MHz) at 27 °C, and ss_cold at +5.01%, outside the ±4.5% aimed at. At one resistance level the cutoff now reads about 1.5% higher than the earlier table predicted, and we have not isolated why. So the low-cutoff end had to move up.
-2. Levels 0.780 to 1.277 (G7 = 0.7833, G0 = 1.2816, steps of 7.29%), S3 extracted. The ac bench at the five corners (`signoff sim signoff/rosbiq.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`) gave every corner within 3.5%. `make trim-table JOBS=2` then found a worst die at −7.33% (2.5 MHz range, 85 °C, 1.62 V, RC product 1.2336, code 1) and two more beyond 7% (+7.12% and +7.02%). The cutoff steps of that run were 7.5% to 8.1% in the 5 MHz range and 7.5% to 7.8% in the 2.5 MHz range, larger than the resistance steps, so half a step was up to 3.9%.
+2. Levels 0.780 to 1.277 (G7 = 0.7833, G0 = 1.2816, steps of 7.29%), S3 extracted. The ac bench at the five corners on commit 4f51acd (`signoff sim signoff/rosbiq.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`) gave every corner within 3.5%. `make trim-table JOBS=2` on commit bbb7554 then found a worst die at −7.33% (2.5 MHz range, 85 °C, 1.62 V, RC product 1.2336, code 1) and two more beyond 7% (+7.12% and +7.02%). The cutoff steps of that run were 7.5% to 8.1% in the 5 MHz range and 7.5% to 7.8% in the 2.5 MHz range, larger than the resistance steps, so half a step was up to 3.9%.
 3. Levels 0.790 to 1.266 (G7 = 0.7896, G0 = 1.2664, steps of 6.98%), which narrows the span by 2% and uses the margin that attempt 2 left at ss and ff. The figures are below.
 
 ## Results
@@ -50,3 +50,5 @@ The ac bench at the five corners with S3 extracted (`signoff sim signoff/rosbiq.
 | ff_hot | 7 | +0.36 / +1.05% | 4.869 MHz (−2.62%) | 2.451 MHz (−1.94%) |
 
 Every corner is within 3.92% of nominal in both ranges, and the ripple and attenuation rows are met (ripple at most 0.31 dB, attenuation at least 39.4 dB). The 40 dB stretch is missed at ff_cold in both ranges (39.55 and 39.44 dB), where the trimmed cutoff sits 3 to 4% high.
+
+`make trim-table JOBS=2` on commit 0a360f7 ran the model bench at its nine corners on the netlists of commit ba0c0b3 (the same circuit), and every row of the model bench was met: the largest section Q 2.758 (ss_hot), the model's cutoff within 0.071% of the transistors' in the 5 MHz range and 0.054% in the 2.5 MHz range, and no failed check in the Icarus testbench. Its RC sweep keeps every die within 8%. The worst die reads -7.17% (2.321 MHz, 2.5 MHz range, 85 °C, 1.62 V, RC product 1.2203, code 1), the only one beyond the 7% aimed at. The note on dies between the corners compares the sweeps and says what is left.
