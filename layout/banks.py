@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""S3 trim and range switch banks, their gate inverters and the res_high_po array."""
+"""A section's trim and range switch banks, its thermometer decoder and the res_high_po array."""
 import os
 import sys
 

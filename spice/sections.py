@@ -20,10 +20,10 @@ HEAD = 277.9
 PER_UM = 230.31
 SEGMENT_MAX = 75.0
 
-# Branch strips are 0.69 um wide, which halves their length. A branch carries at most 9% of
-# the conductance, so its extra CD spread and mismatch hardly move the level. They are written
-# with the kit's fixed-width model, which is what the extraction of the drawn section names,
-# and measured with it at tt and 27 C.
+# Branch strips are 0.69 um wide, which halves their length. A branch carries at most 7% of
+# the conductance (all seven 38%, at code 0), so the extra CD spread and mismatch of a narrow
+# strip hardly move a level. They are written with the kit's fixed-width model, which is what
+# the extraction of the drawn section names, and measured with it at tt and 27 C.
 BRANCH_W = 0.69
 BRANCH_MODEL = "sky130_fd_pr__res_high_po_0p69"
 BRANCH_HEAD = 391.8
