@@ -4,8 +4,8 @@
 .subckt rosbiq_biquad2 inp inn outp outn vcm range trim2 trim1 trim0 ibias1 ibias2 vdd vss
 
 * integrators
-XOA1 sum_p sum_n band_p band_n vcm ibias1 vdd vss rosbiq_opamp_wired
-XOA2 int_p int_n outp outn vcm ibias2 vdd vss rosbiq_opamp_wired
+XOA1 sum_p sum_n band_p band_n vcm ibias1 vdd vss rosbiq_opamp
+XOA2 int_p int_n outp outn vcm ibias2 vdd vss rosbiq_opamp
 
 * trim and range inverters
 * A branch conducts while its bit is low, so its nfet takes en and its pfet the bit itself.
@@ -190,20 +190,5 @@ XMsr2np cr2n range_b int_p vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23
 * phase lead across R3
 XCLp outp sum_p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ 0.75 pF, AC fit of Q at tt
 XCLn outn sum_n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ 0.75 pF
-
-* wire loads
-Cwire_sum_p sum_p vss 834f
-Cwire_sum_n sum_n vss 865f
-Cwire_int_p int_p vss 678f
-Cwire_int_n int_n vss 648f
-Cwire_band_p band_p vss 648f
-Cwire_band_n band_n vss 623f
-Cwire_low_p outp vss 672f
-Cwire_low_n outn vss 703f
-Cwire_en2 en2 vss 183f
-Cwire_en1 en1 vss 148f
-Cwire_en0 en0 vss 121f
-Cwire_range range vss 326f
-Cwire_range_b range_b vss 266f
 
 .ends rosbiq_biquad2

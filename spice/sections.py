@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Netlister for rosbiq_biquad1..3 and the wire-loaded op-amp copy."""
+"""Netlister for rosbiq_biquad1..3."""
 import math
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -42,16 +41,6 @@ SWITCH_N = 15.0
 SWITCH_P = 5.0
 UNIT_RON_TT = 161.0
 RANGE_UNITS = 16
-
-# Wire loads of the sections that are not drawn, in fF, taken from the drawn
-# S3's extraction (each net's whole capacitance, coupling counted as to vss)
-OPAMP_WIRES = [("tail", 130), ("cmtail", 133), ("cmsense", 250), ("cmload", 66), ("cmd", 34), ("scm", 31),
-               ("sld1p", 34), ("sld1n", 32), ("st1p", 105), ("st1n", 105), ("pload", 99), ("nbias", 102),
-               ("zp", 99), ("zn", 94)]
-SECTION_WIRES = [("sum_p", 834), ("sum_n", 865), ("int_p", 678), ("int_n", 648), ("band_p", 648),
-                 ("band_n", 623), ("low_p", 672), ("low_n", 703), ("en2", 183), ("en1", 148), ("en0", 121),
-                 ("range", 326), ("range_b", 266)]
-
 
 def fmt(x):
     return f"{x:.2f}".rstrip("0").rstrip(".")
@@ -127,10 +116,6 @@ def trimmed(lines, n, tag):
                      + f" $ {units} unit{plural}")
 
 
-def opamp_cell(n):
-    return "rosbiq_opamp" if n == 3 else "rosbiq_opamp_wired"
-
-
 def capacitor(lines, name, top, bottom, note):
     for u in range(1, UNITS_PER_C + 1):
         lines.append(f"{name}_{u} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={UNIT_SIDE} l={UNIT_SIDE}"
@@ -148,8 +133,8 @@ def section(n):
          f".subckt rosbiq_biquad{n} inp inn outp outn vcm range trim2 trim1 trim0 ibias1 ibias2 vdd vss",
          "",
          "* integrators",
-         f"XOA1 sum_p sum_n band_p band_n vcm ibias1 vdd vss {opamp_cell(n)}",
-         f"XOA2 int_p int_n {lowp} {lown} vcm ibias2 vdd vss {opamp_cell(n)}",
+         f"XOA1 sum_p sum_n band_p band_n vcm ibias1 vdd vss rosbiq_opamp",
+         f"XOA2 int_p int_n {lowp} {lown} vcm ibias2 vdd vss rosbiq_opamp",
          "",
          "* trim and range inverters",
          "* A branch conducts while its bit is low, so its nfet takes en and its pfet the bit itself."]
@@ -200,29 +185,14 @@ def section(n):
         L += ["", "* output isolation, keeps the 2 pF load out of OA2's loop",
               "XRop low_p outp vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 ohm, wide since the head alone is 221 ohm at 1.41 um",
               "XRon low_n outn vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 ohm"]
-    else:
-        L += ["", "* wire loads"]
-        L += [f"Cwire_{net} {net.replace('low_', 'out')} vss {c}f" for net, c in SECTION_WIRES]
     L += ["", f".ends rosbiq_biquad{n}"]
     return "\n".join(L) + "\n"
-
-
-def wired(text, cell, wires):
-    """Copy of a drawn cell with estimated wire loads, for the sections that are not drawn."""
-    body = re.sub(rf"(?m)^(\.subckt|\.ends) {cell}\b", rf"\1 {cell}_wired", text)
-    head = f"* {cell}_wired: {cell} with estimated wire loads, written by spice/sections.py\n"
-    loads = "* wire loads\n" + "".join(f"Cwire_{net} {net} vss {c}f\n" for net, c in wires)
-    return head + body.replace(f".ends {cell}_wired", loads + f"\n.ends {cell}_wired")
 
 
 def main(out):
     for n in (1, 2, 3):
         with open(os.path.join(out, f"rosbiq_biquad{n}.spice"), "w") as fh:
             fh.write(section(n))
-    with open(os.path.join(HERE, "rosbiq_opamp.spice")) as fh:
-        text = fh.read()
-    with open(os.path.join(out, "rosbiq_opamp_wired.spice"), "w") as fh:
-        fh.write(wired(text, "rosbiq_opamp", OPAMP_WIRES))
 
 
 if __name__ == "__main__":
