@@ -54,4 +54,8 @@ def main(paths):
 if __name__ == "__main__":
     if len(sys.argv) < 2:
         raise SystemExit("usage: wiring.py EXTRACTED.spice ...")
-    sys.exit(main(sys.argv[1:]))
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (OSError, ValueError) as error:
+        print(f"wiring: {error}", file=sys.stderr)
+        sys.exit(1)

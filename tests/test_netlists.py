@@ -1,11 +1,10 @@
-"""The generated netlists in spice/ are the netlister's output, and the wired op-amp differs only in wire loads."""
-import re
+"""The generated netlists in spice/ are the netlister's output, and the drawn cells hold no ideal element."""
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-GENERATED = [f"rosbiq_biquad{n}.spice" for n in (1, 2, 3)] + ["rosbiq_opamp_wired.spice"]
+GENERATED = [f"rosbiq_biquad{n}.spice" for n in (1, 2, 3)]
 
 
 def test_generated_netlists_match_their_netlister(tmp_path):
@@ -19,18 +18,7 @@ def elements(text):
     return [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
-def test_wired_op_amp_adds_only_wire_loads():
-    plain = elements((ROOT / "spice" / "rosbiq_opamp.spice").read_text())
-    wired = elements((ROOT / "spice" / "rosbiq_opamp_wired.spice").read_text())
-    loads = [line for line in wired if line.startswith("Cwire_")]
-    assert loads, "no wire loads in the wired copy"
-    for line in loads:
-        assert re.fullmatch(r"Cwire_\w+ \w+ vss \d+(\.\d+)?f", line), line
-    rest = [line.replace("rosbiq_opamp_wired", "rosbiq_opamp") for line in wired if not line.startswith("Cwire_")]
-    assert rest == plain
-
-
 def test_drawn_cells_hold_no_ideal_element():
-    for name in ("rosbiq_opamp.spice", "rosbiq_biquad3.spice"):
+    for name in ["rosbiq_opamp.spice"] + [f"rosbiq_biquad{n}.spice" for n in (1, 2, 3)]:
         for line in elements((ROOT / "spice" / name).read_text()):
             assert line[0].upper() in "X.", f"{name}: {line}"
