@@ -1,0 +1,73 @@
+# Compact sections
+
+All three sections are drawn by one script, `layout/biquad.py`, which writes build/gds/rosbiq_biquad1.gds to rosbiq_biquad3.gds and the op-amp alone (`make layout`). Every block is drawn by its own script and the section script reads each block's size and pins from the drawn cell, so a block that grows or moves a pin moves the floorplan with it.
+
+## Floorplan
+
+The switch banks and resistor array sit at the foot, turned upside down so that their pins face up. Their pins for the section's nets lie in one cluster of about 20 µm, and every pin of that cluster goes straight up as a met2 riser. The two op-amps sit either side of the risers, turned so that their pin edges face them: OA1 on the left with its pins at the top of the row, OA2 on the right with its pins at the bottom, so that the two op-amps' met3 stubs never share a height. The MIM array sits on top. Its buses already run across the whole array, so the risers enter it under the inner left column and each one takes a via2 at its own bus. The dummy ring's link to the vss guards stays in the gap between the two middle columns, where no capm lies over its vias.
+
+Each p and n pair is routed as adjacent risers of one length, from the banks to the top of the MIM bus stack, whichever bus the net lands on. The op-amp stubs of a pair both end at the farther riser of the pair. The risers of nets that the MIM does not use (inp, inn, trim, range, vcm, vdd) run to the same height, so that the outer nets of the signal group see the same neighbours on both sides.
+
+S1 and S2 have no isolation resistors, so their OA2 outputs are the section's outp and outn. The banks of S1 and S2 come from the banks script's own planner with that section's legs and no output resistors (`draw_banks` in the section script). A banks script whose `draw` takes the section number is called with it instead.
+
+## Results
+
+Figures from `signoff extract signoff/rosbiq_biquadN.toml rosbiq_biquadN` and `python3 layout/wiring.py build/extracted/rosbiq_biquadN.spice`. A net's wiring counts every extracted capacitor on that net, coupling included, and the spread is (p − n) over the larger.
+
+| Section | Box (µm) | Area (mm²) | Wiring, all nets (pF) |
+|---|---|---|---|
+| S1 | 437.7 by 452.5 | 0.198 | 10.72 |
+| S2 | 437.7 by 444.0 | 0.194 | 10.75 |
+| S3 | 437.7 by 442.8 | 0.194 | 10.88 |
+| S3 as first drawn | 1096 by 290 | 0.318 | 12.22 |
+
+S1 is 9 µm taller than S3 because its 1.10 pF lead capacitor, drawn below the outer dummy column, raises the array's dummy row.
+
+| Pair | S1 p / n (fF) | Spread | S2 p / n (fF) | Spread | S3 p / n (fF) | Spread | First S3 p / n (fF) |
+|---|---|---|---|---|---|---|---|
+| sum | 710.3 / 726.8 | −2.27% | 709.0 / 728.1 | −2.62% | 711.8 / 737.3 | −3.47% | 834 / 865 |
+| int | 535.8 / 521.4 | +2.70% | 537.3 / 522.9 | +2.69% | 542.0 / 527.6 | +2.66% | 678 / 648 |
+| band | 507.6 / 511.3 | −0.73% | 507.4 / 510.6 | −0.62% | 519.3 / 524.5 | −1.00% | 648 / 623 |
+| low (S3) or out | 536.0 / 539.5 | −0.66% | 536.7 / 541.1 | −0.81% | 546.7 / 561.5 | −2.63% | 672 / 703 |
+| in | 77.1 / 70.9 | +8.11% | 81.2 / 76.1 | +6.28% | 94.4 / 83.5 | +11.55% | 157 / 135 |
+| cr1 | 394.2 / 413.4 | −4.64% | 392.9 / 412.1 | −4.66% | 392.3 / 411.5 | −4.67% | |
+| cr2 | 419.2 / 438.1 | −4.30% | 417.9 / 436.8 | −4.31% | 417.4 / 436.3 | −4.35% | |
+
+The area goal of 0.2 mm² is met by every section. The 2% goal for p and n is met by band and out in S1 and S2 and by band in S3, and missed by sum, int, low, in and both range capacitor nets.
+
+## Where the p and n spread comes from
+
+We extracted the banks alone (`layout/banks.py`, the S3 schematic without op-amps and capacitors, `signoff extract` on a scratch configuration) to split the spread between the banks and the rest.
+
+| Pair | Banks alone, p − n (fF) | S3, p − n (fF) | Rest of S3 (fF) |
+|---|---|---|---|
+| sum | −27.1 | −25.5 | +1.6 |
+| int | +12.1 | +14.4 | +2.3 |
+| band | −5.3 | −5.2 | +0.1 |
+| low | −14.8 | −14.8 | 0.0 |
+| in | +10.9 | +10.9 | 0.0 |
+| cr1 | −19.5 | −19.2 | +0.3 |
+| cr2 | −19.3 | −18.9 | +0.4 |
+
+The risers, stubs, op-amps and MIM array together keep every pair within 2.3 fF, which is under 0.5% of any virtual ground or output. Nearly all of the spread is inside the banks. Their router gives each band of switches its tracks in alphabetical order of net name, so the p band and the n band get different neighbours (sum_n runs beside rqp2 for 50 fF, while sum_p sees rqn2 for 22 fF). Ordering the n band as the mirror image of the p band should close it, and that belongs with the rewrite of the banks to seven branches.
+
+## Failures met
+
+- Magic flagged capm.8 and via2.4 six times in S3 when the vss pin moved under the inner column. The pin carried the two via2 that tie the dummy ring to vss, and there they sat under a dummy's capm. The ring's link now stays in the gap between the middle columns, and the vss pin reaches only the guards.
+- LVS then found range shorted to vss, because the ring's link in the middle overlapped the range riser at the edge of the cluster. The array's free span for pins now ends 0.5 µm short of the link, and the section script moves the array right (by 0.6 µm) until the cluster fits.
+
+## Benches with all three sections extracted
+
+Each section's configuration runs the section bench (`benches/section1.sp` to `section3.sp`, one shared part in `benches/section.inc`) with its own source and load: S1 from the DAC through 1 kΩ a side into S2's schematic, S2 through 5 Ω a side into S3's schematic and the V-I model, and S3 through 5 Ω a side into the V-I model.
+
+| Run | Figure |
+|---|---|
+| `signoff sim signoff/rosbiq_biquad1.toml section --corner tt --samples 0` | q_max 0.538 |
+| `signoff sim signoff/rosbiq_biquad2.toml section --corner tt --samples 0` | q_max 0.860 |
+| `signoff sim signoff/rosbiq_biquad3.toml section --corner tt --samples 0` | q_max 2.641 |
+| `signoff run signoff/rosbiq_biquad3.toml`, worst of five corners | section_q_s3 2.777 at ss_hot |
+| `signoff sim signoff/rosbiq.toml ac --corner tt --samples 0` | cutoff 4.841 and 2.458 MHz, ripple 0.34 and 0.29 dB |
+| `signoff sim signoff/rosbiq.toml stability --corner tt --samples 0` | phase margin 68.15 deg differential, 55.57 deg CM |
+| `signoff sim signoff/rosbiq.toml supply --corner tt --samples 0` | 11.43 mA, every tail 174.6 to 174.8 mV |
+
+The supply bench read S1's and S2's tails through the schematic's hierarchy, which the extraction flattens, so it now reads every section's op-amp nets by their flattened names (xoa1_tail).
