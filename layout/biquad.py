@@ -25,6 +25,9 @@ LAYERS = {"met2": (69, 20), "via2": (69, 44), "met3": (70, 20)}
 
 # Gaps between the blocks. Below the op-amps the banks' output pins need room for their labels.
 BANKS_GAP = 2.0
+# Bank pins within this span of the leftmost one rise as one cluster. S3's output
+# resistor pins lie far to the right and keep their place.
+CLUSTER = 40.0
 RISER_MARGIN = 1.5
 MIM_GAP = 1.5
 CUT = 0.2
@@ -74,13 +77,9 @@ def draw_banks(layout, section):
     return banks.draw_block(layout, switches["p"], switches["n"], drivers, legs, [], pin_nets)
 
 
-def placed(cell, trans, pins, names=None):
+def placed(trans, pins, names):
     """Pins of a placed cell in section coordinates, renamed where names says."""
-    names = names or {}
-    moved = []
-    for net, box in pins:
-        moved.append((names.get(net, net), box.transformed(trans)))
-    return moved
+    return [(names.get(net, net), box.transformed(trans)) for net, box in pins]
 
 
 def cuts(cell, layer, x1, y1, x2, y2):
@@ -120,12 +119,12 @@ def draw(layout, section, opamp_cell, opamp_pins):
     bank_box = bank_cell.dbbox()
     bank_trans = db.Trans(db.Trans.M0, 0, um(bank_box.top))
     top.insert(db.CellInstArray(bank_cell.cell_index(), bank_trans))
-    bank_pins = placed(bank_cell, bank_trans, bank_pins, rename)
+    bank_pins = placed(bank_trans, bank_pins, rename)
     bank_top = bank_box.height()
 
     # Risers: every bank pin that lies in the cluster goes straight up past the op-amps
     spans = sorted((dbox(pin)[0], dbox(pin)[2], net) for net, pin in bank_pins)
-    cluster = [span for span in spans if span[0] - spans[0][0] < 40.0]
+    cluster = [span for span in spans if span[0] - spans[0][0] < CLUSTER]
     left = cluster[0][0] - RISER_MARGIN
     right = cluster[-1][1] + RISER_MARGIN
     risers = {net: (x1, x2) for x1, x2, net in cluster}
@@ -137,19 +136,19 @@ def draw(layout, section, opamp_cell, opamp_pins):
     row_top = row_bottom + opamp_cell.dbbox().width()
     oa1 = db.Trans(db.Trans.M135, um(left) + source.bottom, um(row_top) + source.left)
     oa2 = db.Trans(db.Trans.M45, um(right) - source.bottom, um(row_bottom) - source.left)
+    assert all(pin.bottom == source.bottom for _, pin in opamp_pins), "op-amp pins must lie on its bottom edge"
     amplifiers = []
     for name, trans in (("OA1", oa1), ("OA2", oa2)):
         top.insert(db.CellInstArray(opamp_cell.cell_index(), trans))
         nets = {net: rename.get(target, target) for net, target in OPAMP_NETS[name].items()}
-        amplifiers.append((name, placed(opamp_cell, trans, opamp_pins, nets)))
+        amplifiers.append((name, placed(trans, opamp_pins, nets)))
 
     # MIM array on top, its pins on the risers of its nets
     window = mim_array.pin_window()
     mim_left = math.ceil(max(0.0, cluster[-1][1] - window[1]) * 200) / 200
     assert cluster[0][0] - mim_left >= window[0], "the risers are wider than the array's free span"
     mim_y = row_top + MIM_GAP
-    mim_nets = {"sum_p", "sum_n", "int_p", "int_n", "band_p", "band_n", "low_p", "low_n",
-                "cr1p", "cr1n", "cr2p", "cr2n", "vss"}
+    mim_nets = set(mim_array.STACK)
     back = {outer: inner for inner, outer in rename.items()}
     pin_spans = {back.get(net, net): (x1 - mim_left, x2 - mim_left)
                  for net, (x1, x2) in risers.items() if back.get(net, net) in mim_nets}
@@ -160,29 +159,29 @@ def draw(layout, section, opamp_cell, opamp_pins):
         box("met2", x1, bank_top - 1.0, x2, riser_top if net != "vss" else mim_y + 1.0)
 
     # Op-amp pins to their risers on met3. Both stubs of a pair end at the farther riser.
-    reach = {}
+    twin = {}
+    for p, n in PAIRS:
+        p, n = rename.get(p, p), rename.get(n, n)
+        twin.update({p: n, n: p})
+    stubs = db.Region()
     for name, pins in amplifiers:
-        for net, pin in pins:
-            if net not in risers:
-                continue
-            partner = next((pair for pair in PAIRS if net in (rename.get(pair[0], pair[0]), rename.get(pair[1], pair[1]))), None)
-            ends = [risers[rename.get(other, other)] for other in partner] if partner else [risers[net]]
-            reach[(name, net)] = (min(x1 for x1, _ in ends), max(x2 for _, x2 in ends))
-    for name, pins in amplifiers:
+        drawn = db.Region()
         for net, pin in pins:
             x1, y1, x2, y2 = dbox(pin)
             if net not in risers:
                 tag(net, x1, y1, x2, y2)
                 continue
             low, high = y1 + STUB_INSET, y2 - STUB_INSET
-            far_left, far_right = reach[(name, net)]
             riser_left, riser_right = risers[net]
-            if name == "OA1":
-                box("met3", x1, low, far_right, high)
-            else:
-                box("met3", far_left, low, x2, high)
+            ends = [risers[net]] + ([risers[twin[net]]] if net in twin else [])
+            far_left, far_right = min(x for x, _ in ends), max(x for _, x in ends)
+            stub = (x1, low, far_right, high) if name == "OA1" else (far_left, low, x2, high)
+            box("met3", *stub)
+            drawn.insert(db.Box(*(um(value) for value in stub)))
             cuts(top, layers["via2"], x1, low, x2, high)
             cuts(top, layers["via2"], riser_left, low, riser_right, high)
+        assert (drawn.sized(um(0.15)) & stubs.sized(um(0.15))).is_empty(), "the op-amps' stubs cross"
+        stubs += drawn
 
     # Ports: labels on the risers at the foot, and on the pins that stay where they are
     ports = {"inp", "inn", "outp", "outn", "vcm", "range", "trim2", "trim1", "trim0", "vdd", "vss"}

@@ -21,7 +21,7 @@ Figures from `signoff extract signoff/rosbiq_biquadN.toml rosbiq_biquadN` and `p
 | S3 | 437.7 by 442.8 | 0.194 | 10.88 |
 | S3 as first drawn | 1096 by 290 | 0.318 | 12.22 |
 
-S1 is 9 µm taller than S3 because its 1.10 pF lead capacitor, drawn below the outer dummy column, raises the array's dummy row.
+S1 is 10 µm taller than S3 because its 1.10 pF lead capacitor, drawn below the outer dummy column, raises the array's dummy row.
 
 | Pair | S1 p / n (fF) | Spread | S2 p / n (fF) | Spread | S3 p / n (fF) | Spread | First S3 p / n (fF) |
 |---|---|---|---|---|---|---|---|
