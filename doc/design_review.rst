@@ -100,8 +100,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 18
      - An ideal capacitor anywhere in S3's schematic hierarchy fails LVS, and most of the op-amp's wire loads sit on inner nets.
      - minor
-     - S3 uses ``rosbiq_opamp`` with no wire loads. S1 and S2 use ``rosbiq_opamp_wired``, which ``spice/sections.py`` writes from it, and carry their own section wire loads.
-     - LVS of the drawn S3, and tests/test_netlists.py (the two copies differ only in their wire loads, and the drawn cells hold no ideal element).
+     - S3 used ``rosbiq_opamp`` with no wire loads while S1 and S2 used a copy with estimated loads. Now that all three sections are drawn, every section uses ``rosbiq_opamp`` and carries its extracted wiring, and the copy is retired.
+     - LVS of every drawn section, and tests/test_netlists.py (the drawn cells hold no ideal element).
    * - 19
      - The start-up row counts an op-amp settled within 10 mV of vcm, and a die with +7.7 mV of systematic and a few mV of random CM offset read 1000 at ss_cold.
      - serious

@@ -65,9 +65,27 @@ Each section's configuration runs the section bench (`benches/section1.sp` to `s
 | `signoff sim signoff/rosbiq_biquad1.toml section --corner tt --samples 0` | q_max 0.538 |
 | `signoff sim signoff/rosbiq_biquad2.toml section --corner tt --samples 0` | q_max 0.860 |
 | `signoff sim signoff/rosbiq_biquad3.toml section --corner tt --samples 0` | q_max 2.641 |
+| `signoff run signoff/rosbiq_biquad1.toml`, worst of five corners | section_q_s1 0.546 at ss_hot |
+| `signoff run signoff/rosbiq_biquad2.toml`, worst of five corners | section_q_s2 0.878 at ss_hot |
 | `signoff run signoff/rosbiq_biquad3.toml`, worst of five corners | section_q_s3 2.777 at ss_hot |
-| `signoff sim signoff/rosbiq.toml ac --corner tt --samples 0` | cutoff 4.841 and 2.458 MHz, ripple 0.34 and 0.29 dB |
-| `signoff sim signoff/rosbiq.toml stability --corner tt --samples 0` | phase margin 68.15 deg differential, 55.57 deg CM |
-| `signoff sim signoff/rosbiq.toml supply --corner tt --samples 0` | 11.43 mA, every tail 174.6 to 174.8 mV |
 
-The supply bench read S1's and S2's tails through the schematic's hierarchy, which the extraction flattens, so it now reads every section's op-amp nets by their flattened names (xoa1_tail).
+Every bench of the whole filter was run once at tt with all three sections extracted (`/usr/bin/time signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`), two runs at a time on a shared machine. The CPU time is the user time of the whole command, which includes the three extractions.
+
+| Bench | Figures at tt | CPU (s) | Peak memory (GB) |
+|---|---|---|---|
+| ac | cutoff 4.841 and 2.458 MHz, ripple 0.34 and 0.29 dB, attenuation 43.2 and 42.6 dB | 50 | 1.18 |
+| supply | 11.43 mA, every tail 174.6 to 174.8 mV | 32 | 1.19 |
+| noise | 218.2 µVrms | 44 | 1.18 |
+| im3 | −102.5 dBc | 121 | 1.18 |
+| function | −0.24 dB | 77 | 1.18 |
+| startup | 5.06 µs | 617 | 1.18 |
+| stability | 68.15 deg differential, 55.57 deg CM | 150 | 1.80 |
+| model | largest section Q 2.62, cutoff against the transistors 0.06% and 0.01% | 228 | 1.18 |
+
+With only S3 extracted the README records 22 s and 0.59 GB for the ac bench, 400 s for the start-up bench and 65 s and 0.93 GB for the stability bench, so the two more extractions roughly double every bench's memory and raise its time by 50 to 130%. The cutoff moves from 4.871 to 4.841 MHz and the ripple to 4 MHz from 0.15 to 0.34 dB, because S1's and S2's drawn wiring (10.7 pF each) is larger than the loads that were estimated for them. The supply current reads 0.26 mA lower than the 11.69 mA of the README's run, and we have not looked for the cause.
+
+## Bench changes that the extraction needed
+
+- The supply bench read S1's and S2's tails through the schematic's hierarchy, which the extraction flattens, so it now reads every section's op-amp nets by their flattened names (xoa1_tail).
+- The noise bench printed NaN for the band from 100 kHz to 5 MHz. ngspice integrates each noise source with an exponent fitted between neighbouring points, and the op-amps' shorted dummy transistors give densities that fall to exactly zero at some points. Between two points 10 kHz apart near 5 MHz the exponent then overflows. The bench now integrates the squared spectrum itself (`integ`), which gave 207.40 µVrms against ngspice's 207.37 µVrms from a 50-point sweep of the same band, and 67.72 against 67.71 µVrms from 10 to 100 kHz.
+- The stability probe breaks S1's and S2's OA2 at the section's own outputs, since only S3 has a low_p and low_n behind its isolation resistors.
