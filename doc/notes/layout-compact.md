@@ -89,3 +89,4 @@ With only S3 extracted the README records 22 s and 0.59 GB for the ac bench, 400
 - The supply bench read S1's and S2's tails through the schematic's hierarchy, which the extraction flattens, so it now reads every section's op-amp nets by their flattened names (xoa1_tail).
 - The noise bench printed NaN for the band from 100 kHz to 5 MHz. ngspice integrates each noise source with an exponent fitted between neighbouring points, and the op-amps' shorted dummy transistors give densities that fall to exactly zero at some points. Between two points 10 kHz apart near 5 MHz the exponent then overflows. The bench now integrates the squared spectrum itself (`integ`), which gave 207.40 µVrms against ngspice's 207.37 µVrms from a 50-point sweep of the same band, and 67.72 against 67.71 µVrms from 10 to 100 kHz.
 - The stability probe breaks S1's and S2's OA2 at the section's own outputs, since only S3 has a low_p and low_n behind its isolation resistors.
+- The planted fault on S1's range polarity changed only the schematic. With S1 drawn, its extraction then no longer matched the schematic (`signoff extract` found range and range_b swapped on the range switches' gates), so the fault would have stopped every bench instead of failing the cutoff row. The patch now swaps the two gates in S1's drawn banks as well (`layout/biquad.py`), and its build redraws the layout.
