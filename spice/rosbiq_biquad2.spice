@@ -4,8 +4,8 @@
 .subckt rosbiq_biquad2 inp inn outp outn vcm range trim2 trim1 trim0 ibias1 ibias2 vdd vss
 
 * integrators
-XOA1 sum_p sum_n band_p band_n vcm ibias1 vdd vss rosbiq_opamp_wired
-XOA2 int_p int_n outp outn vcm ibias2 vdd vss rosbiq_opamp_wired
+XOA1 sum_p sum_n band_p band_n vcm ibias1 vdd vss rosbiq_opamp
+XOA2 int_p int_n outp outn vcm ibias2 vdd vss rosbiq_opamp
 
 * thermometer decoder and range inverter
 XDEC trim2 trim1 trim0 range en0 en1 en2 en3 en4 en5 en6 en0_b en1_b en2_b en3_b en4_b en5_b en6_b range_b vdd vss rosbiq_decoder
@@ -294,31 +294,5 @@ XMsr2np cr2n range_b int_p vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17
 * phase lead across R3
 XCLp outp sum_p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ 0.75 pF, AC fit of Q at tt
 XCLn outn sum_n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 $ 0.75 pF
-
-* wire loads
-Cwire_sum_p sum_p vss 915f
-Cwire_sum_n sum_n vss 917f
-Cwire_int_p int_p vss 691f
-Cwire_int_n int_n vss 661f
-Cwire_band_p band_p vss 683f
-Cwire_band_n band_n vss 654f
-Cwire_low_p outp vss 720f
-Cwire_low_n outn vss 731f
-Cwire_en0 en0 vss 127f
-Cwire_en1 en1 vss 140f
-Cwire_en2 en2 vss 137f
-Cwire_en3 en3 vss 134f
-Cwire_en4 en4 vss 133f
-Cwire_en5 en5 vss 129f
-Cwire_en6 en6 vss 129f
-Cwire_en0_b en0_b vss 140f
-Cwire_en1_b en1_b vss 137f
-Cwire_en2_b en2_b vss 134f
-Cwire_en3_b en3_b vss 132f
-Cwire_en4_b en4_b vss 130f
-Cwire_en5_b en5_b vss 127f
-Cwire_en6_b en6_b vss 108f
-Cwire_range range vss 411f
-Cwire_range_b range_b vss 315f
 
 .ends rosbiq_biquad2
