@@ -90,3 +90,19 @@ With only S3 extracted the README records 22 s and 0.59 GB for the ac bench, 400
 - The noise bench printed NaN for the band from 100 kHz to 5 MHz. ngspice integrates each noise source with an exponent fitted between neighbouring points, and the op-amps' shorted dummy transistors give densities that fall to exactly zero at some points. Between two points 10 kHz apart near 5 MHz the exponent then overflows. The bench now integrates the squared spectrum itself (`integ`), which gave 207.40 µVrms against ngspice's 207.37 µVrms from a 50-point sweep of the same band, and 67.72 against 67.71 µVrms from 10 to 100 kHz.
 - The stability probe breaks S1's and S2's OA2 at the section's own outputs, since only S3 has a low_p and low_n behind its isolation resistors.
 - The planted fault on S1's range polarity changed only the schematic. With S1 drawn, its extraction then no longer matched the schematic (`signoff extract` found range and range_b swapped on the range switches' gates), so the fault would have stopped every bench instead of failing the cutoff row. The patch now swaps the two gates in S1's drawn banks as well (`layout/biquad.py`), and its build redraws the layout.
+
+## Corners and faults with all three sections extracted
+
+`signoff run -j 2 signoff/rosbiq.toml --only faults` ran each planted fault at the five corners, and beside them the clean reference run of every bench. On the shared machine the reference run did not finish within signoff's 60 minutes (it had finished ac, noise, im3, supply and stability and was in the start-up bench), so the faults check itself ended in a time-out and gave no verdict. The two fault runs finished and failed their rows at every corner: with S1's range polarity swapped, cutoff_5m gave no value at any corner (the trim search found no −3 dB point near the target, the cutoff reads 1.54 to 2.26 MHz), and with S3's Q typed as 3.269, section_q read 3.17 to 3.33.
+
+The benches that the reference run finished gave these figures, every one within its row.
+
+| Corner | Trim code | Cutoff 5 MHz / 2.5 MHz (MHz) | Ripple (dB) | Attenuation (dB) | Noise (µVrms) | IM3 (dBc) | Phase margin diff / CM (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 4.840 / 2.458 | 0.34 / 0.29 | 43.2 / 42.6 | 218.2 | −102.5 | 68.15 / 55.57 |
+| ss_cold | 0 | 5.123 / 2.550 | 0.09 / 0.33 | 40.7 / 40.2 | 193.1 | −99.0 | 73.85 / 49.61 |
+| ss_hot | 0 | 4.872 / 2.446 | 0.08 / 0.22 | 43.7 / 43.0 | 236.2 | −98.4 | 70.56 / 57.12 |
+| ff_cold | 7 | 5.049 / 2.582 | 0.50 / 0.29 | 40.5 / 39.7 | 197.3 | −106.1 | 66.26 / 51.84 |
+| ff_hot | 7 | 4.777 / 2.435 | 0.49 / 0.35 | 43.8 / 43.0 | 240.0 | −102.7 | 63.13 / 50.03 |
+
+The 40 dB attenuation stretch is missed in the 2.5 MHz range at ff_cold (39.7 dB), as it was with S3 alone extracted (39.5 dB).
