@@ -29,7 +29,7 @@ The drawn S3 has the decoder at the foot of the switch banks (33 by 6.5 µm, one
 
 Branch strips are res_high_po 0.69 µm wide, against 1.41 µm for the main legs. At 0.69 µm a branch is about half as long, and a branch carries at most 7% of the resistor's conductance (all seven 38%, at code 0), so the larger CD spread and mismatch of a narrow strip move a level by a few tenths of a percent at most. With 1.41 µm strips the 112 branches of S3 would take 254 strips and about 500 µm of array. Segments may now be 75 µm long (60 before), since the banks grew taller for the switches and the routing tracks anyway. The array holds 128 strips and the banks block is 404 by 84 µm. S3 is 1120.5 by 290.1 µm (0.325 mm², 1096 µm wide before).
 
-`signoff run signoff/rosbiq_biquad3.toml -j 2` on commit 0a360f7 gave SIGNOFF PASS: zero DRC errors in both decks, an LVS match for S3, the op-amp and the decoder, the planted layout fault caught, and S3's largest fitted Q 2.787 over both ranges and five corners. The extraction gives S3 14.2 pF of wiring (12.2 pF before).
+`signoff run signoff/rosbiq_biquad3.toml -j 2` on commit 73fe530 gave SIGNOFF PASS: zero DRC errors in both decks, an LVS match for S3, the op-amp and the decoder, the planted layout fault caught, and S3's largest fitted Q 2.787 over both ranges and five corners. The extraction gives S3 14.2 pF of wiring (12.2 pF before).
 
 `banks.draw` takes the section number. S1's and S2's banks drawn from the value table (364 by 84 µm and 374 by 84 µm) passed DRC in both decks through a scratch configuration that listed them alone, and their LVS was not run, because the banks have no schematic of their own.
 
@@ -57,4 +57,4 @@ Every corner is within 3.92% of nominal in both ranges, and the ripple and atten
 
 `make trim-table JOBS=2` on commit 0a360f7 ran the model bench at its nine corners on the netlists of commit ba0c0b3 (the same circuit), and every row of the model bench was met: the largest section Q 2.758 (ss_hot), the model's cutoff within 0.071% of the transistors' in the 5 MHz range and 0.054% in the 2.5 MHz range, and no failed check in the Icarus testbench. Its RC sweep keeps every die within 8%. The worst die reads -7.17% (2.321 MHz, 2.5 MHz range, 85 °C, 1.62 V, RC product 1.2203, code 1), the only one beyond the 7% aimed at. The note on dies between the corners compares the sweeps and says what is left.
 
-The other benches ran once at tt with S3 extracted (`signoff sim signoff/rosbiq.toml function im3 noise supply stability startup --corner tt --samples 0 -j 2` on commit 0a360f7), and every row was met: IM3 −102.7 dBc, noise 216.0 µVrms, supply current 11.69 mA, phase margins 65.8° differential and 54.4° common mode, start-up 5.06 µs and the 1 MHz tone's gain −0.33 dB.
+The other benches ran once at tt with S3 extracted (`signoff sim signoff/rosbiq.toml function im3 noise supply stability startup --corner tt --samples 0 -j 2` on commit 73fe530), and every row was met: IM3 −102.7 dBc, noise 216.0 µVrms, supply current 11.69 mA, phase margins 65.8° differential and 54.4° common mode, start-up 5.06 µs and the 1 MHz tone's gain −0.33 dB.
