@@ -180,6 +180,8 @@ GATES = [
 ]
 INVERTER = (["vss", "out"], ["vdd", "out"])
 
+# Nets that only the nfets' nodes reach are joined in met1 below the input lines, and the rest
+# above them, so one diffusion column can carry an nfet net up and a pfet net down in li.
 FINGER_PITCH = 0.72
 DEC_N_Y, DEC_N_W = 1.00, 0.42
 DEC_P_Y, DEC_P_W = 4.70, 1.00
