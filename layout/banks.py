@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """A section's trim and range switch banks, its thermometer decoder and the res_high_po array."""
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -426,6 +427,17 @@ def strip_ends(leg, segment):
     return ends, nets
 
 
+TWIN = re.compile(r"(sum_|int_|band_|low_|out|in|cr[12]|r[123q])([pn])(\d*)")
+
+
+def twin(net):
+    """The n net of a p net and the other way round; any other net is its own twin."""
+    match = TWIN.fullmatch(net)
+    if not match:
+        return net
+    return match.group(1) + {"p": "n", "n": "p"}[match.group(2)] + match.group(3)
+
+
 class Router:
     """Horizontal met3 tracks in two bands, reached by met2 drops and a column of links."""
 
@@ -440,15 +452,24 @@ class Router:
         self.drops.append((net, band, x, low, low if high is None else high))
 
     def assign(self, first):
+        """Tracks counted out from the axis, each net of the lower band with its twin at the
+        mirrored place in the upper band, so that a p net and its n twin see mirrored neighbours."""
         wanted = {(net, band) for net, band, *_ in self.drops}
-        for band, (low, high) in enumerate(self.bands):
-            nets = [net for net in first if (net, band) in wanted]
-            nets += sorted(net for net, b in wanted if b == band and net not in nets)
+        lower = [net for net in first if (net, 0) in wanted]
+        lower += sorted(net for net, band in wanted if band == 0 and net not in lower)
+        shared = [net for net in lower if (twin(net), 1) in wanted]
+        lower = [net for net in lower if net not in shared] + shared
+        upper = [twin(net) for net in shared[::-1]]
+        upper += [net for net in first if (net, 1) in wanted and net not in upper]
+        upper += sorted(net for net, band in wanted if band == 1 and net not in upper)
+        for band, nets in ((0, lower[::-1]), (1, upper)):
+            low, high = self.bands[band]
             capacity = int((high - low - TRACK) / TRACK_PITCH) + 1
             if len(nets) > capacity:
                 raise ValueError(f"band {band} needs {len(nets)} tracks and holds {capacity}")
             for k, net in enumerate(nets):
-                self.tracks[(net, band)] = low + TRACK / 2 + k * TRACK_PITCH
+                near = high - TRACK / 2 - k * TRACK_PITCH if band == 0 else low + TRACK / 2 + k * TRACK_PITCH
+                self.tracks[(net, band)] = near
 
     def bands_of(self, net):
         return sorted(band for name, band in self.tracks if name == net)
@@ -676,10 +697,19 @@ def draw_block(layout, lower, upper, with_decoder, legs, outputs, pin_nets, name
     first = ["trim2", "trim1", "trim0", "range", "range_b", "vss"]
     first += [f"en{k}{tail}" for k in range(len(sections.BRANCHES)) for tail in ("", "_b")]
     router.assign(first)
+
+    # A link reaches as high as its twin's, so that a net with tracks in the lower band only
+    # crosses the same tracks as its twin, which has to climb to the upper band.
+    def top_track(net):
+        used = router.bands_of(net)
+        return router.tracks[(net, used[-1])] + 0.2 if used else 1.0
+
     for net, (x, width) in link_at.items():
         used = router.bands_of(net)
         low = 0 if net in pin_nets else router.tracks[(net, used[0])] - 0.2
-        high = router.tracks[(net, used[-1])] + 0.2 if used else 1.0
+        high = top_track(net)
+        if twin(net) in link_at:
+            high = max(high, top_track(twin(net)))
         canvas.box("met2", x, low, x + width, high)
         if net in pin_nets:
             pins.append((net, x, x + width))
