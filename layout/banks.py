@@ -506,9 +506,10 @@ def draw_block(layout, lower, upper, with_decoder, legs, outputs, pin_nets, name
     # bands each net needs
     strips = strip_order(legs) if legs else []
     bands = {}
+    joined = [k for k, (a, b) in enumerate(zip(lower, upper)) if a[2:] == b[2:]]
     for band, row in ((0, lower), (1, upper)):
-        for nets in row:
-            for net in nets:
+        for k, nets in enumerate(row):
+            for net in nets[:2] if band == 1 and k in joined else nets:
                 bands.setdefault(net, set()).add(band)
     if with_decoder:
         for net, _ in decoder_pins:
@@ -550,6 +551,8 @@ def draw_block(layout, lower, upper, with_decoder, legs, outputs, pin_nets, name
         x0 = decoder_right + 2.5
 
     # switch rows
+    # Where a lower and an upper unit take the same gates, one met2 line crosses the axis to
+    # both, so those gates need tracks in the lower band only.
     x_end = x0 + UNIT * max(len(lower), len(upper), 1)
     if switches:
         unit = switch_cell(layout)
@@ -560,9 +563,14 @@ def draw_block(layout, lower, upper, with_decoder, legs, outputs, pin_nets, name
                 x = x0 + k * UNIT
                 place = db.Trans(um(x), um(y0)) if band == 0 else db.Trans(db.Trans.M0, um(x), um(y0 + mirror))
                 cell.insert(db.CellInstArray(unit.cell_index(), place))
-                for net, offset, (low, high) in zip(nets, (A_X, B_X, ON_X, OFF_X), spans):
+                for j, (net, offset, (low, high)) in enumerate(zip(nets, (A_X, B_X, ON_X, OFF_X), spans)):
+                    gate = j >= 2 and k in joined
+                    if band == 1 and gate:
+                        continue
                     if band == 1:
                         low, high = mirror - high, mirror - low
+                    if gate:
+                        high = mirror - low
                     router.drop(net, band, x + offset, y0 + low, y0 + high)
 
     x_link = 1.5
