@@ -526,6 +526,19 @@ def draw_block(layout, lower, upper, with_decoder, legs, outputs, pin_nets, name
     direct = [end for _, end in outputs]
     if switches:
         direct += ["vss", "vdd", "vcm"]
+
+    # Joined gate nets move to the upper band, last first, until the two bands hold about as
+    # many tracks, because the lower band alone would set the height of the block.
+    first = ["trim2", "trim1", "trim0", "range", "range_b", "vss"]
+    first += [f"en{k}{tail}" for k in range(len(sections.BRANCHES)) for tail in ("", "_b")]
+    gates = {net for k in joined for net in lower[k][2:]}
+    movable = [net for net in first if net in gates and bands[net] == {0}]
+
+    def count(band):
+        return sum(band in used for used in bands.values())
+
+    while movable and count(0) - count(1) >= 2:
+        bands[movable.pop()] = {1}
     links = [net for net in pin_nets if net not in direct]
     links += sorted(net for net in bands if len(bands[net]) > 1 and net not in pin_nets)
 
@@ -546,7 +559,7 @@ def draw_block(layout, lower, upper, with_decoder, legs, outputs, pin_nets, name
         cell.insert(db.CellInstArray(decoder_cell.cell_index(), db.Trans(0, um(y0))))
         for net, box in decoder_pins:
             centre = box.center()
-            router.drop(net, 0, centre.x / 1000, y0 + centre.y / 1000)
+            router.drop(net, max(bands[net]), centre.x / 1000, y0 + centre.y / 1000)
         decoder_right = decoder_cell.dbbox().right
         x0 = decoder_right + 2.5
 
@@ -571,7 +584,7 @@ def draw_block(layout, lower, upper, with_decoder, legs, outputs, pin_nets, name
                         low, high = mirror - high, mirror - low
                     if gate:
                         high = mirror - low
-                    router.drop(net, band, x + offset, y0 + low, y0 + high)
+                    router.drop(net, max(bands[net]) if gate else band, x + offset, y0 + low, y0 + high)
 
     x_link = 1.5
     supply = {}
@@ -702,8 +715,6 @@ def draw_block(layout, lower, upper, with_decoder, legs, outputs, pin_nets, name
         canvas.box("npc", x_array - 0.095, low + 0.105, x_right + 0.095, high - 0.105)
 
     # tracks, links and pins
-    first = ["trim2", "trim1", "trim0", "range", "range_b", "vss"]
-    first += [f"en{k}{tail}" for k in range(len(sections.BRANCHES)) for tail in ("", "_b")]
     router.assign(first)
 
     # A link reaches as high as its twin's, so that a net with tracks in the lower band only
