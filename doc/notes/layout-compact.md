@@ -49,7 +49,36 @@ We extracted the banks alone (`layout/banks.py`, the S3 schematic without op-amp
 | cr1 | −19.5 | −19.2 | +0.3 |
 | cr2 | −19.3 | −18.9 | +0.4 |
 
-The risers, stubs, op-amps and MIM array together keep every pair within 2.3 fF, which is under 0.5% of any virtual ground or output. Nearly all of the spread is inside the banks. Their router gives each band of switches its tracks in alphabetical order of net name, so the p band and the n band get different neighbours (sum_n runs beside rqp2 for 50 fF, while sum_p sees rqn2 for 22 fF). Ordering the n band as the mirror image of the p band should close it, and that belongs with the rewrite of the banks to seven branches.
+The risers, stubs, op-amps and MIM array together keep every pair within 2.3 fF, which is under 0.5% of any virtual ground or output. Nearly all of the spread is inside the banks. Their router gives each band of switches its tracks in alphabetical order of net name, so the p band and the n band get different neighbours (sum_n runs beside rqp2 for 50 fF, while sum_p sees rqn2 for 22 fF). The seven-branch banks now order their tracks as mirror images (see the next section).
+
+## Mirrored tracks in the seven-branch banks
+
+The banks' router counts its tracks out from the axis between the two switch rows. Every net of the lower band whose twin (the same net with p and n swapped) also has tracks in the upper band takes a place near the axis, and the twin takes the mirrored place above it, so sum_p below the axis sees the mirror of what sum_n sees above it. Nets that one band alone needs (the decoder's inputs and vss) go to the far end of their band. Two more things differed between the bands. A net in the lower band only (cr1p, int_n) reached its track through a short link, while its twin climbed through the whole lower band to the upper one, so every link of a pair now runs as high as the taller of the two. The gates of a lower switch and the upper switch above it are the same nets, so one met2 line now crosses the axis to both, and each gate net takes a single track. Those gate tracks start in the lower band, by the decoder, and move to the upper band, last first, until the bands hold about as many tracks (the decoder's drops pass through the lower band to reach them).
+
+Figures from `make -B layout`, then `signoff extract signoff/rosbiq_biquadN.toml rosbiq_biquadN` and `python3 layout/wiring.py build/extracted/rosbiq_biquadN.spice`. "Before" is the tree with the seven-branch trim merged and no change to the router.
+
+| Pair | S1 before | S1 after | S2 before | S2 after | S3 before | S3 after |
+|---|---|---|---|---|---|---|
+| sum | +1.05% | +0.10% | +0.87% | +0.10% | +0.43% | +0.11% |
+| int | +2.52% | +0.09% | +2.51% | +0.10% | +2.49% | +0.08% |
+| band | −1.15% | −0.13% | −1.39% | −0.17% | −0.39% | −0.43% |
+| low (S3) or out | −0.77% | −0.33% | −0.37% | −0.32% | +0.83% | +0.66% |
+| in | +9.25% | −0.64% | +3.71% | −0.97% | +9.73% | −1.21% |
+| cr1 | −4.20% | +0.46% | −4.21% | +0.46% | −4.22% | +0.46% |
+| cr2 | −3.88% | +0.83% | −3.89% | +0.83% | −3.92% | +0.80% |
+| out of S3's isolation resistors | | | | | −1.90% | −2.04% |
+
+| Section | Box before (µm) | Area before (mm²) | Box after (µm) | Area after (mm²) | Wiring before / after (pF) |
+|---|---|---|---|---|---|
+| S1 | 443.0 by 474.3 | 0.2101 | 443.0 by 466.1 | 0.2065 | 12.69 / 12.43 |
+| S2 | 443.0 by 470.3 | 0.2083 | 443.0 by 464.9 | 0.2060 | 12.72 / 12.45 |
+| S3 | 443.0 by 468.2 | 0.2074 | 443.0 by 463.4 | 0.2053 | 12.89 / 12.63 |
+
+Every signal pair of the op-amps and the range capacitors is now within 1.3%. S3's outp and outn, the far ends of its isolation resistors, differ by 0.10 fF of about 4.8 fF (−2.04%), all of it in their capacitance to vss. That is 0.005% of the 2 pF load, and we have not chased it. The sum nets gained 25 fF each, because every joined gate line now crosses the tracks near the axis where the sum nets run.
+
+The 0.2 mm² area goal is still missed by every section. The banks block of S1 is now 353 by 76 µm (S3 396 by 80 µm), and its height is set by the resistor array, whose longest strips reach 37 to 40 µm either side of the axis, no longer by the tracks. Every section needs 12 to 15 µm less height to meet the goal. That takes shorter strips in more segments, with the array growing wider into the 47 µm (S3) to 90 µm (S1) that the op-amp row leaves free beside the banks, or a second row of strips.
+
+`signoff run signoff/rosbiq_biquad1.toml --only drc,lvs` and the same for S2 and S3 found no DRC error in KLayout or Magic and an LVS match for every section. `signoff run signoff/rosbiq_biquad3.toml` passed every check but the area goal (0.2053 mm²): section_q_s3 read 2.569 to 2.783 over the five corners (worst at ss_hot), and the planted layout fault (one MIM unit without via3) failed LVS. S1 with the planted range polarity fault applied (`python3 spice/sections.py && make -B layout`, then `--only lvs`) still matches its patched schematic.
 
 ## Failures met
 
