@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. A second reading of the plan added two cases (rows 12 and 13), and a reading of the first transistor cut and the layout plan added rows 14 to 20. Every finding is listed with its failing case, its severity, what was done and the bench or run that covers it. "Pending" in the last column means that the part is not built yet and stands in ``signoff/pending``.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. A second reading of the plan added two cases (rows 12 and 13), a reading of the first transistor cut and the layout plan added rows 14 to 20, and runs of the drawn S3 at corners outside both sets with a reading of the plan for the other sections, the trim and the tuning loop added rows 21 to 30. Every finding is listed with its failing case, its severity, what was done and the bench or run that covers it. "Pending" in the last column means that the part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 15
      - A die whose RC lies between two codes keeps up to half a step after trim at 27 C, and the drift to 85 C or -40 C comes on top, which no corner of CI lands on.
      - serious
-     - The die keeps one code set at 27 C. The steps are as even as three branches allow (5.7 % to 9.2 %).
-     - the model's trim table over a continuous RC sweep (``make trim-table``). It finds three dies that leave the 8% after one trim, worst +8.24% in the 2.5 MHz range at -40 C and 1.98 V, which stand in ``signoff/pending`` (doc/notes/rc-sweep.md).
+     - The die keeps one code set at 27 C. The three-branch steps ran from 5.7 % to 9.2 %, and row 22 replaced them with even steps.
+     - the model's trim table over a continuous RC sweep (``make trim-table``). With three branches it found three dies beyond 8 %, worst +8.24 %. With seven branches every die is within 8 %, worst -7.17 % (doc/notes/rc-sweep.md).
    * - 16
      - LVS merges series resistor segments and compares their summed length, but each drawn segment simulates with its own head, so a branch drawn as three segments of a one-segment schematic simulates 5 % high and S3's Q rises.
      - serious
@@ -112,3 +112,53 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - minor
      - The search saves only the outputs and drops each plot after reading it. With the merged switches and S3 extracted a run peaks at 0.59 GB (0.93 GB for the stability bench).
      - each bench's peak memory, recorded in the README.
+   * - 21
+     - The CM loop has 42.26 deg at 1.98 V, -40 C with res and cap low and process fs, and 44.36 deg at the same crossing with process ss, against 45 deg. Nine capacitor sizes moved it by at most 1.8 deg.
+     - serious
+     - A loop with the load mirror out of its fast path (correction through the reference halves, loads from a replica of the input pair, a slow path for the DC accuracy) gave 50.09 deg or more at every corner and crossing and at sf and fs with S3 alone drawn. It is not in the landed op-amp, because with all three sections extracted its operating points fell back to source stepping (doc/notes/opamp-cm-loop.md).
+     - stability bench at every corner and in ``make crossings``. Pending as crossing_cm_margin.
+   * - 22
+     - With three parallel branches the conductances of codes c and 7 - c add up to the same sum, so the levels can't be even in ratio, and the best weighting keeps a 9.0 % step.
+     - serious
+     - Each trimmed resistor is a main leg and seven branches with a transmission gate each, and a static decoder in each section turns the code into a thermometer code. The levels run from 0.790 to 1.266 in even steps of 6.98 %, and the range capacitors are 1.018 C (doc/notes/even-trim.md).
+     - ac bench at every corner (within 3.92 % after trim with S3 extracted, on the run of the note) and ``make trim-table`` (worst die -7.17 %, pending as rc_sweep_cutoff against the 7 % aimed at).
+   * - 23
+     - The tuning loop's threshold was half a step above the target output, so the search would end one code low.
+     - serious
+     - The threshold's RC sits half a step above the target RC (0.964 of the target output).
+     - Pending: the tuning loop is not built yet.
+   * - 24
+     - With auto high and no completed run the sections would take the reset code (ss_hot -25.6 %, ff_cold +31.8 %).
+     - serious
+     - A valid flag, set by the first completed run and cleared by reset, gates the loop's code.
+     - Pending: the tuning loop is not built yet.
+   * - 25
+     - A clock gap inside an integration window latches a wrong code with done high.
+     - serious
+     - No watchdog. The reference clock must run without gaps from tune to done, as a condition of use.
+     - Pending: the datasheet's conditions come with the tuning loop.
+   * - 26
+     - A row on equal codes of the loop and the benches' search would fail at random near a step boundary.
+     - serious
+     - The loop is judged by the whole filter's cutoff at its own code, and its code is printed beside a search at the corner's own supply and temperature.
+     - Pending: the tune bench comes with the tuning loop.
+   * - 27
+     - The replica's RC and the filter's cutoff can part by 1 % more than planned, and unscaled replica switches take too small a share.
+     - minor
+     - The replica's switches scale with its resistors, and the loop's budget is 2 % with 1 % for the op-amp term.
+     - Pending: the tune bench comes with the tuning loop.
+   * - 28
+     - The plan's supply sum (11.7 mA) did not add up (6 x 1.94 + 0.3 = 11.94 mA).
+     - minor
+     - The measured current is quoted.
+     - supply bench at tt (CI run in the README).
+   * - 29
+     - CI on a clean clone took 36 minutes on 8 cores, twice the recorded 16 minutes, because the machine was under load.
+     - minor
+     - Each record of CI time names the machine's load. The start-up bench runs its four cases as four benches side by side (doc/notes/startup-split.md).
+     - the README's CI time, from the clean-clone run.
+   * - 30
+     - The first S3 was 42 % empty (0.318 mm2), and its one channel put 0.65 to 0.86 pF on each virtual ground and output, with p and n up to 5.5 % apart.
+     - minor
+     - All three sections are drawn by one script, with the banks at the foot, the op-amps either side of a riser channel and the MIM array on top, and the banks' tracks mirrored between p and n (doc/notes/layout-compact.md). The sections are 0.2053 to 0.2065 mm2, and every signal pair is within 1.3 % but S3's outputs (2.04 %, 0.10 fF).
+     - extraction of each drawn section (layout/wiring.py). The area goal of 0.2 mm2 is pending for each section.

@@ -11,12 +11,13 @@ The filter is three stagger-tuned, fully differential Tow-Thomas sections. Each 
                     | Q 0.53    |   | Q 0.85    |   | Q 2.63    |
                     +-----------+   +-----------+   +-----------+
                       OA1, OA2 each: lossy and lossless integrator, crossed feedback,
-                      trimmed R (main leg and three switched branches), C with range bank
+                      trimmed R (main leg and seven switched branches, thermometer decoder),
+                      C with range bank
    iref (10 uA) --> rosbiq_bias (wide-swing cascode) --> 20 uA to each of the six op-amps
    vcm, range, trim2..trim0 --> every section
 ```
 
-Section poles are for the 5 MHz range and halve in the 2.5 MHz range, where a switched 12 pF capacitor doubles each integrator's 12 pF. All three sections are drawn by one script (layout/biquad.py) and every bench of the whole filter simulates their extracted netlists, while the bias stays a schematic with estimated wire loads.
+Section poles are for the 5 MHz range and halve in the 2.5 MHz range, where a switched capacitor of 1.018 times 12 pF about doubles each integrator's 12 pF. Each trimmed resistor is a main leg and seven branches, and each section's static decoder (spice/rosbiq_decoder.spice) turns trim2..trim0 into a thermometer code that switches off one more branch at each code, so the eight levels step evenly by 6.98% of resistance (doc/notes/even-trim.md). All three sections are drawn by one script (layout/biquad.py) and every bench of the whole filter simulates their extracted netlists, while the bias stays a schematic with estimated wire loads.
 
 ![S1, S2 and S3 as drawn](doc/plots/layout_filter.png)
 
@@ -132,9 +133,10 @@ The project needs these tools, which the machine provides:
 |---|---|
 | `spice/rosbiq_opamp.spice` | two-stage Miller fully differential op-amp with resistive CMFB, used six times, as drawn |
 | `spice/rosbiq_bias.spice` | wide-swing cascoded mirror from iref |
+| `spice/rosbiq_decoder.spice` | each section's static decoder from the 3-bit code to the 7-bit thermometer code, with the range inverter |
 | `spice/rosbiq_biquad1..3.spice` | the three sections with their switches, written by `spice/sections.py` from its value table |
 | `spice/rosbiq_filter.spice` | top level |
-| `layout/` | the drawn sections: `biquad.py` places and wires `opamp.py`, `banks.py` (switches, inverters and the resistor array) and `mim_array.py` for each section, and `wiring.py` reads each net's wiring from an extraction |
+| `layout/` | the drawn sections: `biquad.py` places and wires `opamp.py`, `banks.py` (switches, the decoder and the resistor array; `decoder.py` writes the decoder alone) and `mim_array.py` for each section, and `wiring.py` reads each net's wiring from an extraction |
 | `benches/` | one ngspice deck a bench, the shared trim search and common-mode check, the stability script and the section fit |
 | `signoff/rosbiq.toml` | the whole filter with all three sections extracted, its benches and the two planted circuit faults |
 | `model/rosbiq_filter.sv` | the real-number model: three sections with f0, Q, gain and a cubic for each range and code, read from the model bench's parameter file |
