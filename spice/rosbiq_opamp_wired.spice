@@ -1,0 +1,96 @@
+* rosbiq_opamp_wired: rosbiq_opamp with estimated wire loads, written by spice/sections.py
+* rosbiq_opamp: two-stage Miller fully differential op-amp with resistive CMFB
+
+.subckt rosbiq_opamp_wired inp inn outp outn vcm ibias vdd vss
+
+* bias, every current mirrored from XMbias
+XMbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA/um keeps ibias near 0.42 V at ss -40 C
+XMnref nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA copy
+XMndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.25 uA/um, low Vgs for the tails
+XMsink2 pload nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 40 uA into the load reference
+XMload2ref pload pload vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 uA/um so the second-stage loads stay small
+
+* input pair, body on its own source
+XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 18x XMndiode, about 320 uA, wide to stay saturated on 0.13 V at ss -40 C
+XMinp st1p inp tail tail sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 2.8 mS for ft and input noise
+XMinn st1n inn tail tail sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ matches XMinp
+
+* first-stage loads, driven by the CMFB
+* The load drains sit at the second-stage Vgs, which hardly moves with vdd.
+* XMcmcas holds the diode's drain one pfet Vgs above vss instead of one Vgs
+* below vdd, so the diode's Vds follows the loads' over supply and the
+* mirror ratio no longer drifts into the output CM.
+XMld1p st1p cmload sld1p vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 3.5x XMcmload, about 190 uA, narrow for less gate load on cmload
+XMld1n st1n cmload sld1n vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 3.5x XMcmload
+XMcmload cmd cmload scm vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short L and small W keep the CM mirror pole high
+XMcmcas cmload vss cmd cmd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low Vgs, cmd sits at 1.0 to 1.2 V, body on its own well so vdd does not move it
+XRdeg1p vdd sld1p vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
+XRdeg1n vdd sld1n vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
+XRdegcm vdd scm vss sky130_fd_pr__res_high_po w=2.85 l=7.9 $ 1.05 kohm, 3.5x the load degeneration
+
+* CMFB error amplifier
+* The reference side sinks straight from st1p and st1n. With the input pair
+* off and the outputs low it pulls both second-stage gates down while the
+* loads are starved, so the op-amp cannot rest with its outputs at 0 V.
+XMcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 6x XMndiode, about 105 uA
+XMcmsense cmload cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 55 uA at balance, wide for a high gm/Id, which divides every ratio error that reaches the output CM
+XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ W ratio to XMcmsense centres the CM offset between ss_cold and ff_hot
+XMcmrefn st1n vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ matches XMcmrefp
+
+* output common-mode sense
+* Each 60 kohm sense resistor is eight strips as drawn, each strip with its
+* own head resistance (about 278 ohm at tt), so l is 31.44 and not 260/8.
+XRsensep_1 outp rsp1 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ 7.5 kohm a strip, light load on the outputs
+XRsensep_2 rsp1 rsp2 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_3 rsp2 rsp3 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_4 rsp3 rsp4 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_5 rsp4 rsp5 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_6 rsp5 rsp6 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_7 rsp6 rsp7 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensep_8 rsp7 cmsense vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_1 outn rsn1 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ 7.5 kohm a strip, light load on the outputs
+XRsensen_2 rsn1 rsn2 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_3 rsn2 rsn3 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_4 rsn3 rsn4 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_5 rsn4 rsn5 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_6 rsn5 rsn6 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_7 rsn6 rsn7 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XRsensen_8 rsn7 cmsense vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
+XCsensep outp cmsense sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, sets the high-frequency sense gain with XCcm
+XCsensen outn cmsense sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+* CM-only compensation. With the sense caps it cuts the sense gain to a
+* fifth above a few MHz, which keeps the CM crossover below the phase lost
+* in the load mirror and through the input pair in S3. The wide CMFB pair
+* raised the CM loop gain, so this went from 1 pF to 3 pF.
+XCcm cmsense vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, three times the two sense caps
+
+* second stage
+XM2p outp st1p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 8.7 mS puts p2 well above ft
+XM2n outn st1n vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches XM2p
+XMld2p outp pload vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.5 ad=55.1 as=55.1 pd=380.58 ps=380.58 $ 19x XMload2ref, about 720 uA
+XMld2n outn pload vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.5 ad=55.1 as=55.1 pd=380.58 ps=380.58 $ 19x XMload2ref
+
+* Miller compensation
+XRzp st1p zp vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm, moves the Miller zero into the left half-plane
+XRzn st1n zn vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
+XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ 1.55 pF, ft of 220 MHz with gm1
+XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ 1.55 pF
+
+
+* wire loads
+Cwire_tail tail vss 130f
+Cwire_cmtail cmtail vss 133f
+Cwire_cmsense cmsense vss 250f
+Cwire_cmload cmload vss 66f
+Cwire_cmd cmd vss 34f
+Cwire_scm scm vss 31f
+Cwire_sld1p sld1p vss 34f
+Cwire_sld1n sld1n vss 32f
+Cwire_st1p st1p vss 105f
+Cwire_st1n st1n vss 105f
+Cwire_pload pload vss 99f
+Cwire_nbias nbias vss 102f
+Cwire_zp zp vss 99f
+Cwire_zn zn vss 94f
+
+.ends rosbiq_opamp_wired
