@@ -76,18 +76,23 @@ The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's re
 | noise | 23 | 0.59 | 5 corners |
 | im3 | 59 | 0.59 | 5 corners |
 | function | 43 | 0.59 | 5 corners |
-| startup | 400 | 0.58 | 5 corners |
+| startup (1 us ramp) | 14 | 0.59 | 5 corners |
+| startup_late (1 us ramp, iref and vcm 5 us late) | 14 | 0.59 | 5 corners |
+| startup_slow (100 us ramp) | 131 | 0.59 | 5 corners |
+| startup_slow_late (100 us ramp, iref and vcm 5 us late) | 154 | 0.59 | 5 corners |
 | stability | 65 | 0.93 | 5 corners |
 | model | 114 | 0.59 | 5 corners, 5 corners of the Q fault |
 | section (S3 alone), with its extraction | 20 | 0.42 | 5 corners |
 
 The CPU times are one run at tt with S3 extracted, timed with /usr/bin/time (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`) while other runs shared the machine, the model bench's on commit 001fe69 and the others on earlier commits. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the range-polarity fault, and the model bench also for the 5 corners of the Q fault. The whole `.ci/run` above took 16 minutes of wall time on 8 cores and 76 minutes of CPU time (the user time of `time .ci/run`), while `make group-delay`, `make trim-table` and `make linearity` ran four jobs beside it. Before the model bench, a run of commit a212797 took 11 minutes and 62 minutes of CPU.
 
+The start-up bench's four cases now run as four benches side by side, with the same ramps and settling criterion, and the three cases beyond the locked row are held to its 20 us as rows of signoff/rosbiq.toml (doc/notes/startup-split.md). Their CPU times above are one run each at tt with S3 extracted (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`, two at a time while other simulations shared the machine), on commit 4ad3b9e. The circuit is the one of the runs above.
+
 ### Crossings and the vcm window
 
 `make crossings` ran every bench, S3 extracted, at six corners that the specification's ranges allow besides the five of the sign-off (crossings/rosbiq_crossings.toml): ss at 1.98 V and -40 C with res and cap low, ff at 1.62 V and 85 C, ss at 1.62 V and 85 C with res and cap low, ff at 1.98 V and -40 C with res and cap high, and tt at 1.62 V and 85 C and at 1.98 V and -40 C. In that run every binding row was met (doc/crossings.md, on commit f9adcc2). The thinnest were the CM phase margin at ss, 1.98 V, -40 C with res and cap low (46.3 deg with the older probe), the cutoff at tt, 1.62 V, 85 C (4.721 MHz, -5.6%) and the noise at ff, 1.62 V, 85 C (243.0 uVrms). The attenuation stretch was missed at ss with res and cap low and -40 C (39.3 and 38.7 dB). With the fixed probe the stability bench gives 44.36 deg at that crossing (S1's OA2, 2.5 MHz range), under the 45 deg of the specification, so the CM margin there stands in `signoff/pending` as crossing_cm_margin. The supply bench first stopped there on the extracted S3 and was mended before this run (doc/notes/supply-bench-extracted.md). `make vcm-window` ran the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V (doc/vcm-window.md): every row was met at both ends. At 0.90 V the range switches' on-resistance rises, so the 2.5 MHz range reads 2.365 MHz (-5.4%) with 0.97 dB of ripple, against 2.559 MHz and 0.25 dB at 0.85 V, while at 0.80 V it reads 2.602 MHz with 0.11 dB.
 
-Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons. Two figures are missed outside the sign-off's corners: the CM phase margin at one crossing (44.36 deg, above) and the RC sweep of `make trim-table`, where three dies between the corners leave the 8% after one trim at 27 C, at worst +8.24% in the 2.5 MHz range at -40 C and 1.98 V (doc/notes/rc-sweep.md).
+Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons. Three pieces of later work were designed and run but are not in this tree: all three sections drawn by one compact script (doc/notes/layout-compact.md), the seven-branch trim with a thermometer decoder in each section (doc/notes/even-trim.md) and a CM loop without the load mirror in its fast path (doc/notes/opamp-cm-loop.md). With all three sections extracted the start-up bench's 100 us ramps ran past 30 minutes at ff_cold, so CI would have run past its time, and the new CM loop's operating points fell back to source stepping there. Two figures are missed outside the sign-off's corners: the CM phase margin at one crossing (44.36 deg, above) and the RC sweep of `make trim-table`, where three dies between the corners leave the 8% after one trim at 27 C, at worst +8.24% in the 2.5 MHz range at -40 C and 1.98 V (doc/notes/rc-sweep.md).
 
 The datasheet, with pins, operating conditions, every figure at every corner and its source, area and plots, is doc/datasheet.md.
 
