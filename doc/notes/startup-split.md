@@ -14,3 +14,7 @@ At tt with S3 extracted (`signoff sim signoff/rosbiq.toml BENCH --corner tt --sa
 | startup_slow_late | 3.86 | 154 |
 
 The 100 us ramps are the long ones. ngspice takes about 6,300 time points over their 121 us, so the bench's wall time in CI is now that of one slow case.
+
+## With all three sections extracted
+
+A clean-clone run of .ci/run on commit 675e95e, where all three sections were drawn and extracted with the seven-branch banks, and two other simulations shared the machine, showed the slow cases growing far more than the rest. startup_slow at tt needed more than 12.7 minutes of CPU, and at ff_cold it reached 20.9 minutes of CPU in 26.6 minutes and was stopped at the bench's 30-minute limit without a figure. The fast cases settled at every corner (0.04 to 0.15 us, and 5.04 to 5.09 us with iref and vcm late). The limit is back at 60 minutes, as the single bench had, and the drawn S1 and S2 wait until the slow ramps are cheaper, for example by finding which nodes hold ngspice's step during the ramp.
