@@ -14,26 +14,28 @@ XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 ad=83.52 as=83.52 
 XMinp st1p inp tail tail sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 2.8 mS for ft and input noise
 XMinn st1n inn tail tail sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ matches XMinp
 
-* first-stage loads, driven by the CMFB
+* first-stage loads, fixed current sources
 * The load drains sit at the second-stage Vgs, which hardly moves with vdd.
 * XMcmcas holds the diode's drain one pfet Vgs above vss instead of one Vgs
 * below vdd, so the diode's Vds follows the loads' over supply and the
-* mirror ratio no longer drifts into the output CM.
-XMld1p st1p cmload sld1p vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 3.5x XMcmload, about 190 uA, narrow for less gate load on cmload
-XMld1n st1n cmload sld1n vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 3.5x XMcmload
-XMcmload cmd cmload scm vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short L and small W keep the CM mirror pole high
+* mirror ratio does not drift into the output CM.
+XMld1p st1p cmload sld1p vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 3.5x XMcmload, about 185 uA
+XMld1n st1n cmload sld1n vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 3.5x XMcmload
+XMcmload cmd cmload scm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ load reference diode
 XMcmcas cmload vss cmd cmd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low Vgs, cmd sits at 1.0 to 1.2 V, body on its own well so vdd does not move it
 XRdeg1p vdd sld1p vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XRdeg1n vdd sld1n vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XRdegcm vdd scm vss sky130_fd_pr__res_high_po w=2.85 l=7.9 $ 1.05 kohm, 3.5x the load degeneration
+XMcmfeed cmf nbias vss vss sky130_fd_pr__nfet_01v8 w=47.4 l=0.5 ad=13.75 as=13.75 pd=95.38 ps=95.38 $ 1/6 of XMtail, sets the loads
+XMcmrepp cmload inp cmf cmf sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of XMinp at its current density, in the pair's well
+XMcmrepn cmload inn cmf cmf sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of XMinn
 
 * CMFB error amplifier
-* The reference side sinks straight from st1p and st1n. With the input pair
-* off and the outputs low it pulls both second-stage gates down while the
-* loads are starved, so the op-amp cannot rest with its outputs at 0 V.
+* The reference side sinks straight from st1p and st1n, so the CM correction
+* reaches the second-stage gates with no mirror in its path.
 XMcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 6x XMndiode, about 105 uA
-XMcmsense cmload cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 55 uA at balance, wide for a high gm/Id, which divides every ratio error that reaches the output CM
-XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ W ratio to XMcmsense centres the CM offset between ss_cold and ff_hot
+XMcmsense vdd cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ wide for a high gm/Id, which divides every ratio error that reaches the output CM
+XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ half of XMcmsense
 XMcmrefn st1n vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ matches XMcmrefp
 
 * output common-mode sense
@@ -61,7 +63,7 @@ XCsensen outn cmsense sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
 * fifth above a few MHz, which keeps the CM crossover below the phase lost
 * in the load mirror and through the input pair in S3. The wide CMFB pair
 * raised the CM loop gain, so this went from 1 pF to 3 pF.
-XCcm cmsense vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, three times the two sense caps
+XCcm cmsense vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 3 pF, three times the two sense caps
 
 * second stage
 XM2p outp st1p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 8.7 mS puts p2 well above ft
