@@ -26,7 +26,7 @@ XMcmcas cmload vss cmd cmd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd
 XRdeg1p vdd sld1p vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XRdeg1n vdd sld1n vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XRdegcm vdd scm vss sky130_fd_pr__res_high_po w=2.85 l=7.9 $ 1.05 kohm, 3.5x the load degeneration
-XMcmfeed cmf nbias vss vss sky130_fd_pr__nfet_01v8 w=47.4 l=0.5 ad=13.75 as=13.75 pd=95.38 ps=95.38 $ 1/6 of XMtail, sets the loads
+XMcmfeed cmf nbias vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 1/6 of XMtail, sets the loads
 XMcmrepp cmload inp cmf cmf sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of XMinp at its current density, in the pair's well
 XMcmrepn cmload inn cmf cmf sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of XMinn
 
@@ -34,9 +34,19 @@ XMcmrepn cmload inn cmf cmf sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 p
 * The reference side sinks straight from st1p and st1n, so the CM correction
 * reaches the second-stage gates with no mirror in its path.
 XMcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 6x XMndiode, about 105 uA
-XMcmsense vdd cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ wide for a high gm/Id, which divides every ratio error that reaches the output CM
+XMcmsense cmx cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ wide for a high gm/Id, which divides every ratio error that reaches the output CM
 XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ half of XMcmsense
 XMcmrefn st1n vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ matches XMcmrefp
+
+* slow CMFB path
+XMcmhalf cmy nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ an eighth of XMcmtail
+XMcmcasc cmp vcm cmy vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ holds XMcmhalf at the Vds of XMcmtail
+XMcmpd cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference of the sense side
+XMcmsrc cmx cmp vdd vdd sky130_fd_pr__pfet_01v8 w=33.4 l=2 ad=9.69 as=9.69 pd=67.38 ps=67.38 $ 4x XMcmpd, half of XMcmtail
+XMcmclamp vdd vcm cmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feeds the sense side once the outputs are far above vcm
+XCslow cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, slow pole
+XMcsp st1p cmx vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, for a low gm
+XMcsn st1n cmx vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMcsp
 
 * output common-mode sense
 * Each 60 kohm sense resistor is eight strips as drawn, each strip with its
