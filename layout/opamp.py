@@ -333,9 +333,9 @@ def draw(layout):
     # away from cmsense and from st1p and st1n. That coupling and its total
     # wiring cap took several degrees of CM margin in S3.
     nets_left = ["inp", "inn", "vcm", "vss", "vdd", "outp", "outn", "tail", "cmtail", "st1p", "st1n", "nbias",
-                 "cmf", "cmload", "pload", "cmsense"]
+                 "cmf", "cmload", "pload", "cmsense", "cmx", "cmp", "cmy"]
     nets_right = ["vss", "vdd", "outp", "outn", "st1p", "st1n", "nbias", "cmload", "pload", "cmsense", "sld1p",
-                  "sld1n", "scm", "zp", "zn", "cmd", "ibias"]
+                  "sld1n", "scm", "zp", "zn", "cmd", "ibias", "cmx", "cmp"]
     shared = [n for n in nets_left if n in nets_right]
     bus_y = {}
     y = 2.0
@@ -355,7 +355,7 @@ def draw(layout):
     ref_gates = ["cmtail"] + ["vcm"] * len(ref_units) + ["cmtail"]
     ref_drains = pair_drains(["cmtail"] + ref_units + ["cmtail"], "cmtail", {"a": "st1p", "b": "st1n"})
     sense_gates = ["cmtail"] + ["cmsense"] * 8 + ["cmtail"]
-    sense_drains = pair_drains(["cmtail"] + ["s"] * 8 + ["cmtail"], "cmtail", {"s": "vdd"})
+    sense_drains = pair_drains(["cmtail"] + ["s"] * 8 + ["cmtail"], "cmtail", {"s": "cmx"})
     y, right = tub(c, r, col1_x0, y, [
         (1.0, 11.95, ref_gates, ref_drains, (), "cmtail"),
         (1.0, 12.0, sense_gates, sense_drains, (), "cmtail"),
@@ -378,13 +378,17 @@ def draw(layout):
 
     # substrate nfets
     rows = [
-        (0.5, 18, ["nbias"] * 16, ["vss", "tail"] * 8 + ["vss"]),           # XMtail
-        (0.5, 16, ["nbias"] * 6, ["vss", "cmtail"] * 3 + ["vss"]),          # XMcmtail
-        (0.25, 15, ["st1p"] * 4, ["vss", "outp"] * 2 + ["vss"]),            # XM2p
-        (0.25, 15, ["st1n"] * 4, ["vss", "outn"] * 2 + ["vss"]),            # XM2n
-        (0.5, 8, ["nbias"] * 2, ["vss", "nbias", "vss"]),                   # XMndiode
-        (0.5, 8, ["nbias"] * 4, ["vss", "pload"] * 2 + ["vss"]),            # XMsink2
-        (0.5, 7.9, ["nbias"] * 6, ["vss", "cmf"] * 3 + ["vss"]),            # XMcmfeed
+        (0.5, 12, ["nbias"] * 24, ["vss", "tail"] * 12 + ["vss"]),         # XMtail
+        (0.5, 8, ["nbias"] * 12, ["vss", "cmtail"] * 6 + ["vss"]),         # XMcmtail
+        (0.25, 7.5, ["st1p"] * 8, ["vss", "outp"] * 4 + ["vss"]),          # XM2p
+        (0.25, 7.5, ["st1n"] * 8, ["vss", "outn"] * 4 + ["vss"]),          # XM2n
+        (0.5, 4, ["nbias"] * 4, ["vss", "nbias"] * 2 + ["vss"]),           # XMndiode
+        (0.5, 4, ["nbias"] * 8, ["vss", "pload"] * 4 + ["vss"]),           # XMsink2
+        (0.5, 6.5, ["nbias"] * 8, ["vss", "cmf"] * 4 + ["vss"]),           # XMcmfeed
+        (0.5, 3, ["nbias"] * 8, ["vss", "cmy"] * 4 + ["vss"]),             # XMcmhalf
+        (1.0, 6, ["vcm"] * 8, ["cmy", "cmp"] * 4 + ["cmy"]),               # XMcmcasc
+        (0.5, 5, ["vcm"] * 4, ["cmx", "vdd"] * 2 + ["cmx"]),               # XMcmclamp
+        (8.0, 3, ["cmx"] * 2, ["st1p", "vss", "st1n"]),                     # XMcsp, XMcsn
     ]
     for length, width, gates, drains in rows:
         top, right = mos(c, r, "left", "n", col1_x0, y, length, width, gates, drains, tap="vss")
@@ -410,6 +414,8 @@ def draw(layout):
         (0.5, 10.0, ["ibias"] * 2, ["vdd", "ibias", "vdd"], "vdd"),            # XMbias
         (0.5, 10.0, ["ibias"] * 2, ["vdd", "nbias", "vdd"], "vdd"),            # XMnref
         (0.5, 5.0, ["pload"] * 2, ["vdd", "pload", "vdd"], "vdd"),             # XMload2ref
+        (2.0, 8.0, ["cmp"] * 2, ["vdd", "cmp", "vdd"], "vdd"),                 # XMcmpd
+        (2.0, 8.5875, ["cmp"] * 4, ["vdd", "cmx"] * 2 + ["vdd"], "vdd"),      # XMcmsrc
     ]
     well_y0 = y - 1.0
     for length, width, gates, drains, tap in prow:
@@ -430,7 +436,7 @@ def draw(layout):
 
     # capacitors and sense resistors beside the amplifier, clear of the bus
     y = 1.5
-    for top_net, bottom_net, side in (("zp", "outp", 27.8), ("zn", "outn", 27.8), ("cmsense", "vss", 12.0),
+    for top_net, bottom_net, side in (("zp", "outp", 27.8), ("zn", "outn", 27.8), ("cmsense", "vss", 12.0), ("cmx", "vss", 38.55), ("cmx", "vss", 38.55),
                                       ("outp", "cmsense", 15.8), ("outn", "cmsense", 15.8)):
         y = capacitor(c, r, right_x0, y, side, top_net, bottom_net) + 2.5
     for out in ("outp", "outn"):

@@ -43,11 +43,12 @@ XMcmrefn st1n vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=1
 XMcmhalf cmy nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ an eighth of XMcmtail
 XMcmcasc cmp vcm cmy vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ holds XMcmhalf at the Vds of XMcmtail
 XMcmpd cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference of the sense side
-XMcmsrc cmx cmp vdd vdd sky130_fd_pr__pfet_01v8 w=33.4 l=2 ad=9.69 as=9.69 pd=67.38 ps=67.38 $ 4x XMcmpd, half of XMcmtail
+XMcmsrc cmx cmp vdd vdd sky130_fd_pr__pfet_01v8 w=34.35 l=2 ad=9.96 as=9.96 pd=69.28 ps=69.28 $ 4x XMcmpd, half of XMcmtail
 XMcmclamp vdd vcm cmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feeds the sense side once the outputs are far above vcm
-XCslow cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, slow pole
-XMcsp st1p cmx vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, for a low gm
-XMcsn st1n cmx vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMcsp
+XCslow1 cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, slow pole of the DC path with XCslow2
+XCslow2 cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF
+XMcsp st1p cmx vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long, for a low gm
+XMcsn st1n cmx vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMcsp
 
 * output common-mode sense
 * Each 60 kohm sense resistor is eight strips as drawn, each strip with its
