@@ -385,7 +385,7 @@ def draw(layout):
         (0.5, 4, ["nbias"] * 4, ["vss", "nbias"] * 2 + ["vss"]),           # XMndiode
         (0.5, 4, ["nbias"] * 8, ["vss", "pload"] * 4 + ["vss"]),           # XMsink2
         (0.5, 6.5, ["nbias"] * 8, ["vss", "cmf"] * 4 + ["vss"]),           # XMcmfeed
-        (0.5, 3, ["nbias"] * 8, ["vss", "cmy"] * 4 + ["vss"]),             # XMcmhalf
+        (0.5, 8, ["nbias"] * 3, ["vss", "cmy", "vss", "cmy"]),              # XMcmhalf
         (1.0, 6, ["vcm"] * 8, ["cmy", "cmp"] * 4 + ["cmy"]),               # XMcmcasc
         (0.5, 5, ["vcm"] * 4, ["cmx", "vdd"] * 2 + ["cmx"]),               # XMcmclamp
         (8.0, 3, ["cmx"] * 2, ["st1p", "vss", "st1n"]),                     # XMcsp, XMcsn
