@@ -330,8 +330,8 @@ def draw(layout):
     r = Router(c)
 
     # cmload runs between the two bias tracks with extra space, which keeps it
-    # away from cmsense and from st1p and st1n. That coupling and its total
-    # wiring cap took several degrees of CM margin in S3.
+    # away from cmsense and from st1p and st1n, since coupling from the load
+    # gates would make a path around the CMFB.
     nets_left = ["inp", "inn", "vcm", "vss", "vdd", "outp", "outn", "tail", "cmtail", "st1p", "st1n", "nbias",
                  "cmf", "cmload", "pload", "cmsense", "cmx", "cmp", "cmy"]
     nets_right = ["vss", "vdd", "outp", "outn", "st1p", "st1n", "nbias", "cmload", "pload", "cmsense", "sld1p",
@@ -387,7 +387,7 @@ def draw(layout):
         (0.5, 6.5, ["nbias"] * 8, ["vss", "cmf"] * 4 + ["vss"]),           # XMcmfeed
         (0.5, 8, ["nbias"] * 3, ["vss", "cmy", "vss", "cmy"]),              # XMcmhalf
         (1.0, 6, ["vcm"] * 8, ["cmy", "cmp"] * 4 + ["cmy"]),               # XMcmcasc
-        (0.5, 5, ["vcm"] * 4, ["cmx", "vdd"] * 2 + ["cmx"]),               # XMcmclamp
+        (0.5, 5, ["vcm"] * 4, ["cmx", "cmload"] * 2 + ["cmx"]),            # XMcmclamp
         (8.0, 3, ["cmx"] * 2, ["st1p", "vss", "st1n"]),                     # XMcsp, XMcsn
     ]
     for length, width, gates, drains in rows:

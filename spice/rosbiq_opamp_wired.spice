@@ -54,7 +54,7 @@ XMcmhalf cmy nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd
 XMcmcasc cmp vcm cmy vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ holds XMcmhalf at the Vds of XMcmtail
 XMcmpd cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference of the sense side
 XMcmsrc cmx cmp vdd vdd sky130_fd_pr__pfet_01v8 w=34.35 l=2 ad=9.96 as=9.96 pd=69.28 ps=69.28 $ 4x XMcmpd, half of XMcmtail
-XMcmclamp vdd vcm cmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feeds the sense side once the outputs are far above vcm
+XMcmclamp cmload vcm cmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feeds the sense side from the load diode once the outputs are far above vcm
 XCslow1 cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, slow pole with XCslow2
 XCslow2 cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF
 XMcsp st1p cmx vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long, for a low gm, about 15 uA

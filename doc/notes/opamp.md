@@ -79,6 +79,5 @@ The ac figures equal those of the first cut to the digits shown. The noise at ff
 ## Known misses
 
 - White input noise is 4.3 nV/sqrt(Hz) per input at tt and 4.9 at ff_hot against 4 nV/sqrt(Hz). Most of it is the input pair's own thermal noise. Flicker noise of the pair dominates below a few MHz, and its effect on the filter's integrated noise has not been computed yet.
-- One op-amp draws 1.94 mA at tt on the integrator bench, just under the 2.0 to 2.3 mA budget. The CM changes did not move it.
-- The output CM offset in the filter is +7.7 mV at ss_cold and -7.5 mV at ff_hot before any mismatch. The start-up limit allows 10 mV, so there is little room for random offset.
+- One op-amp draws about 2.03 mA at tt in the filter since the CM loop was restructured (the supply bench gives 12.49 mA for the filter), a little over the 2.0 mA of the budget.
 - Open-loop IM3 has not been simulated.

@@ -1,0 +1,41 @@
+# The op-amp's CM loop, restructured
+
+## Design
+
+The CMFB error amplifier now corrects the output CM through the reference halves alone at the loop's crossover. XMcmrefp and XMcmrefn sink straight from st1p and st1n, so the fast path runs from the sense resistors through the CMFB pair into the Miller-compensated first-stage nodes. It has no mirror in it and shares its dominant pole with the differential loop. The first-stage loads no longer follow the sense device. They mirror a diode fed through a replica of the input pair, so that they follow the tail current when the input CM moves.
+
+A slow path holds the DC accuracy that the load mirror used to give. The sense device drains into a fixed current, half of XMcmtail, so its drain (cmx) is a high-gain node that settles only where the CMFB pair is balanced. cmx carries 6 pF and drives two small sinks on st1p and st1n. The slow path has about 20 dB more DC gain than the fast one, and its pole at cmx puts its unity crossing a decade under the CM crossover.
+
+| Path | From cmsense to st1p and st1n through | Role |
+|---|---|---|
+| fast | XMcmsense against XMcmrefp and XMcmrefn | sets the CM crossover and the phase margin |
+| slow | XMcmsense into cmx (XMcmsrc, XCslow1, XCslow2), then XMcsp and XMcsn | takes up the ratio errors of the loads and tails, sets the DC output CM |
+| replica | XMcmrepp, XMcmrepn (gates on inp and inn) into XMcmload, then the loads | cancels the tail's CM feedback, no correction of its own |
+
+The op-amp note describes the devices and the start-up path. With every output at 0 V the replica is off, so the first-stage loads are off, and the reference halves and the slow path's sinks pull the second-stage gates down.
+
+## Why the old loop was restructured
+
+The old loop put 7/8 of the CM correction through the load mirror, whose pole and the input pair's CM injection took phase near its crossover. Nine capacitor sizes moved the margin at ss, 1.98 V, -40 C with res and cap low by at most 1.8 deg (the note on the stability probe). Once the mirror was out of the fast path, the loop gain showed what the input pair does. With the CMFB path cut at AC (100 nF from cmsense to vss in a copy of the loop deck of S2's OA1), the loop through the section's resistors, the input CM, the tail's output conductance and st1p and st1n still had 34 dB at 100 kHz, of the opposite sign. XMtail sits at 0.1 to 0.2 V of Vds, so its current follows the input CM. Against the direct path alone, which has about 0.65 mS from cmsense into st1p and st1n, this positive path was only 12 dB smaller at 100 kHz and half as large at the crossover. The replica cancels it. Its feed device (XMcmfeed) is a scaled copy of XMtail whose Vds is set by the replica's source, so the loads move with the tail.
+
+The direct path alone is not accurate enough. Every ratio error between the loads, their diode, XMcmfeed and XMtail ends up at the CMFB input divided by 0.65 mS, where the load mirror used to divide it by about eight times more. Over 8 mismatch samples this gave output CMs from -34 to +30 mV. The slow path restores the DC gain, and the CM offset is then set by XMcmsrc against XMcmtail. XMcmsrc is mirrored from a copy of XMcmtail (XMcmhalf) that XMcmcasc holds at the Vds of XMcmtail, because a copy taken from the second-stage load reference (40 uA at a Vds of 0.3 to 0.9 V) left 11 mV between ss and ff. Note that XMcmhalf must be drawn at the finger width of XMcmtail. At 3 um fingers against 8 um the extracted S3 sat 13 mV under vcm while S1 and S2 were within 1 mV.
+
+## Attempts
+
+The loop figures are the least CM and differential phase margins over the six op-amps and both ranges from the stability bench, with S3 as its schematic unless the row says otherwise (`signoff sim crossings/rosbiq_crossings.toml stability --corner ss_cold_rclow --samples 0 --schematic`, likewise with signoff/rosbiq.toml for the sign-off corners). The old op-amp gave 44.36 deg (S1's OA2) at ss_cold_rclow and 42.26 deg at the same crossing with process fs, from a configuration under build/ that includes signoff/rosbiq.toml. CM offsets in mV from vcm are from the same runs, mismatch off, or, where the row says so, from an operating point of the whole filter at trim code 4 with the kit's mismatch on (two seeds, 12 op-amps), which is not a project bench.
+
+| Change | Corner | pm_cm (deg) | pm_diff (deg) | CM offset (mV) | Kept |
+|---|---|---|---|---|---|
+| Fixed loads from a fixed diode current, gated on by the sense current | ss_cold_rclow | | | -100, stuck with the tail in triode | no |
+| Same, gate threshold at 30 uA of sense current, replica gated by vcm, 3 pF on cmsense | ss_cold_rclow | 0.99 | 66.26 | -2 | no, the tail's CM feedback cancels the loop near 10 MHz |
+| Same with 0.29 pF on cmsense | ss_cold_rclow | 35.42 | 66.26 | -2 | no |
+| Replica gated by inp and inn, no gate, replica body on the tail | ss_cold_rclow | 65.49 | 66.13 | -6.2 | no, operating points at tt and ff_hot fell back to a transient |
+| Same with the replica body on its own source (cmf), XMcmfeed 47.4 um | five corners | 69.31 (ff_hot) to 76.62 | 65.15 to 73.34 | -1.5 to +2.3 | no, see the next row |
+| Same | crossings | 68.53 (ss_cold_rclow) to 77.02 | 61.41 to 78.31 | -3.8 to +3.8 | |
+| Same | sf and fs, 1.98 V, -40 C, res and cap low | 68.17 (fs) | 66.63 | -12.1 (sf), +8.6 (fs) | |
+| Same, 8 samples (`signoff sim signoff/rosbiq.toml ac --corner ss_cold,ff_hot --samples 8 --schematic`) | ss_cold, ff_hot | | | -34 to +30 | no |
+| Slow path, XMcmsrc from the second-stage load reference, 6/4 um sinks, 3 pF on cmx | operating point, mismatch on | | | -7 to +2 over corners, 2.0 rms | no, ss against ff 11 mV apart |
+| Slow path with its own reference of XMcmtail | five corners | 51.18 (ff_hot) to 60.05 | 65.08 to 73.26 | -1.5 to +0.8, 2.2 rms with mismatch | no, the slow path's doublet sits too near the crossover |
+| Same | crossings | 51.59 (ff_hot_lowvdd) to 55.86 | 61.4 to 78.2 | -0.8 to +0.2 | |
+| Same | sf, fs | 50.09 (sf) | 66.66 | | |
+| 3/8 um sinks and 6 pF on cmx | tt, ff_hot | 71.66, 67.39 | 69.16, 65.09 | 2.4 to 2.6 rms with mismatch | yes |
