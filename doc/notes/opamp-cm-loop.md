@@ -39,3 +39,46 @@ The loop figures are the least CM and differential phase margins over the six op
 | Same | crossings | 51.59 (ff_hot_lowvdd) to 55.86 | 61.4 to 78.2 | -0.8 to +0.2 | |
 | Same | sf, fs | 50.09 (sf) | 66.66 | | |
 | 3/8 um sinks and 6 pF on cmx | tt, ff_hot | 71.66, 67.39 | 69.16, 65.09 | 2.4 to 2.6 rms with mismatch | yes |
+| Clamp on cmx fed from vdd | ss_cold, S3 extracted | | | S3's OA2 held at +429 in the operating point | no, see the note below the table |
+| Clamp fed from the load diode (cmload) | tt, ss_cold, ff_hot | | | -1.1 to +0.9, S3 extracted +1.7 to +2.8 | yes |
+
+With the clamp fed from vdd, S3's OA2 could rest with its outputs high at ss_cold. A high input CM lifts the replica's source above cmload (0.32 V at ss, 1.62 V, -40 C), the replica turns off and so do the loads, and nothing was left to pull the outputs down. The clamp now takes its current from the load diode, so the same state turns the loads on. The operating point of the filter then comes out the same from nodesets at 0.85 V and at 1.3 V on every output, at tt, ss_cold and ff_hot.
+
+## Results
+
+The figures below are from the project's benches on the final op-amp, with S3 extracted, mismatch off, unless the row says otherwise.
+
+| Corner | pm_diff (deg) | pm_cm (deg) | Worst op-amp (CM) |
+|---|---|---|---|
+| tt | 64.36 | 71.39 | S1 OA2, 2.5 MHz range |
+| ss_cold | 70.13 | 71.02 | S3 OA2, 2.5 MHz range |
+| ss_hot | 66.96 | 74.24 | S1 OA1, 2.5 MHz range |
+| ff_cold | 62.15 | 67.93 | S1 OA2, 2.5 MHz range |
+| ff_hot | 59.67 | 67.23 | S1 OA2, 2.5 MHz range |
+| ss_cold_rclow (ss, 1.98 V, -40 C, res and cap low), S3 schematic | 66.01 | 67.01 | S1 OA2, 2.5 MHz range |
+| ff_hot_lowvdd, S3 schematic | 63.35 | 68.67 | S1 OA2, 2.5 MHz range |
+| ss_hot_rclow, S3 schematic | 61.42 | 68.77 | S1 OA2, 2.5 MHz range |
+| ff_cold_rchigh, S3 schematic | 78.23 | 73.32 | S1 OA2, 2.5 MHz range |
+| tt_low_hot, S3 schematic | 67.10 | 71.71 | S1 OA2, 2.5 MHz range |
+| tt_high_cold, S3 schematic | 72.20 | 70.94 | S1 OA2, 2.5 MHz range |
+F21ROWS
+
+The sign-off corners were run as `signoff sim signoff/rosbiq.toml stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`. The crossings and the two corners of the review's failing case (process sf and fs at 1.98 V, -40 C, res and cap low, from a configuration under build/ that includes signoff/rosbiq.toml and is not committed) were run with S3 as its schematic (`--schematic`), because with S3 extracted each of them took 10 to 15 minutes on the shared machine. S1's op-amps are the worst at every crossing, and S1 is a schematic in both kinds of run. With S3 as its schematic, one step before the final clamp change, the least CM margin was 71.66 deg at tt and 67.39 deg at ff_hot, so the extraction moved it by less than 1 deg.
+
+| Bench at tt, S3 extracted | Figure | Limit | Before |
+|---|---|---|---|
+| supply idd_ma | 12.49 mA | 16 | 11.69 |
+| noise noise_uvrms | 218.7 uVrms | 250 | 219.4 |
+| noise noise_uvrms at ff_hot | 242.1 uVrms | 250 | 242.1 |
+| im3 | -102.9 dBc | -50 | -103.2 |
+| startup settle_us | 5.19 us | 20 | 5.06 |
+
+Each row is one `signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0` (ff_hot for the second noise row). The start-up bench at ss_cold, ss_hot, ff_cold and ff_hot gave 5.38, 5.26, 5.15 and 5.09 us. The supply current rose by 0.8 mA, about 133 uA an op-amp, from the separate diode feed, the sense reference branch and the slow path's sinks, so one op-amp now draws about 2.03 mA.
+
+MCROWS
+
+## Layout
+
+layout/opamp.py draws the new devices. The replica pair has a tub of its own with its body on cmf, the slow path's nfets and the sense reference sit in the nfet column, XMcmpd and XMcmsrc in the pfet column, and XCslow1 and XCslow2 in the capacitor column. The nfet rows now have twice the fingers at half the width, which keeps the nfet column about as tall as the capacitor column. `signoff run signoff/rosbiq_biquad3.toml --only drc,lvs` finds no DRC error and matches rosbiq_opamp and S3. The op-amp is 126.2 by 239.6 um (0.030 mm2), against 121.4 by 196.3 um before, and S3 is 0.321 mm2.
+
+XCcm is 0.29 pF now, since the fast path has no mirror pole for it to stay below. The wire loads of S1's and S2's op-amps in spice/sections.py are those of the old drawn op-amp, and the new nets (cmf, cmx, cmp, cmy) carry none.
