@@ -61,7 +61,8 @@ The figures below are from the project's benches on the final op-amp, with S3 ex
 | ff_cold_rchigh, S3 schematic | 78.23 | 73.32 | S1 OA2, 2.5 MHz range |
 | tt_low_hot, S3 schematic | 67.10 | 71.71 | S1 OA2, 2.5 MHz range |
 | tt_high_cold, S3 schematic | 72.20 | 70.94 | S1 OA2, 2.5 MHz range |
-F21ROWS
+| sf, 1.98 V, -40 C, res and cap low, S3 schematic | SFDIFF | SFCM | SFWORST |
+| fs, 1.98 V, -40 C, res and cap low, S3 schematic | 66.70 | 65.66 | S1 OA2, 2.5 MHz range |
 
 The sign-off corners were run as `signoff sim signoff/rosbiq.toml stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`. The crossings and the two corners of the review's failing case (process sf and fs at 1.98 V, -40 C, res and cap low, from a configuration under build/ that includes signoff/rosbiq.toml and is not committed) were run with S3 as its schematic (`--schematic`), because with S3 extracted each of them took 10 to 15 minutes on the shared machine. S1's op-amps are the worst at every crossing, and S1 is a schematic in both kinds of run. With S3 as its schematic, one step before the final clamp change, the least CM margin was 71.66 deg at tt and 67.39 deg at ff_hot, so the extraction moved it by less than 1 deg.
 
@@ -75,7 +76,16 @@ The sign-off corners were run as `signoff sim signoff/rosbiq.toml stability --co
 
 Each row is one `signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0` (ff_hot for the second noise row). The start-up bench at ss_cold, ss_hot, ff_cold and ff_hot gave 5.38, 5.26, 5.15 and 5.09 us. The supply current rose by 0.8 mA, about 133 uA an op-amp, from the separate diode feed, the sense reference branch and the slow path's sinks, so one op-amp now draws about 2.03 mA.
 
-MCROWS
+## Output CM over mismatch
+
+| Run | Corner | Output CM minus vcm, 8 samples, every op-amp (mV) | rms (mV) | Worst op-amp |
+|---|---|---|---|---|
+| `signoff sim signoff/rosbiq.toml ac --corner ss_cold,ff_hot --samples 8 --schematic` | ss_cold | -6.2 to +3.8 | 2.7 | S1 OA1 |
+| same | ff_hot | -4.2 to +6.1 | 2.8 | S3 OA1 |
+| `signoff sim signoff/rosbiq.toml ac --corner ff_hot --samples 8`, S3 extracted | ff_hot | -4.2 to +7.3 | 3.1 | S3 OA2 (sample 4) |
+
+With S3 as its schematic every op-amp stays within the 7 mV that we hold them to, with 0.8 mV to spare at ss_cold. With S3 extracted, S3's OA2 reaches +7.3 mV in one sample at ff_hot, so this target is missed by 0.3 mV. The extracted S3 sits 2.3 mV higher than its schematic before any mismatch (+1.7 to +2.8 mV against -1.1 to +0.9 mV), and we have not found which device carries the difference. XMcmhalf at the finger width of XMcmtail took it from 13 mV down to this. Moving every op-amp down by 0.6 mV (XMcmsrc 34.15 um) was tried and run once at ff_hot with S3 extracted: the samples then reached +9.1 mV in S3's OA2, since the random spread of S3's drawn op-amps is about 3 mV rms, so it was not kept. The ss_cold run with S3 extracted was not made, because each of its operating points took several minutes. Closing this needs more DC gain in the slow path or larger devices in the sense reference (XMcmpd, XMcmsrc, XMcmhalf), whose mismatch is now the larger share of the spread.
+
 
 ## Layout
 
