@@ -61,7 +61,7 @@ The figures below are from the project's benches on the final op-amp, with S3 ex
 | ff_cold_rchigh, S3 schematic | 78.23 | 73.32 | S1 OA2, 2.5 MHz range |
 | tt_low_hot, S3 schematic | 67.10 | 71.71 | S1 OA2, 2.5 MHz range |
 | tt_high_cold, S3 schematic | 72.20 | 70.94 | S1 OA2, 2.5 MHz range |
-| sf, 1.98 V, -40 C, res and cap low, S3 schematic | SFDIFF | SFCM | SFWORST |
+| sf, 1.98 V, -40 C, res and cap low, S3 schematic | 67.19 | 67.54 | S1 OA2, 2.5 MHz range |
 | fs, 1.98 V, -40 C, res and cap low, S3 schematic | 66.70 | 65.66 | S1 OA2, 2.5 MHz range |
 
 The sign-off corners were run as `signoff sim signoff/rosbiq.toml stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`. The crossings and the two corners of the review's failing case (process sf and fs at 1.98 V, -40 C, res and cap low, from a configuration under build/ that includes signoff/rosbiq.toml and is not committed) were run with S3 as its schematic (`--schematic`), because with S3 extracted each of them took 10 to 15 minutes on the shared machine. S1's op-amps are the worst at every crossing, and S1 is a schematic in both kinds of run. With S3 as its schematic, one step before the final clamp change, the least CM margin was 71.66 deg at tt and 67.39 deg at ff_hot, so the extraction moved it by less than 1 deg.

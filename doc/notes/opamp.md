@@ -10,7 +10,7 @@ The output common mode is sensed with 60 kohm of res_high_po per side (eight str
 
 The first-stage loads (84/0.35 um) mirror the diode XMcmload (24/0.35 um), whose current comes from XMcmfeed through a replica of the input pair (XMcmrepp, XMcmrepn, gates on inp and inn, source on cmf at the tail's voltage). The loads therefore follow the tail when the input CM moves. Without the replica the tail's output conductance, at 0.1 to 0.2 V of Vds, made a positive CM feedback path only about 12 dB under the CMFB's and cost the CM loop most of its margin. The cascode XMcmcas holds the diode's drain one pfet Vgs above vss so that its Vds follows the loads' over supply.
 
-A fast path alone leaves every ratio error between the loads and the tails divided only by the CMFB pair's transconductance, about 0.65 mS, which gave a random output CM spread of 15 mV rms. A slow path takes these errors up. The sense device drains into a fixed current (XMcmsrc, half of XMcmtail, referred to a copy of XMcmtail held at its Vds by XMcmcasc), so its drain cmx settles only where the CMFB pair is balanced. cmx carries 6 pF (XCslow1, XCslow2) and turns two small sinks on st1p and st1n (XMcsp, XMcsn, 3/8 um, about 15 uA each). Its pole and its gain put this path a decade under the CM crossover, where it takes about 2 deg. XMcmclamp feeds cmx from vdd when the outputs are far above vcm, so that the sense side can still take the whole of XMcmtail.
+A fast path alone leaves every ratio error between the loads and the tails divided only by the CMFB pair's transconductance, about 0.65 mS, which gave a random output CM spread of 15 mV rms. A slow path takes these errors up. The sense device drains into a fixed current (XMcmsrc, half of XMcmtail, referred to a copy of XMcmtail held at its Vds by XMcmcasc), so its drain cmx settles only where the CMFB pair is balanced. cmx carries 6 pF (XCslow1, XCslow2) and turns two small sinks on st1p and st1n (XMcsp, XMcsn, 3/8 um, about 15 uA each). Its pole and its gain put this path a decade under the CM crossover, where it takes about 2 deg. XMcmclamp feeds cmx from the load diode when the outputs are far above vcm, so that the sense side can still take the whole of XMcmtail and the first-stage loads turn on.
 
 ### Start-up
 
