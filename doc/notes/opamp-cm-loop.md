@@ -2,7 +2,7 @@
 
 ## Status
 
-This loop is designed and drawn, and its changed devices are listed at the end of this note, but it is not in the current op-amp, so `spice/rosbiq_opamp.spice` and `layout/opamp.py` still hold the load-mirror loop of the note on the CM margin. It was built on a tree in which only S3 was drawn and S1 and S2 used the op-amp copy with wire loads, and its figures below are from that tree. Merged with the three drawn sections and the seven-branch banks (commit 675e95e and its parents), the drawn op-amp grew from 121 by 196 um to 126 by 240 um (sections of 0.235 mm2), DRC and LVS of all three sections passed, but the operating points of the whole filter fell back to gmin and source stepping, and one loop deck of the stability bench at tt ran for more than 7 minutes without finishing (a whole stability run at tt takes about 150 s). The likely cause is the high-gain node cmx of each op-amp, which the benches give a nodeset only under its schematic and S3's extracted names, while S1's and S2's extractions flatten it to other names. The merge was therefore left out, and the crossing's CM margin stays on the pending list.
+This loop is designed and drawn, and its changed devices are listed at the end of this note (its commits, the last being 49c194a, are in the history), but it is not in the current op-amp, so `spice/rosbiq_opamp.spice` and `layout/opamp.py` still hold the load-mirror loop of the note on the CM margin. It was built on a tree in which only S3 was drawn and S1 and S2 used the op-amp copy with wire loads, and its figures below are from that tree. Merged with the three drawn sections and the seven-branch banks (commit 675e95e and its parents), the drawn op-amp grew from 121 by 196 um to 126 by 240 um (sections of 0.235 mm2), DRC and LVS of all three sections passed, but the operating points of the whole filter fell back to gmin and source stepping, and one loop deck of the stability bench at tt ran for more than 7 minutes without finishing (a whole stability run at tt takes about 150 s). The likely cause is the high-gain node cmx of each op-amp, which the benches give a nodeset only under its schematic and S3's extracted names, while S1's and S2's extractions flatten it to other names. The merge was therefore left out, and the crossing's CM margin stays on the pending list.
 
 ## Design
 
