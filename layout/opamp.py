@@ -330,12 +330,12 @@ def draw(layout):
     r = Router(c)
 
     # cmload runs between the two bias tracks with extra space, which keeps it
-    # away from cmsense and from st1p and st1n. That coupling and its total
-    # wiring cap took several degrees of CM margin in S3.
+    # away from cmsense and from st1p and st1n, since coupling from the load
+    # gates would make a path around the CMFB.
     nets_left = ["inp", "inn", "vcm", "vss", "vdd", "outp", "outn", "tail", "cmtail", "st1p", "st1n", "nbias",
-                 "cmload", "pload", "cmsense"]
+                 "cmf", "cmload", "pload", "cmsense", "cmx", "cmp", "cmy"]
     nets_right = ["vss", "vdd", "outp", "outn", "st1p", "st1n", "nbias", "cmload", "pload", "cmsense", "sld1p",
-                  "sld1n", "scm", "zp", "zn", "cmd", "ibias"]
+                  "sld1n", "scm", "zp", "zn", "cmd", "ibias", "cmx", "cmp"]
     shared = [n for n in nets_left if n in nets_right]
     bus_y = {}
     y = 2.0
@@ -355,7 +355,7 @@ def draw(layout):
     ref_gates = ["cmtail"] + ["vcm"] * len(ref_units) + ["cmtail"]
     ref_drains = pair_drains(["cmtail"] + ref_units + ["cmtail"], "cmtail", {"a": "st1p", "b": "st1n"})
     sense_gates = ["cmtail"] + ["cmsense"] * 8 + ["cmtail"]
-    sense_drains = pair_drains(["cmtail"] + ["s"] * 8 + ["cmtail"], "cmtail", {"s": "cmload"})
+    sense_drains = pair_drains(["cmtail"] + ["s"] * 8 + ["cmtail"], "cmtail", {"s": "cmx"})
     y, right = tub(c, r, col1_x0, y, [
         (1.0, 11.95, ref_gates, ref_drains, (), "cmtail"),
         (1.0, 12.0, sense_gates, sense_drains, (), "cmtail"),
@@ -367,17 +367,28 @@ def draw(layout):
     drains = pair_drains(gates, "tail", {"inp": "st1p", "inn": "st1n"})
     y, right = tub(c, r, col1_x0, y + 5.5, [(0.5, 12, gates, drains, ("inp",), "tail")])
     col1_right = max(col1_right, right)
+    # replica of the input pair for the load reference, ABBA in a tub on cmf
+    pattern = ["inp", "inn", "inn", "inp"]
+    gates = ["cmf"] + [net for net in pattern for _ in range(2)] + ["cmf"]
+    drains = pair_drains(gates, "cmf", {"inp": "cmload", "inn": "cmload"})
+    y, right = tub(c, r, col1_x0, y + 5.5, [(0.5, 4, gates, drains, ("inp",), "cmf")])
+    col1_right = max(col1_right, right)
 
     y += 2.0
 
     # substrate nfets
     rows = [
-        (0.5, 18, ["nbias"] * 16, ["vss", "tail"] * 8 + ["vss"]),           # XMtail
-        (0.5, 16, ["nbias"] * 6, ["vss", "cmtail"] * 3 + ["vss"]),          # XMcmtail
-        (0.25, 15, ["st1p"] * 4, ["vss", "outp"] * 2 + ["vss"]),            # XM2p
-        (0.25, 15, ["st1n"] * 4, ["vss", "outn"] * 2 + ["vss"]),            # XM2n
-        (0.5, 8, ["nbias"] * 2, ["vss", "nbias", "vss"]),                   # XMndiode
-        (0.5, 8, ["nbias"] * 4, ["vss", "pload"] * 2 + ["vss"]),            # XMsink2
+        (0.5, 12, ["nbias"] * 24, ["vss", "tail"] * 12 + ["vss"]),         # XMtail
+        (0.5, 8, ["nbias"] * 12, ["vss", "cmtail"] * 6 + ["vss"]),         # XMcmtail
+        (0.25, 7.5, ["st1p"] * 8, ["vss", "outp"] * 4 + ["vss"]),          # XM2p
+        (0.25, 7.5, ["st1n"] * 8, ["vss", "outn"] * 4 + ["vss"]),          # XM2n
+        (0.5, 4, ["nbias"] * 4, ["vss", "nbias"] * 2 + ["vss"]),           # XMndiode
+        (0.5, 4, ["nbias"] * 8, ["vss", "pload"] * 4 + ["vss"]),           # XMsink2
+        (0.5, 6.5, ["nbias"] * 8, ["vss", "cmf"] * 4 + ["vss"]),           # XMcmfeed
+        (0.5, 8, ["nbias"] * 3, ["vss", "cmy", "vss", "cmy"]),              # XMcmhalf
+        (1.0, 6, ["vcm"] * 8, ["cmy", "cmp"] * 4 + ["cmy"]),               # XMcmcasc
+        (0.5, 5, ["vcm"] * 4, ["cmx", "cmload"] * 2 + ["cmx"]),            # XMcmclamp
+        (8.0, 3, ["cmx"] * 2, ["st1p", "vss", "st1n"]),                     # XMcsp, XMcsn
     ]
     for length, width, gates, drains in rows:
         top, right = mos(c, r, "left", "n", col1_x0, y, length, width, gates, drains, tap="vss")
@@ -395,14 +406,16 @@ def draw(layout):
     # the other pfets, one n-well on vdd
     y = top + 3.0
     prow = [
-        (0.35, 6.0, ["cmload"] * 2, ["scm", "cmd", "scm"], "vdd"),              # XMcmload
-        (0.35, 10.5, ["cmload"] * 4, ["sld1p", "st1p"] * 2 + ["sld1p"], "vdd"),  # XMld1p
-        (0.35, 10.5, ["cmload"] * 4, ["sld1n", "st1n"] * 2 + ["sld1n"], "vdd"),  # XMld1n
+        (0.35, 6.0, ["cmload"] * 4, ["scm", "cmd"] * 2 + ["scm"], "vdd"),        # XMcmload
+        (0.35, 10.5, ["cmload"] * 8, ["sld1p", "st1p"] * 4 + ["sld1p"], "vdd"),  # XMld1p
+        (0.35, 10.5, ["cmload"] * 8, ["sld1n", "st1n"] * 4 + ["sld1n"], "vdd"),  # XMld1n
         (0.5, 19.0, ["pload"] * 10, ["vdd", "outp"] * 5 + ["vdd"], "vdd"),     # XMld2p
         (0.5, 19.0, ["pload"] * 10, ["vdd", "outn"] * 5 + ["vdd"], "vdd"),     # XMld2n
         (0.5, 10.0, ["ibias"] * 2, ["vdd", "ibias", "vdd"], "vdd"),            # XMbias
         (0.5, 10.0, ["ibias"] * 2, ["vdd", "nbias", "vdd"], "vdd"),            # XMnref
         (0.5, 5.0, ["pload"] * 2, ["vdd", "pload", "vdd"], "vdd"),             # XMload2ref
+        (2.0, 8.0, ["cmp"] * 2, ["vdd", "cmp", "vdd"], "vdd"),                 # XMcmpd
+        (2.0, 8.5875, ["cmp"] * 4, ["vdd", "cmx"] * 2 + ["vdd"], "vdd"),      # XMcmsrc
     ]
     well_y0 = y - 1.0
     for length, width, gates, drains, tap in prow:
@@ -423,7 +436,7 @@ def draw(layout):
 
     # capacitors and sense resistors beside the amplifier, clear of the bus
     y = 1.5
-    for top_net, bottom_net, side in (("zp", "outp", 27.8), ("zn", "outn", 27.8), ("cmsense", "vss", 38.55),
+    for top_net, bottom_net, side in (("zp", "outp", 27.8), ("zn", "outn", 27.8), ("cmsense", "vss", 12.0), ("cmx", "vss", 38.55), ("cmx", "vss", 38.55),
                                       ("outp", "cmsense", 15.8), ("outn", "cmsense", 15.8)):
         y = capacitor(c, r, right_x0, y, side, top_net, bottom_net) + 2.5
     for out in ("outp", "outn"):

@@ -14,27 +14,50 @@ XMtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 ad=83.52 as=83.52 
 XMinp st1p inp tail tail sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 2.8 mS for ft and input noise
 XMinn st1n inn tail tail sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ matches XMinp
 
-* first-stage loads, driven by the CMFB
-* The load drains sit at the second-stage Vgs, which hardly moves with vdd.
-* XMcmcas holds the diode's drain one pfet Vgs above vss instead of one Vgs
-* below vdd, so the diode's Vds follows the loads' over supply and the
-* mirror ratio no longer drifts into the output CM.
-XMld1p st1p cmload sld1p vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 3.5x XMcmload, about 190 uA, narrow for less gate load on cmload
-XMld1n st1n cmload sld1n vdd sky130_fd_pr__pfet_01v8 w=42 l=0.35 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 3.5x XMcmload
-XMcmload cmd cmload scm vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short L and small W keep the CM mirror pole high
+* first-stage loads
+* The loads are current sources that follow the input pair: their diode is
+* fed through a replica of the pair whose source sits at the tail voltage,
+* so a move of the input CM changes the loads and the tail alike and does
+* not feed back through st1p and st1n. With the inputs at 0 V the replica
+* is off and so are the loads.
+* XMcmcas holds the diode's drain one pfet Vgs above vss, so the diode's
+* Vds follows the loads' over supply.
+XMld1p st1p cmload sld1p vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 3.5x XMcmload, about 205 uA, wide to leave the replica 0.2 V at ss -40 C
+XMld1n st1n cmload sld1n vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 3.5x XMcmload
+XMcmload cmd cmload scm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ load reference diode, about 60 uA
 XMcmcas cmload vss cmd cmd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low Vgs, cmd sits at 1.0 to 1.2 V, body on its own well so vdd does not move it
 XRdeg1p vdd sld1p vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XRdeg1n vdd sld1n vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
 XRdegcm vdd scm vss sky130_fd_pr__res_high_po w=2.85 l=7.9 $ 1.05 kohm, 3.5x the load degeneration
+XMcmfeed cmf nbias vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ loads at 1.26x their tail share, the rest for the reference halves and XMcsp, XMcsn
+XMcmrepp cmload inp cmf cmf sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of XMinp at its current density, in a well on cmf
+XMcmrepn cmload inn cmf cmf sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of XMinn
 
 * CMFB error amplifier
-* The reference side sinks straight from st1p and st1n. With the input pair
-* off and the outputs low it pulls both second-stage gates down while the
-* loads are starved, so the op-amp cannot rest with its outputs at 0 V.
+* The reference side sinks straight from st1p and st1n, so the fast CM
+* correction reaches the second-stage gates with no mirror in its path.
+* With the outputs at 0 V the sense side is off and the reference halves
+* pull both second-stage gates down while the loads are off.
 XMcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 6x XMndiode, about 105 uA
-XMcmsense cmload cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 55 uA at balance, wide for a high gm/Id, which divides every ratio error that reaches the output CM
-XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ W ratio to XMcmsense centres the CM offset between ss_cold and ff_hot
+XMcmsense cmx cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ wide for a high gm/Id and low offset
+XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ half of XMcmsense
 XMcmrefn st1n vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ matches XMcmrefp
+
+* slow CMFB path
+* The sense side drains into a fixed current, a half of XMcmtail, so cmx
+* is a high-gain node that settles only where the pair is balanced. cmx
+* turns the small sinks XMcsp and XMcsn, which take up the ratio errors of
+* the loads and tails. XCslow1 and XCslow2 keep this path a decade under
+* the CM crossover, where the reference halves act alone.
+XMcmhalf cmy nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ an eighth of XMcmtail
+XMcmcasc cmp vcm cmy vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ holds XMcmhalf at the Vds of XMcmtail
+XMcmpd cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference of the sense side
+XMcmsrc cmx cmp vdd vdd sky130_fd_pr__pfet_01v8 w=34.35 l=2 ad=9.96 as=9.96 pd=69.28 ps=69.28 $ 4x XMcmpd, half of XMcmtail
+XMcmclamp cmload vcm cmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feeds the sense side from the load diode once the outputs are far above vcm
+XCslow1 cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, slow pole with XCslow2
+XCslow2 cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF
+XMcsp st1p cmx vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long, for a low gm, about 15 uA
+XMcsn st1n cmx vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMcsp
 
 * output common-mode sense
 * Each 60 kohm sense resistor is eight strips as drawn, each strip with its
@@ -57,11 +80,7 @@ XRsensen_7 rsn6 rsn7 vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches stri
 XRsensen_8 rsn7 cmsense vss sky130_fd_pr__res_high_po w=1.41 l=31.44 $ matches strip 1
 XCsensep outp cmsense sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, sets the high-frequency sense gain with XCcm
 XCsensen outn cmsense sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
-* CM-only compensation. With the sense caps it cuts the sense gain to a
-* fifth above a few MHz, which keeps the CM crossover below the phase lost
-* in the load mirror and through the input pair in S3. The wide CMFB pair
-* raised the CM loop gain, so this went from 1 pF to 3 pF.
-XCcm cmsense vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, three times the two sense caps
+XCcm cmsense vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, trims the sense gain above 5 MHz
 
 * second stage
 XM2p outp st1p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 8.7 mS puts p2 well above ft

@@ -1,12 +1,8 @@
 # The op-amp's CM loop, restructured
 
-## Status
-
-This loop is designed and drawn, and its changed devices are listed at the end of this note (its commits, the last being 49c194a, are in the history), but it is not in the current op-amp, so `spice/rosbiq_opamp.spice` and `layout/opamp.py` still hold the load-mirror loop of the note on the CM margin. It was built on a tree in which only S3 was drawn and S1 and S2 used the op-amp copy with wire loads, and its figures below are from that tree. Merged with the three drawn sections and the seven-branch banks (commit 675e95e and its parents), the drawn op-amp grew from 121 by 196 um to 126 by 240 um (sections of 0.235 mm2), DRC and LVS of all three sections passed, but the operating points of the whole filter fell back to gmin and source stepping, and one loop deck of the stability bench at tt ran for more than 7 minutes without finishing (a whole stability run at tt takes about 150 s). The likely cause is the high-gain node cmx of each op-amp, which the benches give a nodeset only under its schematic and S3's extracted names, while S1's and S2's extractions flatten it to other names. The merge was therefore left out, and the crossing's CM margin stays on the pending list.
-
 ## Design
 
-The CMFB error amplifier corrects the output CM through the reference halves alone at the loop's crossover. XMcmrefp and XMcmrefn sink straight from st1p and st1n, so the fast path runs from the sense resistors through the CMFB pair into the Miller-compensated first-stage nodes. It has no mirror in it and shares its dominant pole with the differential loop. The first-stage loads no longer follow the sense device. They mirror a diode fed through a replica of the input pair, so that they follow the tail current when the input CM moves.
+The CMFB error amplifier now corrects the output CM through the reference halves alone at the loop's crossover. XMcmrefp and XMcmrefn sink straight from st1p and st1n, so the fast path runs from the sense resistors through the CMFB pair into the Miller-compensated first-stage nodes. It has no mirror in it and shares its dominant pole with the differential loop. The first-stage loads no longer follow the sense device. They mirror a diode fed through a replica of the input pair, so that they follow the tail current when the input CM moves.
 
 A slow path holds the DC accuracy that the load mirror used to give. The sense device drains into a fixed current, half of XMcmtail, so its drain (cmx) is a high-gain node that settles only where the CMFB pair is balanced. cmx carries 6 pF and drives two small sinks on st1p and st1n. The slow path has about 20 dB more DC gain than the fast one, and its pole at cmx puts its unity crossing a decade under the CM crossover.
 
@@ -43,28 +39,56 @@ The loop figures are the least CM and differential phase margins over the six op
 | Same | crossings | 51.59 (ff_hot_lowvdd) to 55.86 | 61.4 to 78.2 | -0.8 to +0.2 | |
 | Same | sf, fs | 50.09 (sf) | 66.66 | | |
 | 3/8 um sinks and 6 pF on cmx | tt, ff_hot | 71.66, 67.39 | 69.16, 65.09 | 2.4 to 2.6 rms with mismatch | yes |
+| Clamp on cmx fed from vdd | ss_cold, S3 extracted | | | S3's OA2 held at +429 in the operating point | no, see the note below the table |
+| Clamp fed from the load diode (cmload) | tt, ss_cold, ff_hot | | | -1.1 to +0.9, S3 extracted +1.7 to +2.8 | yes |
 
-## Netlist of the restructured op-amp
+With the clamp fed from vdd, S3's OA2 could rest with its outputs high at ss_cold. A high input CM lifts the replica's source above cmload (0.32 V at ss, 1.62 V, -40 C), the replica turns off and so do the loads, and nothing was left to pull the outputs down. The clamp now takes its current from the load diode, so the same state turns the loads on. The operating point of the filter then comes out the same from nodesets at 0.85 V and at 1.3 V on every output, at tt, ss_cold and ff_hot.
 
-The devices that differ from the landed op-amp, as they were simulated for the table above. The rest of the op-amp (input pair, second stage, Miller network, sense resistors) is unchanged.
+## Results
 
-```
-XMld1p st1p cmload sld1p vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 3.5x XMcmload, about 205 uA, wide to leave the replica 0.2 V at ss -40 C
-XMld1n st1n cmload sld1n vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 3.5x XMcmload
-XMcmload cmd cmload scm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ load reference diode, about 60 uA
-XMcmfeed cmf nbias vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ loads at 1.26x their tail share, the rest for the reference halves and XMcsp, XMcsn
-XMcmrepp cmload inp cmf cmf sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of XMinp at its current density, in a well on cmf
-XMcmrepn cmload inn cmf cmf sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of XMinn
-XMcmsense cmx cmsense cmtail cmtail sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ wide for a high gm/Id and low offset
-XMcmrefp st1p vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=13.86 pd=96.18 ps=96.18 $ half of XMcmsense
-XMcmhalf cmy nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ an eighth of XMcmtail
-XMcmcasc cmp vcm cmy vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ holds XMcmhalf at the Vds of XMcmtail
-XMcmpd cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference of the sense side
-XMcmsrc cmx cmp vdd vdd sky130_fd_pr__pfet_01v8 w=34.35 l=2 ad=9.96 as=9.96 pd=69.28 ps=69.28 $ 4x XMcmpd, half of XMcmtail
-XMcmclamp cmload vcm cmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feeds the sense side from the load diode once the outputs are far above vcm
-XCslow1 cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, slow pole with XCslow2
-XCslow2 cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF
-XMcsp st1p cmx vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long, for a low gm, about 15 uA
-XMcsn st1n cmx vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMcsp
-XCcm cmsense vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, trims the sense gain above 5 MHz
-```
+The figures below are from the project's benches on the final op-amp, with S3 extracted, mismatch off, unless the row says otherwise.
+
+| Corner | pm_diff (deg) | pm_cm (deg) | Worst op-amp (CM) |
+|---|---|---|---|
+| tt | 64.36 | 71.39 | S1 OA2, 2.5 MHz range |
+| ss_cold | 70.13 | 71.02 | S3 OA2, 2.5 MHz range |
+| ss_hot | 66.96 | 74.24 | S1 OA1, 2.5 MHz range |
+| ff_cold | 62.15 | 67.93 | S1 OA2, 2.5 MHz range |
+| ff_hot | 59.67 | 67.23 | S1 OA2, 2.5 MHz range |
+| ss_cold_rclow (ss, 1.98 V, -40 C, res and cap low), S3 schematic | 66.01 | 67.01 | S1 OA2, 2.5 MHz range |
+| ff_hot_lowvdd, S3 schematic | 63.35 | 68.67 | S1 OA2, 2.5 MHz range |
+| ss_hot_rclow, S3 schematic | 61.42 | 68.77 | S1 OA2, 2.5 MHz range |
+| ff_cold_rchigh, S3 schematic | 78.23 | 73.32 | S1 OA2, 2.5 MHz range |
+| tt_low_hot, S3 schematic | 67.10 | 71.71 | S1 OA2, 2.5 MHz range |
+| tt_high_cold, S3 schematic | 72.20 | 70.94 | S1 OA2, 2.5 MHz range |
+| sf, 1.98 V, -40 C, res and cap low, S3 schematic | 67.19 | 67.54 | S1 OA2, 2.5 MHz range |
+| fs, 1.98 V, -40 C, res and cap low, S3 schematic | 66.70 | 65.66 | S1 OA2, 2.5 MHz range |
+
+The sign-off corners were run as `signoff sim signoff/rosbiq.toml stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`. The crossings and the two corners of the review's failing case (process sf and fs at 1.98 V, -40 C, res and cap low, from a configuration under build/ that includes signoff/rosbiq.toml and is not committed) were run with S3 as its schematic (`--schematic`), because with S3 extracted each of them took 10 to 15 minutes on the shared machine. S1's op-amps are the worst at every crossing, and S1 is a schematic in both kinds of run. With S3 as its schematic, one step before the final clamp change, the least CM margin was 71.66 deg at tt and 67.39 deg at ff_hot, so the extraction moved it by less than 1 deg.
+
+| Bench at tt, S3 extracted | Figure | Limit | Before |
+|---|---|---|---|
+| supply idd_ma | 12.49 mA | 16 | 11.69 |
+| noise noise_uvrms | 218.7 uVrms | 250 | 219.4 |
+| noise noise_uvrms at ff_hot | 242.1 uVrms | 250 | 242.1 |
+| im3 | -102.9 dBc | -50 | -103.2 |
+| startup settle_us | 5.19 us | 20 | 5.06 |
+
+Each row is one `signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0` (ff_hot for the second noise row). The start-up bench at ss_cold, ss_hot, ff_cold and ff_hot gave 5.38, 5.26, 5.15 and 5.09 us. The supply current rose by 0.8 mA, about 133 uA an op-amp, from the separate diode feed, the sense reference branch and the slow path's sinks, so one op-amp now draws about 2.03 mA.
+
+## Output CM over mismatch
+
+| Run | Corner | Output CM minus vcm, 8 samples, every op-amp (mV) | rms (mV) | Worst op-amp |
+|---|---|---|---|---|
+| `signoff sim signoff/rosbiq.toml ac --corner ss_cold,ff_hot --samples 8 --schematic` | ss_cold | -6.2 to +3.8 | 2.7 | S1 OA1 |
+| same | ff_hot | -4.2 to +6.1 | 2.8 | S3 OA1 |
+| `signoff sim signoff/rosbiq.toml ac --corner ff_hot --samples 8`, S3 extracted | ff_hot | -4.2 to +7.3 | 3.1 | S3 OA2 (sample 4) |
+
+With S3 as its schematic every op-amp stays within the 7 mV that we hold them to, with 0.8 mV to spare at ss_cold. With S3 extracted, S3's OA2 reaches +7.3 mV in one sample at ff_hot, so this target is missed by 0.3 mV. The extracted S3 sits 2.3 mV higher than its schematic before any mismatch (+1.7 to +2.8 mV against -1.1 to +0.9 mV), and we have not found which device carries the difference. XMcmhalf at the finger width of XMcmtail took it from 13 mV down to this. Moving every op-amp down by 0.6 mV (XMcmsrc 34.15 um) was tried and run once at ff_hot with S3 extracted: the samples then reached +9.1 mV in S3's OA2, since the random spread of S3's drawn op-amps is about 3 mV rms, so it was not kept. The ss_cold run with S3 extracted was not made, because each of its operating points took several minutes. Closing this needs more DC gain in the slow path or larger devices in the sense reference (XMcmpd, XMcmsrc, XMcmhalf), whose mismatch is now the larger share of the spread.
+
+
+## Layout
+
+layout/opamp.py draws the new devices. The replica pair has a tub of its own with its body on cmf, the slow path's nfets and the sense reference sit in the nfet column, XMcmpd and XMcmsrc in the pfet column, and XCslow1 and XCslow2 in the capacitor column. The nfet rows now have twice the fingers at half the width, which keeps the nfet column about as tall as the capacitor column. `signoff run signoff/rosbiq_biquad3.toml --only drc,lvs` finds no DRC error and matches rosbiq_opamp and S3. The op-amp is 126.2 by 239.6 um (0.030 mm2), against 121.4 by 196.3 um before, and S3 is 0.321 mm2.
+
+XCcm is 0.29 pF now, since the fast path has no mirror pole for it to stay below. The wire loads of S1's and S2's op-amps in spice/sections.py are those of the old drawn op-amp, and the new nets (cmf, cmx, cmp, cmy) carry none.

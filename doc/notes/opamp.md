@@ -6,13 +6,15 @@ The op-amp is a two-stage Miller design. An NMOS pair (XMinp, XMinn, about 320 u
 
 Every current comes from the pfet diode XMbias on the ibias pin (20 uA at 1 uA/um, so the pin sits at 0.42 V at ss, 1.62 V, -40 C). An nfet diode sets the two tails, and a second, denser pfet diode sets the second-stage loads so that they stay at 190 um wide.
 
-The output common mode is sensed with 60 kohm of res_high_po per side (eight strips each), each bypassed by 0.5 pF, and cmsense carries 3 pF to vss (XCcm). The CMFB error amplifier (XMcmsense, 96/1 um, against XMcmrefp and XMcmrefn, 47.8/1 um each, about 105 uA from XMcmtail) controls the CM in two ways. The sense device feeds the diode XMcmload through the cascode XMcmcas, which holds the diode's drain one pfet Vgs above vss so that its Vds follows the loads' over supply, and the diode sets the first-stage loads (3.5 times its current). The reference side is split in two halves whose drains go straight to st1p and st1n. A low output CM therefore both starves the first-stage loads and pulls the second-stage gates down. The note on the output CM offset gives the reasons for these sizes.
+The output common mode is sensed with 60 kohm of res_high_po per side (eight strips each), each bypassed by 0.5 pF, and cmsense carries 0.29 pF to vss (XCcm). The CMFB error amplifier is XMcmsense (96/1 um) against XMcmrefp and XMcmrefn (47.8/1 um each), about 105 uA from XMcmtail. The reference side is split in two halves whose drains go straight to st1p and st1n, and this is the whole CM correction at the loop's crossover. No mirror sits in that path, so the CM loop has the same dominant pole as the differential loop, the Miller capacitors on st1p and st1n. The note on the CM loop gives the figures and the attempts.
 
-About 7/8 of the CM correction goes through the load mirror and 1/8 through the reference halves. The mirror pole and, in S3's OA2, the CM current that the input pair feeds into st1p and st1n both take phase near 100 MHz. We therefore keep the load gates small (42/0.35 um loads, 12/0.35 um diode) and let XCcm cut the sense gain above a few MHz, which keeps the CM crossover low without touching the DC gain of the CM loop.
+The first-stage loads (84/0.35 um) mirror the diode XMcmload (24/0.35 um), whose current comes from XMcmfeed through a replica of the input pair (XMcmrepp, XMcmrepn, gates on inp and inn, source on cmf at the tail's voltage). The loads therefore follow the tail when the input CM moves. Without the replica the tail's output conductance, at 0.1 to 0.2 V of Vds, made a positive CM feedback path only about 12 dB under the CMFB's and cost the CM loop most of its margin. The cascode XMcmcas holds the diode's drain one pfet Vgs above vss so that its Vds follows the loads' over supply.
+
+A fast path alone leaves every ratio error between the loads and the tails divided only by the CMFB pair's transconductance, about 0.65 mS, which gave a random output CM spread of 15 mV rms. A slow path takes these errors up. The sense device drains into a fixed current (XMcmsrc, half of XMcmtail, referred to a copy of XMcmtail held at its Vds by XMcmcasc), so its drain cmx settles only where the CMFB pair is balanced. cmx carries 6 pF (XCslow1, XCslow2) and turns two small sinks on st1p and st1n (XMcsp, XMcsn, 3/8 um, about 15 uA each). Its pole and its gain put this path a decade under the CM crossover, where it takes about 2 deg. XMcmclamp feeds cmx from the load diode when the outputs are far above vcm, so that the sense side can still take the whole of XMcmtail and the first-stage loads turn on.
 
 ### Start-up
 
-The direct path is what makes the op-amp start. With every output at 0 V the input pair is off, the sense device is off, and so are the first-stage loads. The reference halves still sink about 50 uA each from st1p and st1n, so the second-stage gates go to 0 V and the second-stage loads pull the outputs up. There is no input CM at which this fails, because the loads carry no fixed current.
+With every output at 0 V the input pair is off, and so is the replica, so the first-stage loads carry no current. The sense side is off as well, so the reference halves sink about 50 uA each from st1p and st1n, and cmx is pulled to vdd, which turns on XMcsp and XMcsn. The second-stage gates go to 0 V and the second-stage loads pull the outputs up. There is no input CM at which this fails, because the loads follow the input pair and never exceed its current by more than the reference halves can sink.
 
 ## Bias
 
@@ -20,7 +22,7 @@ rosbiq_bias is a wide-swing cascode. The input device XMin has its gate on the i
 
 ## Results
 
-The figures in this section were taken on the first cut of the op-amp, before the CM repair (1 pF XCcm, 24/1 and 10.45/1 um CMFB pair, no cascode on the diode). The repaired op-amp's CM offset, phase margins, supply current and noise in the filter are in the note on the output CM offset, and its drawn layout is in layout/opamp.py. The op-amp was measured with plain ngspice decks on a lossy integrator like S3's OA1: 3 kohm in, 12 pF in parallel with 7 kohm as feedback, and 3 kohm to vcm plus 1.5 pF to ground on each output. The bias was an ideal 20 uA sink except where rosbiq_bias is named. Corners use the kit's mismatch-free models with res and cap moved as in the specification's corners. Loop gain was taken by Tian's voltage and current injection at the outputs, in differential and common mode, on a copy of the op-amp whose output devices and Miller network drive the outputs through the probe. That break also opens the CMFB loop, since the sense resistors sit on the far side.
+The figures in this section were taken on the first cut of the op-amp, before the CM repair and before the CM loop was restructured (1 pF XCcm, 24/1 and 10.45/1 um CMFB pair, no cascode on the diode). The repaired op-amp's CM offset, phase margins, supply current and noise in the filter are in the note on the output CM offset, and its drawn layout is in layout/opamp.py. The op-amp was measured with plain ngspice decks on a lossy integrator like S3's OA1: 3 kohm in, 12 pF in parallel with 7 kohm as feedback, and 3 kohm to vcm plus 1.5 pF to ground on each output. The bias was an ideal 20 uA sink except where rosbiq_bias is named. Corners use the kit's mismatch-free models with res and cap moved as in the specification's corners. Loop gain was taken by Tian's voltage and current injection at the outputs, in differential and common mode, on a copy of the op-amp whose output devices and Miller network drive the outputs through the probe. That break also opens the CMFB loop, since the sense resistors sit on the far side.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -77,6 +79,5 @@ The ac figures equal those of the first cut to the digits shown. The noise at ff
 ## Known misses
 
 - White input noise is 4.3 nV/sqrt(Hz) per input at tt and 4.9 at ff_hot against 4 nV/sqrt(Hz). Most of it is the input pair's own thermal noise. Flicker noise of the pair dominates below a few MHz, and its effect on the filter's integrated noise has not been computed yet.
-- One op-amp draws 1.94 mA at tt on the integrator bench, just under the 2.0 to 2.3 mA budget. The CM changes did not move it.
-- The output CM offset in the filter is +7.7 mV at ss_cold and -7.5 mV at ff_hot before any mismatch. The start-up limit allows 10 mV, so there is little room for random offset.
+- One op-amp draws about 2.03 mA at tt in the filter since the CM loop was restructured (the supply bench gives 12.49 mA for the filter), a little over the 2.0 mA of the budget.
 - Open-loop IM3 has not been simulated.
