@@ -15,6 +15,7 @@ Vdacn srcn vcm dc 0 ac 0.5 180
 
 * op-amp outputs start their operating point at vcm
 .nodeset v(xdut.band_p)=0.85 v(xdut.band_n)=0.85 v(xdut.low_p)=0.85 v(xdut.low_n)=0.85
+.include nodeset_section.inc
 
 * V-I input, behind the 150 ohm inside the section
 Rloadp outp vcm 10k

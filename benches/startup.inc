@@ -43,6 +43,17 @@ if step_max < 100n
 end
 tran 10n $&stop 0 $&step_max
 
+* every op-amp's output common mode against vdd, for the ramps' records
+let cm_s1_oa1 = (v(xdut.xs1.band_p) + v(xdut.xs1.band_n))/2
+let cm_s1_oa2 = (v(xdut.s1_p) + v(xdut.s1_n))/2
+let cm_s2_oa1 = (v(xdut.xs2.band_p) + v(xdut.xs2.band_n))/2
+let cm_s2_oa2 = (v(xdut.s2_p) + v(xdut.s2_n))/2
+let cm_s3_oa1 = (v(xdut.xs3.band_p) + v(xdut.xs3.band_n))/2
+let cm_s3_oa2 = (v(xdut.xs3.low_p) + v(xdut.xs3.low_n))/2
+set wr_singlescale
+set wr_vecnames
+wrdata startup_cm.txt v(vdd) cm_s1_oa1 cm_s1_oa2 cm_s2_oa1 cm_s2_oa2 cm_s3_oa1 cm_s3_oa2
+
 * Settling is judged against the final vcm, so outputs that sit at 0 V
 * before vcm arrives do not count as settled.
 let error = 0*v(vdd)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. A second reading of the plan added two cases (rows 12 and 13), a reading of the first transistor cut and the layout plan added rows 14 to 20, and runs of the drawn S3 at corners outside both sets with a reading of the plan for the other sections, the trim and the tuning loop added rows 21 to 30. Every finding is listed with its failing case, its severity, what was done and the bench or run that covers it. "Pending" in the last column means that the part is not built yet and stands in ``signoff/pending``.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. A second reading of the plan added two cases (rows 12 and 13), a reading of the first transistor cut and the layout plan added rows 14 to 20, and runs of the drawn S3 at corners outside both sets with a reading of the plan for the other sections, the trim and the tuning loop added rows 21 to 30, and the slow start-up ramps and the cold operating points of the restructured CM loop added rows 31 and 32. Every finding is listed with its failing case, its severity, what was done and the bench or run that covers it. "Pending" in the last column means that the part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +115,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 21
      - The CM loop has 42.26 deg at 1.98 V, -40 C with res and cap low and process fs, and 44.36 deg at the same crossing with process ss, against 45 deg. Nine capacitor sizes moved it by at most 1.8 deg.
      - serious
-     - A loop with the load mirror out of its fast path (correction through the reference halves, loads from a replica of the input pair, a slow path for the DC accuracy) gave 65.66 deg or more at every corner and crossing and at sf and fs with S3 alone drawn. It is not in this op-amp, because with all three sections extracted its operating points fell back to source stepping (doc/notes/opamp-cm-loop.md).
-     - stability bench at every corner and in ``make crossings``. Pending as crossing_cm_margin.
+     - The op-amp's CM loop has the load mirror out of its fast path: correction through the reference halves, loads from a replica of the input pair, and a slow path for the DC accuracy (doc/notes/opamp-cm-loop.md). With S3 extracted the least CM margin is 67.84 deg at the sign-off corners (ff_hot), 67.18 deg at ss, 1.98 V, -40 C with res and cap low, and 64.62 deg with process fs there.
+     - stability bench at every corner and in ``make crossings`` (the runs of the CM loop note).
    * - 22
      - With three parallel branches the conductances of codes c and 7 - c add up to the same sum, so the levels can't be even in ratio, and the best weighting keeps a 9.0 % step.
      - serious
@@ -162,3 +162,13 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - minor
      - All three sections are drawn by one script, with the banks at the foot, the op-amps either side of a riser channel and the MIM array on top, and the banks' tracks mirrored between p and n (doc/notes/layout-compact.md). With the seven-branch banks the sections are 0.2053 to 0.2065 mm2, and every signal pair is within 1.3 % but S3's outputs (2.04 %, 0.10 fF). It is in the project's history and not in this tree, for the CI time of row 29.
      - extraction of each drawn section (doc/notes/layout-compact.md). Pending as s1_layout and s2_layout.
+   * - 31
+     - The first-cut CM loop oscillates just under the supply range. On the 100 us ramp at tt every op-amp's output CM swings by up to 1.25 V at about 8.5 MHz while vdd passes 1.26 to 1.57 V, and ngspice follows it with 6,327 time points.
+     - serious
+     - The restructured loop of row 21. With S3 extracted, no output CM oscillates once vdd passes 1.5 V on either slow ramp at tt, ss_cold or ff_cold. The largest excursion above 1.5 V is a start-up transient of S3's OA2 at ss_cold (262 mV, over by 1.59 V), and the slow ramp at tt takes 600 time points and 34 s of CPU against 191 s. At 1.5 V and tt the CM margin is 70.49 deg against 22.76 deg.
+     - the output CM of both slow ramps at tt, ss_cold and ff_cold in 1 us windows (records/cm_windows.py) and the stability bench at tt and ss_cold at 1.5 V, both recorded in doc/notes/opamp-cm-loop.md.
+   * - 32
+     - The restructured loop's operating point fell back to ngspice's transient op at ss_cold, ff_cold and at sf and fs, 1.98 V, -40 C with res and cap low, because only the whole loop set cmx and Newton started far from the bias cell's cascode gate.
+     - serious
+     - A diode on cmx (XMcmdiode) gives it a DC level in the design. benches/nodeset.py writes one list of nodesets (the op-amp nets that sit a fixed voltage above vss or under vcm, and the bias cell's cascode gate) under the schematic's and the extraction's names. No operating point falls back to the transient op or needs source stepping in 70 logs at the sign-off corners, 128 at the crossings with sf and fs, and 18 in the runs of 8 mismatch samples at ss_cold and ff_hot, with S3 extracted.
+     - the count of every bench log by records/fallbacks.py, recorded in doc/notes/opamp-cm-loop.md.

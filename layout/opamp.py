@@ -111,6 +111,22 @@ class Router:
     def is_free(self, channel, y):
         return all(abs(y - other) >= RAIL_PITCH + 0.05 for ch, _, other, _ in self.rails if ch == channel)
 
+    def span(self, channel, net, x_from):
+        tx = self.track_x[channel][net]
+        half = max(0.2, track_width(net) / 2)
+        return min(tx, x_from) - half, max(tx, x_from) + half
+
+    def crosses(self, channel, net, y, x_from):
+        """Whether a rail would come near another net's rail over the same x."""
+        x0, x1 = self.span(channel, net, x_from)
+        for other_channel, other_net, other_y, other_from in self.rails:
+            if other_channel != channel or other_net == net or abs(y - other_y) >= RAIL_PITCH + 0.05:
+                continue
+            a0, a1 = self.span(channel, other_net, other_from)
+            if a0 < x1 + 0.3 and x0 < a1 + 0.3:
+                return True
+        return False
+
     def free_y(self, channel, y):
         while not self.is_free(channel, y):
             y += 0.2
@@ -225,12 +241,13 @@ def mos(canvas, router, channel, kind, x0, y0, length, width, gates, drains, bot
             if net == tap:
                 c.square("mcon", stripe_x[i], ty, 0.17)
 
-    # rails towards the channel
+    # rails from the channel across the whole row
+    # The pfet rows are drawn before the right channel's tracks are placed, so
+    # a row whose channel has no tracks yet lies west of it.
+    tracks = router.track_x[channel].values()
+    east = bool(tracks) and min(tracks) < x0
     for net, ry in rail_y.items():
-        if channel == "left":
-            router.rail(channel, net, ry, tap_end + 0.1)
-        else:
-            router.rail(channel, net, ry, x0 - 0.1)
+        router.rail(channel, net, ry, tap_end + 0.1 if east else x0 - 0.1)
     return top, tap_end
 
 
@@ -271,7 +288,7 @@ def resistor(canvas, router, channel, x0, yc, width, length, left_net, right_net
     return (left_x, right_x, x3)
 
 
-def capacitor(canvas, router, x0, y0, side, top_net, bottom_net):
+def capacitor(canvas, router, x0, y0, side, top_net, bottom_net, channel="right"):
     """Square MIM with its plates brought out to the left."""
     c = canvas
     x1, y1 = x0 + side, y0 + side
@@ -281,20 +298,20 @@ def capacitor(canvas, router, x0, y0, side, top_net, bottom_net):
     for row_y in [y0 + 0.34 + k * 0.8 for k in range(int((side - 0.68) // 0.8) + 1)]:
         c.cut_line("via3", 0.2, 0.2, row_y, x0 + 0.24, x1 - 0.24, False)
 
-    # bottom plate tab and via2, at a height clear of the pfet rails
-    tab_y = router.free_y("right", y0 + 0.8)
+    # bottom plate tab and via2, at a height clear of the channel's rails
+    tab_y = router.free_y(channel, y0 + 0.8)
     c.box("met3", x0 - 1.2, tab_y - 0.3, x0, tab_y + 0.3)
     c.square("via2", x0 - 0.85, tab_y, 0.2)
     c.box("met2", x0 - 1.1, tab_y - 0.2, x0 - 0.6, tab_y + 0.2)
-    router.rail("right", bottom_net, tab_y, x0 - 0.6)
+    router.rail(channel, bottom_net, tab_y, x0 - 0.6)
 
     # top plate through a met3 island clear of the capm
-    top_y = router.free_y("right", tab_y + 1.6)
+    top_y = router.free_y(channel, tab_y + 1.6)
     c.box("met4", x0 - 2.6, top_y - 0.5, x0 + 1.0, top_y + 0.5)
     c.box("met3", x0 - 2.6, top_y - 0.4, x0 - 1.6, top_y + 0.4)
     c.square("via3", x0 - 1.85, top_y, 0.2)
     c.square("via2", x0 - 2.3, top_y, 0.2)
-    router.rail("right", top_net, top_y, x0 - 2.1)
+    router.rail(channel, top_net, top_y, x0 - 2.1)
     return y1
 
 
@@ -332,7 +349,7 @@ def draw(layout):
     # cmload runs between the two bias tracks with extra space, which keeps it
     # away from cmsense and from st1p and st1n, since coupling from the load
     # gates would make a path around the CMFB.
-    nets_left = ["inp", "inn", "vcm", "vss", "vdd", "outp", "outn", "tail", "cmtail", "st1p", "st1n", "nbias",
+    nets_left = ["inp", "inn", "vcm", "vss", "vdd", "tail", "cmtail", "st1p", "st1n", "nbias",
                  "cmf", "cmload", "pload", "cmsense", "cmx", "cmp", "cmy"]
     nets_right = ["vss", "vdd", "outp", "outn", "st1p", "st1n", "nbias", "cmload", "pload", "cmsense", "sld1p",
                   "sld1n", "scm", "zp", "zn", "cmd", "ibias", "cmx", "cmp"]
@@ -376,24 +393,32 @@ def draw(layout):
 
     y += 2.0
 
-    # substrate nfets
+    # substrate nfets, with mirrors of one finger width sharing a row
+    # XMcmhalf takes every third finger pair of the row, so it shares the
+    # centroid of XMcmtail.
+    half_tail = ["cmtail", "cmy", "cmtail"] * 3
     rows = [
-        (0.5, 12, ["nbias"] * 24, ["vss", "tail"] * 12 + ["vss"]),         # XMtail
-        (0.5, 8, ["nbias"] * 12, ["vss", "cmtail"] * 6 + ["vss"]),         # XMcmtail
-        (0.25, 7.5, ["st1p"] * 8, ["vss", "outp"] * 4 + ["vss"]),          # XM2p
-        (0.25, 7.5, ["st1n"] * 8, ["vss", "outn"] * 4 + ["vss"]),          # XM2n
-        (0.5, 4, ["nbias"] * 4, ["vss", "nbias"] * 2 + ["vss"]),           # XMndiode
-        (0.5, 4, ["nbias"] * 8, ["vss", "pload"] * 4 + ["vss"]),           # XMsink2
-        (0.5, 6.5, ["nbias"] * 8, ["vss", "cmf"] * 4 + ["vss"]),           # XMcmfeed
-        (0.5, 8, ["nbias"] * 3, ["vss", "cmy", "vss", "cmy"]),              # XMcmhalf
-        (1.0, 6, ["vcm"] * 8, ["cmy", "cmp"] * 4 + ["cmy"]),               # XMcmcasc
-        (0.5, 5, ["vcm"] * 4, ["cmx", "cmload"] * 2 + ["cmx"]),            # XMcmclamp
-        (8.0, 3, ["cmx"] * 2, ["st1p", "vss", "st1n"]),                     # XMcsp, XMcsn
+        [(0.5, 12, ["nbias"] * 24, ["vss", "tail"] * 12 + ["vss"])],             # XMtail
+        [(0.5, 8, ["nbias"] * 18,                                                # XMcmtail, XMcmhalf
+          ["vss"] + [net for unit in half_tail for net in (unit, "vss")])],
+        [(0.5, 4, *pairs("sdssds", "vss", dict.fromkeys("sd", "nbias"),         # XMndiode, XMsink2
+                         {"d": "nbias", "s": "pload"}))],
+        [(0.5, 6.5, ["nbias"] * 8, ["vss", "cmf"] * 4 + ["vss"])],              # XMcmfeed
+        [(1.0, 8, ["vcm"] * 12, ["cmy", "cmp"] * 6 + ["cmy"])],                 # XMcmcasc
+        [(0.5, 5, ["vcm"] * 4, ["cmx", "cmload"] * 2 + ["cmx"]),                # XMcmclamp
+         (8.0, 0.5, ["cmx"], ["cmx", "vss"])],                                  # XMcmdiode
+        [(8.0, 3, ["cmx"] * 2, ["st1p", "vss", "st1n"])],                       # XMcsp, XMcsn
     ]
-    for length, width, gates, drains in rows:
-        top, right = mos(c, r, "left", "n", col1_x0, y, length, width, gates, drains, tap="vss")
-        col1_right = max(col1_right, right)
-        y = top + 1.0
+    # A row beside another at the same height runs its rails over it on met2.
+    for group in rows:
+        x = col1_x0
+        tops = []
+        for length, width, gates, drains in group:
+            top, right = mos(c, r, "left", "n", x, y, length, width, gates, drains, tap="vss")
+            col1_right = max(col1_right, right)
+            tops.append(top)
+            x = right + 1.0
+        y = max(tops) + 1.0
 
     # cascode of the CM diode at the foot of the pfet column, in a well of its
     # own on cmd, with the CM mirror rows right above it to keep cmload short
@@ -406,39 +431,63 @@ def draw(layout):
     # the other pfets, one n-well on vdd
     y = top + 3.0
     prow = [
-        (0.35, 6.0, ["cmload"] * 4, ["scm", "cmd"] * 2 + ["scm"], "vdd"),        # XMcmload
-        (0.35, 10.5, ["cmload"] * 8, ["sld1p", "st1p"] * 4 + ["sld1p"], "vdd"),  # XMld1p
-        (0.35, 10.5, ["cmload"] * 8, ["sld1n", "st1n"] * 4 + ["sld1n"], "vdd"),  # XMld1n
-        (0.5, 19.0, ["pload"] * 10, ["vdd", "outp"] * 5 + ["vdd"], "vdd"),     # XMld2p
-        (0.5, 19.0, ["pload"] * 10, ["vdd", "outn"] * 5 + ["vdd"], "vdd"),     # XMld2n
-        (0.5, 10.0, ["ibias"] * 2, ["vdd", "ibias", "vdd"], "vdd"),            # XMbias
-        (0.5, 10.0, ["ibias"] * 2, ["vdd", "nbias", "vdd"], "vdd"),            # XMnref
-        (0.5, 5.0, ["pload"] * 2, ["vdd", "pload", "vdd"], "vdd"),             # XMload2ref
-        (2.0, 8.0, ["cmp"] * 2, ["vdd", "cmp", "vdd"], "vdd"),                 # XMcmpd
-        (2.0, 8.5875, ["cmp"] * 4, ["vdd", "cmx"] * 2 + ["vdd"], "vdd"),      # XMcmsrc
+        (0.35, 6.0, ["cmload"] * 4, ["scm", "cmd"] * 2 + ["scm"]),        # XMcmload
+        (0.35, 10.5, ["cmload"] * 8, ["sld1p", "st1p"] * 4 + ["sld1p"]),  # XMld1p
+        (0.35, 10.5, ["cmload"] * 8, ["sld1n", "st1n"] * 4 + ["sld1n"]),  # XMld1n
+        (0.5, 17.0, ["pload"] * 10, ["vdd", "outp"] * 5 + ["vdd"]),       # XMld2p
+        (0.5, 17.0, ["pload"] * 10, ["vdd", "outn"] * 5 + ["vdd"]),       # XMld2n
+        (0.5, 5.0, *pairs("bnnb", "vdd", dict.fromkeys("bn", "ibias"),   # XMbias, XMnref
+                          {"b": "ibias", "n": "nbias"})),
+        (0.5, 5.0, ["pload"] * 2, ["vdd", "pload", "vdd"]),               # XMload2ref
     ]
+    # XMcmsrc (x) and XMcmpd (p) in finger pairs over five rows, point
+    # symmetric about the middle row, whose last XMcmsrc finger ends it alone.
+    mirror = {"x": "cmx", "p": "cmp"}
+    for pattern in ("xp", "px", "xpx", "xp", "px"):
+        drains = ["vdd"] + [net for unit in pattern for net in (mirror[unit], "vdd")]
+        if len(pattern) % 2:
+            drains.pop()
+        prow.append((2.0, 3.6, ["cmp"] * (len(drains) - 1), drains))
     well_y0 = y - 1.0
-    for length, width, gates, drains, tap in prow:
-        top, right = mos(c, r, "right", "p", col2_x0, y, length, width, gates, drains, tap=tap)
+    for length, width, gates, drains in prow:
+        top, right = mos(c, r, "right", "p", col2_x0, y, length, width, gates, drains, tap="vdd")
         col2_right = max(col2_right, right)
         y = top + 1.0
     c.box("nwell", col2_x0 - 1.2, well_y0, col2_right + 1.2, y - 0.6)
 
-    # degeneration and zero resistors above the pfets
-    y = top + 2.5
-    for left_net, right_net, length in (("vdd", "sld1p", 1.4), ("vdd", "sld1n", 1.4), ("vdd", "scm", 7.9),
-                                        ("st1p", "zp", 1.4), ("st1n", "zn", 1.4)):
-        ends = resistor(c, r, "right", col2_x0, y + 1.425, 2.85, length, left_net, right_net)
-        col2_right = max(col2_right, ends[2])
-        y += 4.2
-
     right_x0 = r.place_tracks("right", nets_right, col2_right + 2.0) + 3.5
 
-    # capacitors and sense resistors beside the amplifier, clear of the bus
-    y = 1.5
-    for top_net, bottom_net, side in (("zp", "outp", 27.8), ("zn", "outn", 27.8), ("cmsense", "vss", 12.0), ("cmx", "vss", 38.55), ("cmx", "vss", 38.55),
-                                      ("outp", "cmsense", 15.8), ("outn", "cmsense", 15.8)):
-        y = capacitor(c, r, right_x0, y, side, top_net, bottom_net) + 2.5
+    # The slow-path capacitors sit over the nfet and pfet columns. Nothing there
+    # is drawn above met2, which keeps met3 and via2 clear of the capm.
+    y = floor + 1.0
+    for _ in range(2):
+        y = capacitor(c, r, col1_x0 + 2.0, y, 38.55, "cmx", "vss", channel="left") + 2.5
+
+    # capacitors, resistors, second stage and sense resistors beside the
+    # amplifier, clear of the bus
+    # The resistors and XM2p, XM2n sit beside the XMld2p and XMld2n rows, where
+    # the pfet column has few rails for theirs to dodge.
+    def strip(canvas, router, y, left_net, right_net, length):
+        resistor(canvas, router, "right", right_x0, y + 1.425, 2.85, length, left_net, right_net)
+
+    def second_stage(canvas, router, y):
+        gates, drains = pairs("pnnppnnp", "vss", {"p": "st1p", "n": "st1n"}, {"p": "outp", "n": "outn"})
+        return mos(canvas, router, "right", "n", right_x0, y, 0.25, 7.5, gates, drains, bottom=("st1p",), tap="vss")
+
+    y = -1.0
+    for top_net, bottom_net, side in (("zp", "outp", 27.8), ("zn", "outn", 27.8), ("cmsense", "vss", 12.0)):
+        y = capacitor(c, r, right_x0, y + 2.5, side, top_net, bottom_net)
+    y += 1.5
+    for nets in (("vdd", "sld1p", 1.4), ("vdd", "sld1n", 1.4), ("vdd", "scm", 7.9), ("st1p", "zp", 2.3),
+                 ("st1n", "zn", 2.3)):
+        y = clear_y(r, "right", y, lambda canvas, router, y: strip(canvas, router, y, *nets))
+        strip(c, r, y, *nets)
+        y += 4.2
+    top, _ = second_stage(c, r, clear_y(r, "right", y, second_stage))  # XM2p, XM2n
+    y = top - 1.0
+    for top_net, bottom_net, side in (("outp", "cmsense", 15.8), ("outn", "cmsense", 15.8)):
+        y = capacitor(c, r, right_x0, y + 2.5, side, top_net, bottom_net)
+    y += 1.0
     for out in ("outp", "outn"):
         y = sense_resistor(c, r, right_x0, y, out) + 1.0
 
@@ -452,6 +501,24 @@ def pair_drains(gates, source, drain_of):
     for i in range(1, len(gates)):
         drains.append(source if i % 2 == 1 else drain_of[gates[i - 1]])
     return drains + [source]
+
+
+def pairs(units, source, gate_of, drain_of):
+    """Gates and diffusion nets of finger pairs that share a drain, a pair a unit."""
+    gates = [gate_of[unit] for unit in units for _ in range(2)]
+    drains = [source] + [net for unit in units for net in (drain_of[unit], source)]
+    return gates, drains
+
+
+def clear_y(router, channel, y, draw_row):
+    """Lowest y from y up where a row's rails cross none of the channel's others."""
+    while True:
+        layout = db.Layout()
+        trial = Router(Canvas(layout, layout.create_cell("trial")))
+        draw_row(trial.canvas, trial, y)
+        if not any(router.crosses(channel, net, rail_y, x_from) for _, net, rail_y, x_from in trial.rails):
+            return y
+        y = snap(y + 0.2)
 
 
 def tub(canvas, router, x0, y0, rows):

@@ -49,13 +49,14 @@ XMcmrefn st1n vcm cmtail cmtail sky130_fd_pr__nfet_01v8 w=47.8 l=1 ad=13.86 as=1
 * turns the small sinks XMcsp and XMcsn, which take up the ratio errors of
 * the loads and tails. XCslow1 and XCslow2 keep this path a decade under
 * the CM crossover, where the reference halves act alone.
-XMcmhalf cmy nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ an eighth of XMcmtail
-XMcmcasc cmp vcm cmy vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ holds XMcmhalf at the Vds of XMcmtail
-XMcmpd cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference of the sense side
-XMcmsrc cmx cmp vdd vdd sky130_fd_pr__pfet_01v8 w=34.35 l=2 ad=9.96 as=9.96 pd=69.28 ps=69.28 $ 4x XMcmpd, half of XMcmtail
+XMcmhalf cmy nbias vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ half of XMcmtail, wide since its mismatch sets the CM offset
+XMcmcasc cmp vcm cmy vss sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ holds XMcmhalf at the Vds of XMcmtail
+XMcmpd cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ reference of the sense side
+XMcmsrc cmx cmp vdd vdd sky130_fd_pr__pfet_01v8 w=39.6 l=2 ad=11.484 as=11.484 pd=79.78 ps=79.78 $ 1.1x XMcmpd, the sense side's share and XMcmdiode's
 XMcmclamp cmload vcm cmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feeds the sense side from the load diode once the outputs are far above vcm
 XCslow1 cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF, slow pole with XCslow2
 XCslow2 cmx vss sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55 $ 3 pF
+XMcmdiode cmx cmx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixth of XMcsp, gives cmx its DC level
 XMcsp st1p cmx vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long, for a low gm, about 15 uA
 XMcsn st1n cmx vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMcsp
 
@@ -85,12 +86,12 @@ XCcm cmsense vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, trims the sense
 * second stage
 XM2p outp st1p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 8.7 mS puts p2 well above ft
 XM2n outn st1n vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches XM2p
-XMld2p outp pload vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.5 ad=55.1 as=55.1 pd=380.58 ps=380.58 $ 19x XMload2ref, about 720 uA
-XMld2n outn pload vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.5 ad=55.1 as=55.1 pd=380.58 ps=380.58 $ 19x XMload2ref
+XMld2p outp pload vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 ad=49.3 as=49.3 pd=340.58 ps=340.58 $ 17x XMload2ref, about 645 uA
+XMld2n outn pload vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 ad=49.3 as=49.3 pd=340.58 ps=340.58 $ 17x XMload2ref
 
 * Miller compensation
-XRzp st1p zp vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm, moves the Miller zero into the left half-plane
-XRzn st1n zn vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 0.3 kohm
+XRzp st1p zp vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ 0.4 kohm, puts the Miller zero in the left half-plane near the crossover
+XRzn st1n zn vss sky130_fd_pr__res_high_po w=2.85 l=2.3 $ 0.4 kohm
 XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ 1.55 pF, ft of 220 MHz with gm1
 XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ 1.55 pF
 

@@ -14,6 +14,12 @@ def test_generated_netlists_match_their_netlister(tmp_path):
         assert (tmp_path / name).read_text() == (ROOT / "spice" / name).read_text(), name
 
 
+def test_nodesets_match_their_generator(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "benches" / "nodeset.py"), str(tmp_path)], check=True)
+    for name in ("nodeset.inc", "nodeset_section.inc"):
+        assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
+
+
 def elements(text):
     """Element and directive lines, comments and blank lines dropped."""
     return [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]

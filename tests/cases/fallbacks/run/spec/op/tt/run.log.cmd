@@ -1,0 +1,2 @@
+* run.log at tt
+Note: Transient op started

@@ -119,6 +119,8 @@ Two commands do everything on a fresh machine of this kind, from the repository'
 
 `.ci/run` prints `signoff/pending` and calls `make test`. `make model` runs the model bench alone at tt: the section fits, the model's Icarus testbench and the model's cutoff against the transistors, with the parameter file in build/tt/model. Records that are too long for CI are make targets whose results are committed: `make crossings` (doc/crossings.md) runs every bench at six corners between the signed-off ones, `make vcm-window` (doc/vcm-window.md) runs the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V, and `make mismatch` (doc/mismatch.md) runs the ac bench on 30 mismatch samples at tt. The model's records run the model bench first at the five corners and at tt's four ends of supply and temperature (records/rosbiq_records.toml): `make group-delay` (doc/group-delay.md) compares the group delay of the transistors and the model at every corner, `make trim-table` (doc/trim-table.md) reads the model's cutoff at every code and sweeps the RC product between the slow and fast corners, and `make linearity` (doc/linearity.md) reads the model's IM3 from 100 to 1200 mVpp beside the im3 bench. Each record page names the commit and command of its run and lists what failed. `make layout` writes build/gds/rosbiq_biquad3.gds and build/gds/rosbiq_opamp.gds, and `make plots` draws the response and passband, the plots of the model's records (running a record first if it has no run in build/) and the layout picture.
 
+Two reading aids print Markdown tables from existing runs and write no page. `python3 records/fallbacks.py DIR [DIR ...]` counts, for each bench, corner and sample of `signoff sim` output folders, the operating points that ngspice reached only by its transient op, and those that source or gmin stepping reached without it. `--total-only` prints the number of transient ops alone. It reads every run.log below DIR/spec/BENCH/CORNER and every other .log there that holds ngspice's Circuit line or banner, so the stability bench's loop decks are counted and its command.log is not. A transient op that never reports success is counted as failed, and its log is named below the table. A folder without ngspice logs, or a log with a NUL byte or broken UTF-8, stops the count with an error. `python3 records/cm_windows.py startup_cm.txt` reads the six op-amp output common modes that a start-up bench writes with wrdata, cuts them into 1 us windows (`--window`) and gives each op-amp's largest peak-to-peak in a window that lies wholly above 1.5 V of vdd (`--vdd-above`). It then lists every window above 50 mV (`--threshold`) with vdd at its edges, the count of local extrema, the frequency from their spacing and whether the next window swings less. Swings below a quarter of the window's peak-to-peak are not counted as extrema. The extrema and frequency are hints for reading the waveform, and neither script judges the circuit.
+
 The project needs these tools, which the machine provides:
 
 | Tool | Use |
@@ -149,7 +151,7 @@ The project needs these tools, which the machine provides:
 | `signoff/rosbiq_biquad3.toml` | S3 as drawn, its section bench and the planted layout fault |
 | `signoff/pending` | rows not met and parts not built yet |
 | `crossings/` | the configuration of the crossing corners, outside CI |
-| `records/` | the configuration and scripts of the records outside CI (mismatch, group delay, trim table, linearity) |
+| `records/` | the configuration and scripts of the records outside CI (mismatch, group delay, trim table, linearity), and the reading aids `fallbacks.py` and `cm_windows.py` |
 | `model/records_tb.sv` | the records' testbench: many copies of the model side by side, stepped or driven with two tones |
 | `tests/` | tests of the measurement code on ideal networks, and the planted faults in `tests/faults/` |
 | `doc/design_review.rst` | findings of the design review and what covers each |

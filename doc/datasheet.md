@@ -96,8 +96,8 @@ A die is trimmed once at 27 C and 1.8 V. At the five corners every trimmed cutof
 
 | Block | Area | Source |
 |---|---|---|
-| S3, drawn (1096 by 290 um) | 0.318 mm2 | extracted S3, CI |
-| One op-amp, drawn alone (121 by 196 um) | 0.024 mm2 | extracted op-amp, CI |
+| S3, drawn (1097 by 290 um) | 0.318 mm2 | extracted S3, CI |
+| One op-amp, drawn alone (122 by 193 um) | 0.024 mm2 | extracted op-amp, CI |
 | S3 wiring capacitance, all nets | 12.2 pF | extraction of S3 |
 | Whole filter, estimated | about 0.97 mm2 | estimate, below |
 

@@ -4,7 +4,7 @@
 
 The CMFB error amplifier now corrects the output CM through the reference halves alone at the loop's crossover. XMcmrefp and XMcmrefn sink straight from st1p and st1n, so the fast path runs from the sense resistors through the CMFB pair into the Miller-compensated first-stage nodes. It has no mirror in it and shares its dominant pole with the differential loop. The first-stage loads no longer follow the sense device. They mirror a diode fed through a replica of the input pair, so that they follow the tail current when the input CM moves.
 
-A slow path holds the DC accuracy that the load mirror used to give. The sense device drains into a fixed current, half of XMcmtail, so its drain (cmx) is a high-gain node that settles only where the CMFB pair is balanced. cmx carries 6 pF and drives two small sinks on st1p and st1n. The slow path has about 20 dB more DC gain than the fast one, and its pole at cmx puts its unity crossing a decade under the CM crossover.
+A slow path holds the DC accuracy that the load mirror used to give. The sense device drains into a fixed current, half of XMcmtail, so its drain (cmx) is a high-gain node that settles only where the CMFB pair is balanced. cmx carries 6 pF and drives two small sinks on st1p and st1n. A small diode on cmx (XMcmdiode) gives it a DC level of its own, one nfet Vgs above vss, so that the operating point does not hang on the loop alone. The slow path has about 14 dB more DC gain than the fast one with the diode (20 dB without), and its pole at cmx puts its unity crossing a decade under the CM crossover.
 
 | Path | From cmsense to st1p and st1n through | Role |
 |---|---|---|
@@ -41,54 +41,116 @@ The loop figures are the least CM and differential phase margins over the six op
 | 3/8 um sinks and 6 pF on cmx | tt, ff_hot | 71.66, 67.39 | 69.16, 65.09 | 2.4 to 2.6 rms with mismatch | yes |
 | Clamp on cmx fed from vdd | ss_cold, S3 extracted | | | S3's OA2 held at +429 in the operating point | no, see the note below the table |
 | Clamp fed from the load diode (cmload) | tt, ss_cold, ff_hot | | | -1.1 to +0.9, S3 extracted +1.7 to +2.8 | yes |
+| Diode on cmx (XMcmdiode 0.5/8 um), XMcmpd 32/1 and XMcmsrc 72/1 um for headroom at ss_cold, second-stage loads 190 um, 8 samples | ss_cold, ff_hot | | | -8.1 to +8.9 | no, the mirror at half the overdrive matches worse |
+| Same with second-stage loads 170 um (from 190 um) | tt, ss_cold, ff_hot | 67.18 (ff_hot) | 63.24 (ff_hot) | | yes, 11.64 mA at tt in an operating point of the filter against 12.55 mA |
+| Diode 0.5/8 um, XMcmpd 16/2 and XMcmsrc 36/2 um, 8 samples | ss_cold, ff_hot | | | -6.8 to +8.0 | no |
+| Diode 0.42/20 um (about 1 uA), XMcmsrc 34.9/2 um, 8 samples | ss_cold, ff_hot | | | -6.9 to +7.1, 2.9 rms | no |
+| Diode 0.5/8 um, XMcmhalf 48 um (half of XMcmtail), XMcmcasc 96 um, XMcmpd 36/2 and XMcmsrc 39.6/2 um, 8 samples | ss_cold, ff_hot | | | -6.1 to +5.7, 2.6 rms | yes |
+| Zero resistors 0.4 kohm (from 0.3 kohm), S3 extracted | ss_hot_rclow | 69.38 | 60.47, from 54.85 | | yes |
+
+The rows from the diode on were run on this tree as `signoff sim signoff/rosbiq.toml ac --corner ss_cold,ff_hot --samples 8 --schematic` (stability, noise, im3 and function at tt, ss_cold and ff_hot for the second-stage loads). The 2.5 uA diode costs the slow path half its DC gain, and XMcmhalf's mismatch was the larger share of the spread anyway. At 24 um and 2.6 % of its 25 uA it puts about 2.4 mV rms on the CMFB input, so it is now half of XMcmtail and feeds a 1:1.1 mirror (XMcmpd, XMcmsrc). The extra 27 uA an op-amp is small against the 75 uA a side that the narrower second-stage loads give back.
 
 With the clamp fed from vdd, S3's OA2 could rest with its outputs high at ss_cold. A high input CM lifts the replica's source above cmload (0.32 V at ss, 1.62 V, -40 C), the replica turns off and so do the loads, and nothing was left to pull the outputs down. The clamp now takes its current from the load diode, so the same state turns the loads on. The operating point of the filter then comes out the same from nodesets at 0.85 V and at 1.3 V on every output, at tt, ss_cold and ff_hot.
 
+## Operating point
+
+When this loop was first brought onto the tree with S3 alone drawn, the operating point of the whole filter fell back to ngspice's transient op at ss_cold, ff_cold and at sf and fs (1.98 V, -40 C, res and cap low), with or without the diode on cmx. Raising gminsteps, srcsteps or itl1, and setting rshunt, gmin or pivtol, did not help. We found the cause by holding one group of nets at its exact operating point with a nodeset and leaving the rest to Newton, on a probe deck that is not a project bench (the operating point of the whole filter at code 4, or of S3 in its section fixture, at one corner).
+
+- Exact levels on every op-amp's cmload or cmf rescued sf and fs. Any fixed level for cmload made things worse, even at tt, because cmload hangs a pfet Vgs under vdd and moves by 0.6 V over the corners.
+- The nets that sit a fixed voltage above vss or under vcm (st1p, st1n, tail, cmf, cmtail, cmy, cmx) take one level at every corner. With these every corner converged directly except ss_cold.
+- At ss_cold the missing piece was in rosbiq_bias. With the op-amp levels and the exact voltage of its cascode gate (vcasc), Newton converged in 38 iterations, while no op-amp net helped without it. vcasc sits at 0.86 to 0.94 V over the corners. A nodeset of 0.90 V failed at sf, 27 C and 1.8 V (the trim search's own operating point), while 0.86, 0.88 and 0.92 V converged at all thirteen corners and at the trim search's point of six of them, so it is 0.88 V.
+
+benches/nodeset.py writes these levels into benches/nodeset.inc (the filter benches and the stability bench) and benches/nodeset_section.inc (the section bench). Every op-amp gets them under the schematic's name (xdut.xs1.xoa1.cmx) and the extraction's (xdut.xs1.xoa1_cmx), so a section that becomes drawn needs no change there. The nets that hang from vdd (cmp, cmload, scm, pload) get none. A level that follows vdd can't be written, because ngspice stops with a syntax error on a braced expression for a name that is not in the netlist, where a plain number is only warned about.
+
+| Run (every log counted by records/fallbacks.py) | Corners | Logs | Transient op | Source stepping | Gmin stepping |
+|---|---|---|---|---|---|
+| `signoff sim signoff/rosbiq.toml ac im3 noise supply stability function startup startup_late model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, S3 extracted | five | 70 | 0 | 0 | 2 |
+| `signoff sim signoff/rosbiq.toml BENCH --corner CORNER --samples 0 -j 1`, BENCH each slow ramp, S3 extracted | tt, ss_cold, ff_cold | 6 | 0 | 0 | 0 |
+| `signoff sim signoff/rosbiq.toml ac --corner ss_cold,ff_hot --samples 8`, S3 extracted | ss_cold, ff_hot, 8 samples each | 18 | 0 | 0 | 0 |
+| `signoff sim crossings/rosbiq_crossings.toml ac im3 noise supply stability function startup startup_late startup_slow startup_slow_late model --corner ss_cold_rclow,ff_hot_lowvdd,ss_hot_rclow,ff_cold_rchigh,tt_low_hot,tt_high_cold,sf_cold_rclow,fs_cold_rclow --samples 0`, S3 extracted | eight crossings, sf and fs among them | 128 | 0 | 0 | 0 |
+| `signoff sim crossings/rosbiq_crossings.toml ac im3 noise stability function startup startup_late startup_slow startup_slow_late --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_rclow,ff_hot_lowvdd,ss_hot_rclow,ff_cold_rchigh,tt_low_hot,tt_high_cold,sf_cold_rclow,fs_cold_rclow --samples 0 --schematic` | thirteen | 182 | 0 | 0 | 4 |
+
+The only stepping left is gmin stepping at the first point of a start-up bench at tt, where vdd is still 0 V. The stability bench's loop decks are counted with the rest.
+
+## Slow ramps
+
+The two 100 us ramps of the start-up bench (iref and vcm on time, and 5 us late) now write every op-amp's output CM with vdd, and records/cm_windows.py gives its peak-to-peak in 1 us windows. The old loop is the landed op-amp before this work (commit 0894a26 with the same wrdata added), run with S3 extracted. Each ramp was run alone (`signoff sim signoff/rosbiq.toml BENCH --corner CORNER --samples 0 -j 1` under /usr/bin/time) at tt and ff_cold, and the ss_cold figures of the old loop come from one run of both ramps at three corners.
+
+| Ramp | Corner | Loop | Time points | CPU (s) | Largest CM p-p with vdd above 1.5 V (mV) | Last window above 50 mV |
+|---|---|---|---|---|---|---|
+| slow | tt | old | 6,327 | 191 | 673 (S2 OA1, 1.51 to 1.53 V) | 1.55 to 1.57 V, about 8 MHz |
+| slow | tt | new | 600 | 34 | 10 (S3 OA2) | 1.13 to 1.15 V |
+| slow, late | tt | old | 7,149 | 182 | 722 (S2 OA1) | 1.64 to 1.66 V, about 8 MHz |
+| slow, late | tt | new | 705 | 37 | 41 (S3 OA2, 1.51 to 1.53 V) | 1.48 to 1.49 V |
+| slow | ss_cold | old | 2,241 | | 728 (S2 OA1) | 1.52 to 1.54 V, about 9 MHz |
+| slow | ss_cold | new | 404 | 35 | 84 (S3 OA2, 1.51 to 1.52 V) | 1.51 to 1.52 V |
+| slow, late | ss_cold | old | 4,698 | | 597 (S2 OA1) | 1.56 to 1.57 V, about 7 MHz |
+| slow, late | ss_cold | new | 424 | 33 | 262 (S3 OA2, 1.56 to 1.57 V) | 1.57 to 1.59 V |
+| slow | ff_cold | old | 8,718 | 246 | 783 (S2 OA1) | 1.72 to 1.74 V, about 11 MHz |
+| slow | ff_cold | new | 1,349 | 59 | 21 (S3 OA2) | 1.39 to 1.41 V |
+| slow, late | ff_cold | old | 9,180 | 287 | 1,018 (S2 OA1) | 1.84 to 1.86 V |
+| slow, late | ff_cold | new | 1,669 | 71 | 18 (S3 OA2) | 1.45 to 1.47 V |
+
+Read from the waveforms, the old loop oscillates in every case. At tt the output CM swings by up to 1.25 V at about 8.5 MHz (16 to 17 extrema a microsecond) from 1.26 V of vdd until 1.57 V, and with iref and vcm late until 1.66 V. The new loop has no oscillation once vdd passes 1.5 V. Its excursions above 50 mV there are all S3's OA2 at ss_cold. With vcm late, that op-amp's outputs sit near 1.42 V while the others follow vcm, and they come down without overshoot between 1.54 and 1.58 V of vdd, so this is a start-up transient that is over before the specification's lowest supply. It does not happen with S3 as its schematic (at most 25 mV). The new loop does oscillate below 1.5 V at ff_cold. S3's OA2 swings by up to 468 mV at 7 to 8 MHz while vdd passes 1.23 to 1.39 V, and it is quiet from 1.47 V.
+
+## Stability at 1.5 V
+
+`signoff sim signoff/rosbiq.toml stability --corner tt,ss_cold --at vdd=1.5 --samples 0`, S3 extracted, on the final op-amp and on commit 0894a26 for the landed one:
+
+| Corner, 1.5 V | Loop | pm_diff (deg) | pm_cm (deg) |
+|---|---|---|---|
+| tt | old | 64.89 | 22.76 (S1 OA2, 2.5 MHz range) |
+| tt | new | 68.29 | 70.49 |
+| ss_cold | old | no figure, every op-amp's output CM at 1.48 to 1.50 V | |
+| ss_cold | new | no figure, S3's two op-amps' output CM at 1.46 and 1.47 V, S1's and S2's within 7 mV of vcm | |
+
+At ss_cold and 1.5 V the bench stops on its CM check, because no op-amp can be measured at an operating point that is not near vcm. 1.5 V is under the specification's lowest supply, and the slow ramps show the same state: at ss_cold the drawn S3's OA2 leaves it only between 1.54 and 1.58 V. With S3 as its schematic the op-amps come up at lower supply, so the drawn S3 loses some headroom, and we have not yet found where.
+
 ## Results
 
-The figures below are from the project's benches on the final op-amp, with S3 extracted, mismatch off, unless the row says otherwise.
+The figures below are from the project's benches on the final op-amp (XMcmdiode, XMcmhalf at half of XMcmtail, second-stage loads of 170 um and 0.4 kohm zero resistors), with S3 extracted, mismatch off. The sign-off corners were run as `signoff sim signoff/rosbiq.toml ac im3 noise supply stability function startup startup_late model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, and the crossings with sf and fs as `signoff sim crossings/rosbiq_crossings.toml` with every bench at the eight crossing corners. The worst op-amp is in the 2.5 MHz range at every corner.
 
-| Corner | pm_diff (deg) | pm_cm (deg) | Worst op-amp (CM) |
+| Corner | pm_diff (deg) | Worst (diff) | pm_cm (deg) | Worst (CM) |
+|---|---|---|---|---|
+| tt | 70.02 | S3 OA2 | 72.17 | S1 OA2 |
+| ss_cold | 76.55 | S3 OA2 | 72.83 | S3 OA2 |
+| ss_hot | 72.94 | S3 OA2 | 75.01 | S1 OA1 |
+| ff_cold | 67.51 | S3 OA2 | 68.62 | S1 OA2 |
+| ff_hot | 64.28 | S3 OA2 | 67.84 | S1 OA2 |
+| ss_cold_rclow (ss, 1.98 V, -40 C, res and cap low) | 65.47 | S3 OA2 | 67.18 | S3 OA2 |
+| ff_hot_lowvdd | 62.41 | S3 OA2 | 69.22 | S1 OA2 |
+| ss_hot_rclow | 60.47 | S3 OA2 | 69.38 | S1 OA2 |
+| ff_cold_rchigh | 81.17 | S3 OA2 | 74.34 | S1 OA1 |
+| tt_low_hot | 67.77 | S3 OA2 | 72.41 | S1 OA1 |
+| tt_high_cold | 73.57 | S3 OA2 | 71.85 | S1 OA2 |
+| sf, 1.98 V, -40 C, res and cap low | 66.96 | S3 OA2 | 68.24 | S1 OA2 |
+| fs, 1.98 V, -40 C, res and cap low | 65.96 | S3 OA2 | 64.62 | S3 OA2 |
+
+The zero resistors went from 0.3 to 0.4 kohm after the first run of the crossings with S3 extracted, where S3's OA2 had 54.85 deg of differential margin at ss_hot_rclow. On the schematic that change added 5.9 to 7.1 deg of differential and 0.7 to 1.0 deg of CM margin at ss_hot_rclow, ff_hot, tt and fs, and with S3 extracted it took ss_hot_rclow to 60.47 deg and ff_hot from 58.38 to 64.28 deg. The section bench's Q moved by less than 0.01.
+
+| Bench at tt, S3 extracted | Figure | Limit | Landed op-amp |
 |---|---|---|---|
-| tt | 64.36 | 71.39 | S1 OA2, 2.5 MHz range |
-| ss_cold | 70.13 | 71.02 | S3 OA2, 2.5 MHz range |
-| ss_hot | 66.96 | 74.24 | S1 OA1, 2.5 MHz range |
-| ff_cold | 62.15 | 67.93 | S1 OA2, 2.5 MHz range |
-| ff_hot | 59.67 | 67.23 | S1 OA2, 2.5 MHz range |
-| ss_cold_rclow (ss, 1.98 V, -40 C, res and cap low), S3 schematic | 66.01 | 67.01 | S1 OA2, 2.5 MHz range |
-| ff_hot_lowvdd, S3 schematic | 63.35 | 68.67 | S1 OA2, 2.5 MHz range |
-| ss_hot_rclow, S3 schematic | 61.42 | 68.77 | S1 OA2, 2.5 MHz range |
-| ff_cold_rchigh, S3 schematic | 78.23 | 73.32 | S1 OA2, 2.5 MHz range |
-| tt_low_hot, S3 schematic | 67.10 | 71.71 | S1 OA2, 2.5 MHz range |
-| tt_high_cold, S3 schematic | 72.20 | 70.94 | S1 OA2, 2.5 MHz range |
-| sf, 1.98 V, -40 C, res and cap low, S3 schematic | 67.19 | 67.54 | S1 OA2, 2.5 MHz range |
-| fs, 1.98 V, -40 C, res and cap low, S3 schematic | 66.70 | 65.66 | S1 OA2, 2.5 MHz range |
+| supply idd_ma | 11.79 mA | 16 | 11.69 mA |
+| noise noise_uvrms | 218.7 uVrms | 250 | 219.4 uVrms |
+| noise noise_uvrms at ff_hot | 242.2 uVrms | 250 | 242.1 uVrms |
+| im3 im3_dbc | -101.2 dBc | -50 | -103.2 dBc |
+| startup settle_us (1 us ramp) | 0.19 us | 20 | 0.06 us |
+| startup_late settle_us (iref and vcm 5 us late) | 5.17 us | 20 | 5.06 us |
 
-The sign-off corners were run as `signoff sim signoff/rosbiq.toml stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`. The crossings and the two corners of the review's failing case (process sf and fs at 1.98 V, -40 C, res and cap low, from a configuration under build/ that includes signoff/rosbiq.toml and is not committed) were run with S3 as its schematic (`--schematic`), because with S3 extracted each of them took 10 to 15 minutes on the shared machine. S1's op-amps are the worst at every crossing, and S1 is a schematic in both kinds of run. With S3 as its schematic, one step before the final clamp change, the least CM margin was 71.66 deg at tt and 67.39 deg at ff_hot, so the extraction moved it by less than 1 deg.
-
-| Bench at tt, S3 extracted | Figure | Limit | Before |
-|---|---|---|---|
-| supply idd_ma | 12.49 mA | 16 | 11.69 |
-| noise noise_uvrms | 218.7 uVrms | 250 | 219.4 |
-| noise noise_uvrms at ff_hot | 242.1 uVrms | 250 | 242.1 |
-| im3 | -102.9 dBc | -50 | -103.2 |
-| startup settle_us | 5.19 us | 20 | 5.06 |
-
-Each row is one `signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0` (ff_hot for the second noise row). The start-up bench at ss_cold, ss_hot, ff_cold and ff_hot gave 5.38, 5.26, 5.15 and 5.09 us. The supply current rose by 0.8 mA, about 133 uA an op-amp, from the separate diode feed, the sense reference branch and the slow path's sinks, so one op-amp now draws about 2.03 mA.
+The landed op-amp's column is one run of the same benches on commit 0894a26 (`signoff sim signoff/rosbiq.toml supply noise im3 startup startup_late --corner tt --samples 0`, and noise at ff_hot). The restructured loop of the history drew 12.49 mA, about 133 uA an op-amp more than the landed one, from the replica's diode feed, the sense reference and the slow path's sinks. The second-stage loads at 170 um give 75 uA a side back, and the larger sense reference takes 27 uA, so the filter now draws 0.10 mA more than the landed op-amp. The start-up benches settle within 0.60 us (1 us ramp) and 5.34 us (late iref and vcm) at every sign-off corner, the latter at ss_cold.
 
 ## Output CM over mismatch
 
 | Run | Corner | Output CM minus vcm, 8 samples, every op-amp (mV) | rms (mV) | Worst op-amp |
 |---|---|---|---|---|
-| `signoff sim signoff/rosbiq.toml ac --corner ss_cold,ff_hot --samples 8 --schematic` | ss_cold | -6.2 to +3.8 | 2.7 | S1 OA1 |
-| same | ff_hot | -4.2 to +6.1 | 2.8 | S3 OA1 |
-| `signoff sim signoff/rosbiq.toml ac --corner ff_hot --samples 8`, S3 extracted | ff_hot | -4.2 to +7.3 | 3.1 | S3 OA2 (sample 4) |
+| `signoff sim signoff/rosbiq.toml ac --corner ss_cold,ff_hot --samples 8`, S3 extracted | ss_cold | -5.74 to +6.97 | 3.1 | S3 OA2 (sample 6) |
+| same | ff_hot | -6.08 to +6.22 | 3.0 | S2 OA1 (sample 8) |
+| the same with `--schematic` | ss_cold and ff_hot | -6.08 to +5.70 | 2.6 | S2 OA1 (ff_hot, sample 8) |
 
-With S3 as its schematic every op-amp stays within the 7 mV that we hold them to, with 0.8 mV to spare at ss_cold. With S3 extracted, S3's OA2 reaches +7.3 mV in one sample at ff_hot, so this target is missed by 0.3 mV. The extracted S3 sits 2.3 mV higher than its schematic before any mismatch (+1.7 to +2.8 mV against -1.1 to +0.9 mV), and we have not found which device carries the difference. XMcmhalf at the finger width of XMcmtail took it from 13 mV down to this. Moving every op-amp down by 0.6 mV (XMcmsrc 34.15 um) was tried and run once at ff_hot with S3 extracted: the samples then reached +9.1 mV in S3's OA2, since the random spread of S3's drawn op-amps is about 3 mV rms, so it was not kept. The ss_cold run with S3 extracted was not made, because each of its operating points took several minutes. Closing this needs more DC gain in the slow path or larger devices in the sense reference (XMcmpd, XMcmsrc, XMcmhalf), whose mismatch is now the larger share of the spread.
-
+Every op-amp stays within the 7 mV that we hold them to, with only 0.03 mV to spare in S3's OA2 at ss_cold. Without mismatch every op-amp sits within -2.3 to +3.0 mV of vcm at the five corners. The history's loop, without the diode and with XMcmhalf at a quarter of XMcmtail, reached +7.3 mV with S3 extracted at ff_hot. The spread is still set mostly by the sense reference, so more area in XMcmhalf and XMcmtail is what would widen the margin.
 
 ## Layout
 
-layout/opamp.py draws the new devices. The replica pair has a tub of its own with its body on cmf, the slow path's nfets and the sense reference sit in the nfet column, XMcmpd and XMcmsrc in the pfet column, and XCslow1 and XCslow2 in the capacitor column. The nfet rows now have twice the fingers at half the width, which keeps the nfet column about as tall as the capacitor column. `signoff run signoff/rosbiq_biquad3.toml --only drc,lvs` finds no DRC error and matches rosbiq_opamp and S3. The op-amp is 126.2 by 239.6 um (0.030 mm2), against 121.4 by 196.3 um before, and S3 is 0.321 mm2.
+layout/opamp.py draws the new devices. The replica pair has a tub of its own with its body on cmf. The slow path's nfets and the sense reference sit in the nfet column. XMcmtail (twelve 8 um fingers) and XMcmhalf (six) share one row, with XMcmhalf in the middle pair of every three, so both have one centroid. XMcmcasc has a row of 8 um fingers of its own, and XMcmdiode sits beside XMcmclamp, right under XMcsp and XMcsn. XMcmpd and XMcmsrc are 10 and 11 fingers of 3.6 by 2 um, interdigitated in pairs over five rows of the pfet column and point symmetric about the middle row. The degeneration and zero resistors were moved from the top of the pfet column into the capacitor column, beside the XMld2p and XMld2n rows, where few of the pfet column's rails cross theirs. XM2p and XM2n share one row, ABBA, above them. XCslow1 and XCslow2 lie over the nfet and pfet columns, where the wiring stays on met1 and met2, so that no met3 or via2 comes near their capm. Other mirrors of one finger width share a row as well (XMndiode with XMsink2, XMbias with XMnref). `signoff run signoff/rosbiq_biquad3.toml --only drc,lvs` finds no error in the kit's KLayout deck or in Magic and matches rosbiq_opamp and S3. The op-amp is 121.7 by 193.2 um (0.024 mm2), against 126.2 by 239.6 um with the two capacitors in the capacitor column, and S3 is 1096.6 by 290.1 um (0.318 mm2).
 
 XCcm is 0.29 pF now, since the fast path has no mirror pole for it to stay below. The wire loads of S1's and S2's op-amps in spice/sections.py are those of the old drawn op-amp, and the new nets (cmf, cmx, cmp, cmy) carry none.

@@ -2,19 +2,19 @@
 
 ## Op-amp
 
-The op-amp is a two-stage Miller design. An NMOS pair (XMinp, XMinn, about 320 uA from XMtail at tt) drives PMOS loads, and NMOS common-source devices (XM2p, XM2n) with PMOS current-source loads make the second stage, about 720 uA a side at tt. The pair and the CMFB pair sit in their own p-wells with the body tied to their common source, which keeps about 0.13 V on XMtail at ss, 1.62 V, -40 C. Compensation is 1.55 pF of MIM in series with 0.3 kohm of poly from each output back to its first-stage node.
+The op-amp is a two-stage Miller design. An NMOS pair (XMinp, XMinn, about 320 uA from XMtail at tt) drives PMOS loads, and NMOS common-source devices (XM2p, XM2n) with PMOS current-source loads make the second stage, about 645 uA a side at tt. The pair and the CMFB pair sit in their own p-wells with the body tied to their common source, which keeps about 0.13 V on XMtail at ss, 1.62 V, -40 C. Compensation is 1.55 pF of MIM in series with 0.3 kohm of poly from each output back to its first-stage node.
 
-Every current comes from the pfet diode XMbias on the ibias pin (20 uA at 1 uA/um, so the pin sits at 0.42 V at ss, 1.62 V, -40 C). An nfet diode sets the two tails, and a second, denser pfet diode sets the second-stage loads so that they stay at 190 um wide.
+Every current comes from the pfet diode XMbias on the ibias pin (20 uA at 1 uA/um, so the pin sits at 0.42 V at ss, 1.62 V, -40 C). An nfet diode sets the two tails, and a second, denser pfet diode sets the second-stage loads so that they stay at 170 um wide.
 
 The output common mode is sensed with 60 kohm of res_high_po per side (eight strips each), each bypassed by 0.5 pF, and cmsense carries 0.29 pF to vss (XCcm). The CMFB error amplifier is XMcmsense (96/1 um) against XMcmrefp and XMcmrefn (47.8/1 um each), about 105 uA from XMcmtail. The reference side is split in two halves whose drains go straight to st1p and st1n, and this is the whole CM correction at the loop's crossover. No mirror sits in that path, so the CM loop has the same dominant pole as the differential loop, the Miller capacitors on st1p and st1n. The note on the CM loop gives the figures and the attempts.
 
 The first-stage loads (84/0.35 um) mirror the diode XMcmload (24/0.35 um), whose current comes from XMcmfeed through a replica of the input pair (XMcmrepp, XMcmrepn, gates on inp and inn, source on cmf at the tail's voltage). The loads therefore follow the tail when the input CM moves. Without the replica the tail's output conductance, at 0.1 to 0.2 V of Vds, made a positive CM feedback path only about 12 dB under the CMFB's and cost the CM loop most of its margin. The cascode XMcmcas holds the diode's drain one pfet Vgs above vss so that its Vds follows the loads' over supply.
 
-A fast path alone leaves every ratio error between the loads and the tails divided only by the CMFB pair's transconductance, about 0.65 mS, which gave a random output CM spread of 15 mV rms. A slow path takes these errors up. The sense device drains into a fixed current (XMcmsrc, half of XMcmtail, referred to a copy of XMcmtail held at its Vds by XMcmcasc), so its drain cmx settles only where the CMFB pair is balanced. cmx carries 6 pF (XCslow1, XCslow2) and turns two small sinks on st1p and st1n (XMcsp, XMcsn, 3/8 um, about 15 uA each). Its pole and its gain put this path a decade under the CM crossover, where it takes about 2 deg. XMcmclamp feeds cmx from the load diode when the outputs are far above vcm, so that the sense side can still take the whole of XMcmtail and the first-stage loads turn on.
+A fast path alone leaves every ratio error between the loads and the tails divided only by the CMFB pair's transconductance, about 0.65 mS, which gave a random output CM spread of 15 mV rms. A slow path takes these errors up. The sense device drains into a fixed current (XMcmsrc, half of XMcmtail, referred to a copy of XMcmtail held at its Vds by XMcmcasc), so its drain cmx settles only where the CMFB pair is balanced. That copy (XMcmhalf) is half the size of XMcmtail, because its mismatch sets most of the random output CM offset. cmx carries 6 pF (XCslow1, XCslow2) and turns two small sinks on st1p and st1n (XMcsp, XMcsn, 3/8 um, about 15 uA each). A sixth-size diode on cmx (XMcmdiode, 0.5/8 um, about 2.5 uA) gives cmx a DC level of its own, one Vgs above vss, so that the operating point does not rest on the loop alone. It costs the slow path about half its DC gain. Its pole and its gain put this path a decade under the CM crossover, where it takes about 2 deg. XMcmclamp feeds cmx from the load diode when the outputs are far above vcm, so that the sense side can still take the whole of XMcmtail and the first-stage loads turn on.
 
 ### Start-up
 
-With every output at 0 V the input pair is off, and so is the replica, so the first-stage loads carry no current. The sense side is off as well, so the reference halves sink about 50 uA each from st1p and st1n, and cmx is pulled to vdd, which turns on XMcsp and XMcsn. The second-stage gates go to 0 V and the second-stage loads pull the outputs up. There is no input CM at which this fails, because the loads follow the input pair and never exceed its current by more than the reference halves can sink.
+With every output at 0 V the input pair is off, and so is the replica, so the first-stage loads carry no current. The sense side is off as well, so the reference halves sink about 50 uA each from st1p and st1n, and XMcmsrc pulls cmx up until XMcmdiode takes its whole current, which turns XMcsp and XMcsn on hard. The second-stage gates go to 0 V and the second-stage loads pull the outputs up. There is no input CM at which this fails, because the loads follow the input pair and never exceed its current by more than the reference halves can sink.
 
 ## Bias
 
@@ -79,5 +79,4 @@ The ac figures equal those of the first cut to the digits shown. The noise at ff
 ## Known misses
 
 - White input noise is 4.3 nV/sqrt(Hz) per input at tt and 4.9 at ff_hot against 4 nV/sqrt(Hz). Most of it is the input pair's own thermal noise. Flicker noise of the pair dominates below a few MHz, and its effect on the filter's integrated noise has not been computed yet.
-- One op-amp draws about 2.03 mA at tt in the filter since the CM loop was restructured (the supply bench gives 12.49 mA for the filter), a little over the 2.0 mA of the budget.
 - Open-loop IM3 has not been simulated.
