@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 BENCHES := function ac im3 noise supply stability startup startup_late startup_slow startup_slow_late model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.deps
-GDS     := build/gds/rosbiq_biquad3.gds
+GDS     := $(foreach n,1 2 3,build/gds/rosbiq_biquad$(n).gds) build/gds/rosbiq_opamp.gds build/gds/rosbiq_decoder.gds
 CROSSINGS := ss_cold_rclow,ff_hot_lowvdd,ss_hot_rclow,ff_cold_rchigh,tt_low_hot,tt_high_cold,sf_cold_rclow,fs_cold_rclow
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 MODEL_CORNERS := $(CORNERS),tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
@@ -29,11 +29,12 @@ $(STAMP): requirements.txt
 	test -x /usr/bin/time || { apt-get update -qq && apt-get install -y -qq time; }
 	mkdir -p build && touch $@
 
-# Drawn third section, GDS only in build/
+# The three drawn sections and the op-amp alone, GDS only in build/
 layout: $(GDS)
 
-$(GDS): layout/*.py spice/sections.py
-	$(LAYOUT_PYTHON) layout/rosbiq_biquad3.py build/gds
+$(GDS) &: layout/*.py spice/sections.py
+	$(LAYOUT_PYTHON) layout/biquad.py build/gds
+	$(LAYOUT_PYTHON) layout/decoder.py build/gds
 
 # Main job: every bench once at tt, with each one's CPU time and peak memory
 filter-tt: $(STAMP) $(GDS)
@@ -117,13 +118,13 @@ $(RECORD_FIGURES):
 plots: $(STAMP) $(GDS) $(RECORD_FIGURES)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/rosbiq.toml ac --corner tt --samples 0 --out build/tt/ac
-	$(PYTHON) doc/plots/response.py build/tt/ac/spec/ac/tt "S3 extracted"
+	$(PYTHON) doc/plots/response.py build/tt/ac/spec/ac/tt "sections extracted"
 	signoff sim signoff/rosbiq.toml noise --corner tt --samples 0 --out build/tt/noise
-	$(PYTHON) doc/plots/noise.py build/tt/noise/spec/noise/tt "S3 extracted"
+	$(PYTHON) doc/plots/noise.py build/tt/noise/spec/noise/tt "sections extracted"
 	$(PYTHON) doc/plots/group_delay.py build/group-delay/figures.json
 	$(PYTHON) doc/plots/trim_table.py build/trim-table/figures.json
 	$(PYTHON) doc/plots/linearity.py build/linearity/figures.json
-	$(LAYOUT_PYTHON) doc/plots/layout.py $(GDS) doc/plots/layout_s3.png
+	$(LAYOUT_PYTHON) doc/plots/layout.py doc/plots/layout_filter.png $(filter build/gds/rosbiq_biquad%,$(GDS))
 
 clean:
 	rm -rf build

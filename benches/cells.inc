@@ -1,6 +1,6 @@
 * ROSBIQ cells, leaves first
 .include ../spice/rosbiq_opamp.spice
-.include ../spice/rosbiq_opamp_wired.spice
+.include ../spice/rosbiq_decoder.spice
 .include ../spice/rosbiq_bias.spice
 .include ../spice/rosbiq_biquad1.spice
 .include ../spice/rosbiq_biquad2.spice

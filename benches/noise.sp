@@ -14,11 +14,17 @@ Vdacn dacn vcm dc 0 ac 0.5 180
 * A decade sweep from 10 kHz lands on 100 kHz but not on 5 MHz, and ngspice
 * integrates only to the last point, so the upper band is swept linearly.
 noise v(outp,outn) vdacp dec 50 10k 100k
-let band_uv = 1e6*onoise_total
+
+* Each band is integrated here from the spectrum. ngspice's own onoise_total
+* overflows to NaN when a shorted dummy's density drops to exactly zero
+* between two close points, as it did with all three sections extracted.
+setplot previous
+let power = onoise_spectrum*onoise_spectrum
+let area = integ(power)
+let band_uv = 1e6*sqrt(area[length(area) - 1])
 set noise_low = "$&band_uv"
 
-* spot densities from the spectrum plot, on sweep points: 10 kHz and 100 kHz here
-setplot previous
+* spot densities on sweep points: 10 kHz and 100 kHz here
 let density_nv = 1e9*onoise_spectrum[0]
 set density_10k = "$&density_nv"
 let density_nv = 1e9*onoise_spectrum[50]
@@ -28,11 +34,13 @@ wrdata noise_density_low.txt onoise_spectrum
 setplot next
 
 noise v(outp,outn) vdacp lin 491 100k 5meg
-let band_uv = 1e6*onoise_total
+setplot previous
+let power = onoise_spectrum*onoise_spectrum
+let area = integ(power)
+let band_uv = 1e6*sqrt(area[length(area) - 1])
 set noise_high = "$&band_uv"
 
 * 1 MHz and 4 MHz are points 90 and 390 of the 10 kHz steps
-setplot previous
 let density_nv = 1e9*onoise_spectrum[90]
 set density_1m = "$&density_nv"
 let density_nv = 1e9*onoise_spectrum[390]

@@ -1,5 +1,5 @@
 ROSBIQ RC product of one resistor segment and one MIM unit as the sections draw them
-* a 35.57 um res_high_po segment at 1.41 um, as in S1's bit 1 branch, and a 3 pF MIM unit
+* a 35.57 um res_high_po segment at 1.41 um, the width of the main legs, and a 3 pF MIM unit
 Vr rtop 0 dc 1
 XR rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l=35.57
 Vc ctop 0 dc 0 ac 1

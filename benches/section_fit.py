@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fits f0 and Q of the third section from the section bench's responses, both ranges."""
+"""Fits f0 and Q of one section from the section bench's responses, both ranges."""
 import math
 import os
 import sys

@@ -21,7 +21,8 @@ INJECTIONS = {
 # every unity crossing lies far above 100 kHz, where the loop gain is over 40 dB
 SWEEP = "dec 25 100k 3g"
 SENSE_NODE = "cmsense"
-# op-amp outputs inside the drawn section, by stage
+# op-amp outputs inside a drawn section, by stage. Only S3 has isolation
+# resistors, so OA2 of S1 and S2 drives the section's own outputs.
 FLAT_OUTPUTS = {1: ("band_p", "band_n"), 2: ("low_p", "low_n")}
 # The output stage's own nets: second-stage gates, load gate and Miller
 # network. Only elements that touch one of these drive the outputs, so the
@@ -54,8 +55,14 @@ def element_nodes(words):
 
 
 def opamp_cell(section):
-    """The op-amp cell of a section: the drawn S3 uses the one without wire loads."""
-    return "rosbiq_opamp" if section == 3 else "rosbiq_opamp_wired"
+    """The op-amp cell of a section."""
+    return "rosbiq_opamp"
+
+
+def flat_outputs(section, stage):
+    if stage == 2 and section != 3:
+        return ("outp", "outn")
+    return FLAT_OUTPUTS[stage]
 
 
 def split_outputs(netlist_text, cell, outputs, driving):
@@ -197,7 +204,7 @@ def probe_flat_section(section_text, section, stage):
     belongs to the driving side.
     """
     drive = {f"xoa{stage}_{net}" for net in DRIVE_NETS}
-    outputs = FLAT_OUTPUTS[stage]
+    outputs = flat_outputs(section, stage)
     text, moved = split_outputs(section_text, f"rosbiq_biquad{section}", outputs,
                                 lambda names: any(net in drive for net in names))
     if moved < 2:
@@ -268,7 +275,7 @@ def write_deck(workdir, section, stage, code=None):
         probed = probe_flat_section(flat, section, stage)
         opamp = ""
         prefix = f"xdut.xs{section}"
-        outputs = FLAT_OUTPUTS[stage]
+        outputs = flat_outputs(section, stage)
     else:
         probed = probe_section(subckt_text(netlist, f"rosbiq_biquad{section}")
                                or (SPICE / f"rosbiq_biquad{section}.spice").read_text(), section, stage)

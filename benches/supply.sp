@@ -20,13 +20,9 @@ foreach amp s1_oa1 s1_oa2 s2_oa1 s2_oa2 s3_oa1 s3_oa2
   let stage = $k - 2*section + 2
   set section = "$&section"
   set stage = "$&stage"
-  * S3 comes extracted, where its op-amps' nets are flattened (xoa1_tail),
-  * so this bench needs S3's layout and stops on its schematic
-  if $section = 3
-    set path = "xs3.xoa{$stage}_"
-  else
-    set path = "xs{$section}.xoa{$stage}."
-  end
+  * The sections come extracted, where their op-amps' nets are flattened
+  * (xoa1_tail), so this bench needs the layouts and stops on a schematic
+  set path = "xs{$section}.xoa{$stage}_"
   let bias_ua = 1e6*@m.xdut.xbias.xmcas{$k}.msky130_fd_pr__nfet_01v8[id]
   let out_mv = 1e3*(@m.xdut.xbias.xmout{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmout{$k}.msky130_fd_pr__nfet_01v8[vdsat])
   let cas_mv = 1e3*(@m.xdut.xbias.xmcas{$k}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmcas{$k}.msky130_fd_pr__nfet_01v8[vdsat])

@@ -85,8 +85,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 15
      - A die whose RC lies between two codes keeps up to half a step after trim at 27 C, and the drift to 85 C or -40 C comes on top, which no corner of CI lands on.
      - serious
-     - The die keeps one code set at 27 C. The steps are as even as three branches allow (5.7 % to 9.2 %).
-     - the model's trim table over a continuous RC sweep (``make trim-table``). It finds three dies that leave the 8% after one trim, worst +8.24% in the 2.5 MHz range at -40 C and 1.98 V, which stand in ``signoff/pending`` (doc/notes/rc-sweep.md).
+     - The die keeps one code set at 27 C. The three-branch steps ran from 5.7 % to 9.2 %, and row 22 replaced them with even steps.
+     - the model's trim table over a continuous RC sweep (``make trim-table``). With three branches it found three dies beyond 8 %, worst +8.24 %. With seven branches every die is within 8 %, worst -7.17 % (doc/notes/rc-sweep.md).
    * - 16
      - LVS merges series resistor segments and compares their summed length, but each drawn segment simulates with its own head, so a branch drawn as three segments of a one-segment schematic simulates 5 % high and S3's Q rises.
      - serious
@@ -100,8 +100,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 18
      - An ideal capacitor anywhere in S3's schematic hierarchy fails LVS, and most of the op-amp's wire loads sit on inner nets.
      - minor
-     - S3 uses ``rosbiq_opamp`` with no wire loads. S1 and S2 use ``rosbiq_opamp_wired``, which ``spice/sections.py`` writes from it, and carry their own section wire loads.
-     - LVS of the drawn S3, and tests/test_netlists.py (the two copies differ only in their wire loads, and the drawn cells hold no ideal element).
+     - S3 used ``rosbiq_opamp`` with no wire loads while S1 and S2 used a copy with estimated loads. Now that all three sections are drawn, every section uses ``rosbiq_opamp`` and carries its extracted wiring, and the copy is retired.
+     - LVS of every drawn section, and tests/test_netlists.py (the drawn cells hold no ideal element).
    * - 19
      - The start-up row counts an op-amp settled within 10 mV of vcm, and a die with +7.7 mV of systematic and a few mV of random CM offset read 1000 at ss_cold.
      - serious
@@ -120,8 +120,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 22
      - With three parallel branches the conductances of codes c and 7 - c add up to the same sum, so the levels can't be even in ratio, and the best weighting keeps a 9.0 % step.
      - serious
-     - Each trimmed resistor is a main leg and seven branches with a transmission gate each, and a static decoder in each section turns the code into a thermometer code. The levels run from 0.790 to 1.266 in even steps of 6.98 %, and the range capacitors are 1.018 C (doc/notes/even-trim.md). It is in the project's history and not in this tree, for the CI time of row 29.
-     - ac bench at every corner (within 3.92 % after trim with S3 extracted, on the run of the note) and ``make trim-table`` (worst die -7.17 % with seven branches). With the three-branch trim of this tree it stays pending as rc_sweep_cutoff at +8.24 %.
+     - Each trimmed resistor is a main leg and seven branches with a transmission gate each, and a static decoder in each section turns the code into a thermometer code. The levels run from 0.790 to 1.266 in even steps of 6.98 %, and the range capacitors are 1.018 C (doc/notes/even-trim.md).
+     - ac bench at every corner (within 3.92 % after trim with S3 extracted, on the run of the note) and ``make trim-table`` (worst die -7.17 %, pending as rc_sweep_cutoff against the 7 % aimed at).
    * - 23
      - The tuning loop's threshold was half a step above the target output, so the search would end one code low.
      - serious
@@ -155,13 +155,13 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 29
      - CI on a clean clone took 36 minutes on 8 cores, twice the recorded 16 minutes, because the machine was under load.
      - minor
-     - Each record of CI time names the machine's load. The start-up bench runs its four cases as four benches side by side (doc/notes/startup-split.md). With all three sections extracted the 100 us ramps ran past 30 minutes at ff_cold, which kept the drawn S1 and S2 out of this tree.
-     - the CI time recorded in the README with the machine's load.
+     - Each record of CI time names the machine's load. The start-up bench runs its four cases as four benches side by side (doc/notes/startup-split.md).
+     - the README's CI time, from the clean-clone run.
    * - 30
      - The first S3 was 42 % empty (0.318 mm2), and its one channel put 0.65 to 0.86 pF on each virtual ground and output, with p and n up to 5.5 % apart.
      - minor
-     - All three sections are drawn by one script, with the banks at the foot, the op-amps either side of a riser channel and the MIM array on top, and the banks' tracks mirrored between p and n (doc/notes/layout-compact.md). With the seven-branch banks the sections are 0.2053 to 0.2065 mm2, and every signal pair is within 1.3 % but S3's outputs (2.04 %, 0.10 fF). It is in the project's history and not in this tree, for the CI time of row 29.
-     - extraction of each drawn section (doc/notes/layout-compact.md). Pending as s1_layout and s2_layout.
+     - All three sections are drawn by one script, with the banks at the foot, the op-amps either side of a riser channel and the MIM array on top, and the banks' tracks mirrored between p and n (doc/notes/layout-compact.md). The sections are 0.2053 to 0.2065 mm2, and every signal pair is within 1.3 % but S3's outputs (2.04 %, 0.10 fF).
+     - extraction of each drawn section (layout/wiring.py). The area goal of 0.2 mm2 is pending for each section.
    * - 31
      - The first-cut CM loop oscillates just under the supply range. On the 100 us ramp at tt every op-amp's output CM swings by up to 1.25 V at about 8.5 MHz while vdd passes 1.26 to 1.57 V, and ngspice follows it with 6,327 time points.
      - serious

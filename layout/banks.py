@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""S3 trim and range switch banks, their gate inverters and the res_high_po array."""
+"""A section's trim and range switch banks, its thermometer decoder and the res_high_po array."""
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -20,7 +21,6 @@ PIN_LABEL = (69, 5)
 
 # switch unit, drawn for the lower row (the upper row is its mirror)
 UNIT = 3.0
-INV_X = 0.75
 PASS_X = 2.05
 ON_X = 0.45
 OFF_X = 0.90
@@ -44,7 +44,7 @@ PIN_WIDTH = 0.50
 SUPPLY_WIDTH = 0.80
 
 # resistor array
-STRIP_PITCH = 2.00
+STRIP_GAP = 0.59
 HEAD = 2.16
 SLOT = (0.19, 2.00)
 SLOT_PITCH = 0.71
@@ -77,8 +77,8 @@ class Canvas:
         pitch = size + space
         columns = max(1, int((x2 - x1 + space) / pitch + 1e-6))
         rows = max(1, int((y2 - y1 + space) / pitch + 1e-6))
-        left = (x1 + x2 - columns * pitch + space) / 2
-        bottom = (y1 + y2 - rows * pitch + space) / 2
+        left = snap((x1 + x2 - columns * pitch + space) / 2)
+        bottom = snap((y1 + y2 - rows * pitch + space) / 2)
         for i in range(columns):
             for j in range(rows):
                 x = snap(left + i * pitch)
@@ -124,34 +124,9 @@ def ntap(canvas):
     canvas.box("mcon", 0.245, 3.46, 0.415, 3.63)
 
 
-def inverter(canvas):
-    """Minimum inverter at the foot of a column, input on ON_X; returns its output column."""
-    mos(canvas, INV_X, 1.00, 0.42, "n", metal=False)
-    mos(canvas, INV_X, 2.10, 1.00, "p", metal=False)
-    canvas.box("poly", INV_X - 0.075, 1.00, INV_X + 0.075, 3.10)
-
-    # input pad between the two devices
-    canvas.box("poly", 0.22, 1.53, INV_X + 0.075, 1.86)
-    canvas.box("licon", 0.30, 1.61, 0.47, 1.78)
-    canvas.box("npc", 0.20, 1.51, 0.57, 1.88)
-    canvas.box("li", 0.21, 1.61, 0.55, 1.78)
-    canvas.box("mcon", 0.30, 1.61, 0.47, 1.78)
-    canvas.box("met1", 0.24, 1.535, 0.66, 1.855)
-    canvas.via1(ON_X, 1.695)
-
-    # sources to the rails
-    source = INV_X - 0.22
-    canvas.box("li", source - 0.085, 0.20, source + 0.085, 1.40)
-    canvas.box("li", source - 0.085, 2.08, source + 0.085, 3.72)
-    ntap(canvas)
-
-    # output column joins both drains
-    drain = INV_X + 0.22
-    canvas.box("li", drain - 0.085, 0.98, drain + 0.085, 3.12)
-    return drain
-
-
 def switch_cell(layout):
+    if layout.has_cell("rosbiq_switch_cell"):
+        return layout.cell("rosbiq_switch_cell")
     cell = layout.create_cell("rosbiq_switch_cell")
     canvas = Canvas(layout, cell)
     ntap(canvas)
@@ -191,14 +166,175 @@ def switch_cell(layout):
     return cell
 
 
-def gate_inverter_cell(layout):
-    cell = layout.create_cell("rosbiq_gate_inverter")
+# thermometer decoder, one row of static gates with shared poly
+# Gates are drawn in the order and with the series stacks of spice/rosbiq_decoder.spice. Each
+# gate lists its inputs left to right and the net at each diffusion node of its nfet and pfet
+# strips (None where two series devices share an uncontacted node).
+GATES = [
+    ("en0", ["trim2", "trim1", "trim0"], ["out", "vss", "out", "vss"], ["out", None, None, "vdd"]),
+    ("en1", ["trim2", "trim1"], ["out", "vss", "out"], ["out", None, "vdd"]),
+    ("en2", ["trim2", "trim1", "trim0"], ["out", "vss", None, "out"], ["vdd", "x", "out", "x"]),
+    ("en3", ["trim2"], ["vss", "out"], ["vdd", "out"]),
+    ("en4", ["trim2", "trim1", "trim0"], ["out", "y", "vss", "y"], ["out", "vdd", None, "out"]),
+    ("en5", ["trim2", "trim1"], ["out", None, "vss"], ["out", "vdd", "out"]),
+    ("en6", ["trim2", "trim1", "trim0"], ["out", None, None, "vss"], ["out", "vdd", "out", "vdd"]),
+]
+INVERTER = (["vss", "out"], ["vdd", "out"])
+
+# Nets that only the nfets' nodes reach are joined in met1 below the input lines, and the rest
+# above them, so one diffusion column can carry an nfet net up and a pfet net down in li.
+FINGER_PITCH = 0.72
+DEC_N_Y, DEC_N_W = 1.00, 0.42
+DEC_P_Y, DEC_P_W = 4.70, 1.00
+N_LEVEL = 1.95
+P_LEVEL = 4.25
+BUS = {"trim2": 2.45, "trim1": 2.90, "trim0": 3.35, "range": 3.80}
+LANDING_Y = 5.20
+DEC_NWELL = (1.80, 6.60)
+DEC_NTAP = (6.00, 6.35)
+DEC_VDD = (5.95, 6.40)
+DEC_VSS = (0.10, 0.65)
+DEC_FIRST = 2.56
+
+# one decoder cell for every section drawn in a layout
+DECODERS = {}
+
+
+def decoder_rows():
+    """Gates left to right as (output, inputs, n nodes, p nodes), each gate's complement after it."""
+    rows = []
+    for out, inputs, n_nodes, p_nodes in GATES:
+        local = {"out": out, "vss": "vss", "vdd": "vdd", None: None}
+        rows.append((out, inputs, [local.get(net, f"{out}_{net}") for net in n_nodes],
+                     [local.get(net, f"{out}_{net}") for net in p_nodes]))
+        rows.append((f"{out}_b", [out], [f"{out}_b" if net == "out" else net for net in INVERTER[0]],
+                     [f"{out}_b" if net == "out" else net for net in INVERTER[1]]))
+    rows.append(("range_b", ["range"], ["vss", "range_b"], ["vdd", "range_b"]))
+    return rows
+
+
+def landing(canvas, x, y):
+    """met1 and met2 pads over a via1; returns the met2 pad."""
+    canvas.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    canvas.via1(x, y)
+    canvas.box("met2", x - 0.15, y - 0.225, x + 0.15, y + 0.225)
+    return (x - 0.15, y - 0.225, x + 0.15, y + 0.225)
+
+
+def poly_pad(canvas, x, y):
+    """Poly contact on a finger at height y, with li and mcon up to the met1 line there."""
+    canvas.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    canvas.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    canvas.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    canvas.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    canvas.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def contact_column(canvas, x, y, width):
+    canvas.cuts("licon", x - 0.085, y + 0.06, x + 0.085, y + width - 0.06, 0.17, 0.17)
+
+
+def decoder(layout):
+    """The thermometer decoder and range inverter; returns the cell and its pins."""
+    if id(layout) in DECODERS:
+        return DECODERS[id(layout)]
+    cell = layout.create_cell("rosbiq_decoder")
+    pins = []
     canvas = Canvas(layout, cell)
-    drain = inverter(canvas)
-    canvas.box("mcon", drain - 0.085, 2.60, drain + 0.085, 2.77)
-    canvas.box("met1", drain - 0.115, 2.52, A_X + 0.20, 2.85)
-    canvas.via1(A_X, 2.685)
-    return cell
+    half = FINGER_PITCH / 2
+
+    # the level of every net that joins columns or feeds a pad
+    levels = dict(BUS)
+    x = DEC_FIRST
+    columns = []
+    fingers = []
+    for out, inputs, n_nodes, p_nodes in decoder_rows():
+        for j, (n_net, p_net) in enumerate(zip(n_nodes, p_nodes)):
+            columns.append((x + j * FINGER_PITCH, n_net, p_net))
+            if n_net not in (None, "vss") and n_net != p_net:
+                levels[n_net] = N_LEVEL
+        for j, net in enumerate(inputs):
+            fingers.append((x + j * FINGER_PITCH + half, net))
+        left, right = x - 0.145, x + len(inputs) * FINGER_PITCH + 0.145
+        canvas.box("diff", left, DEC_N_Y, right, DEC_N_Y + DEC_N_W)
+        canvas.box("diff", left, DEC_P_Y, right, DEC_P_Y + DEC_P_W)
+        x += (len(inputs) + 1) * FINGER_PITCH
+    for _, n_net, p_net in columns:
+        for net in (n_net, p_net):
+            if net not in (None, "vss", "vdd"):
+                levels.setdefault(net, P_LEVEL)
+    x_right = x - FINGER_PITCH + 0.145
+
+    # fingers and their pads
+    for fx, net in fingers:
+        canvas.box("poly", fx - 0.075, DEC_N_Y - 0.13, fx + 0.075, DEC_P_Y + DEC_P_W + 0.13)
+        poly_pad(canvas, fx, levels[net])
+
+    # diffusion contacts, li to the rails or to the net's level, output landings
+    spans = {}
+    landed = set()
+    for cx, n_net, p_net in columns:
+        if n_net is not None:
+            contact_column(canvas, cx, DEC_N_Y, DEC_N_W)
+        if p_net is not None:
+            contact_column(canvas, cx, DEC_P_Y, DEC_P_W)
+        if n_net == "vss":
+            canvas.box("li", cx - 0.085, DEC_VSS[0] + 0.1, cx + 0.085, DEC_N_Y + DEC_N_W + 0.02)
+        if p_net == "vdd":
+            canvas.box("li", cx - 0.085, DEC_P_Y - 0.02, cx + 0.085, DEC_NTAP[1])
+        if n_net not in (None, "vss"):
+            level = levels[n_net]
+            top = DEC_P_Y + DEC_P_W + 0.02 if p_net == n_net else level + 0.165
+            canvas.box("li", cx - 0.085, DEC_N_Y - 0.02, cx + 0.085, top)
+            spans.setdefault(n_net, []).append(cx)
+        if p_net not in (None, "vdd") and p_net != n_net:
+            canvas.box("li", cx - 0.085, levels[p_net] - 0.165, cx + 0.085, DEC_P_Y + DEC_P_W + 0.02)
+            spans.setdefault(p_net, []).append(cx)
+        if p_net not in (None, "vdd") and p_net not in landed and not p_net.endswith(("_x", "_y")):
+            landed.add(p_net)
+            canvas.box("mcon", cx - 0.085, LANDING_Y - 0.085, cx + 0.085, LANDING_Y + 0.085)
+            pins.append((p_net, landing(canvas, cx, LANDING_Y)))
+
+    # joins at each net's level, reaching the pads that the net drives
+    for fx, net in fingers:
+        if net not in BUS:
+            spans[net].append(fx)
+    for net, xs in spans.items():
+        if len(xs) < 2:
+            continue
+        level = levels[net]
+        for cx in xs:
+            canvas.box("mcon", cx - 0.085, level - 0.085, cx + 0.085, level + 0.085)
+        canvas.box("met1", min(xs) - 0.145, level - 0.115, max(xs) + 0.145, level + 0.115)
+
+    # input buses from their landings to the last pad on them
+    ends = {"trim2": 0.40, "trim1": 1.12, "trim0": 1.84, "range": x_right + 0.50}
+    for net, y in BUS.items():
+        xs = [fx for fx, name in fingers if name == net] + [ends[net]]
+        canvas.box("met1", min(xs) - 0.145, y - 0.115, max(xs) + 0.145, y + 0.115)
+        pins.append((net, landing(canvas, ends[net], y)))
+    x_supply = ends["range"] + FINGER_PITCH
+    x_right = x_supply + 0.40
+
+    # rails, taps, wells and implants
+    canvas.box("met1", 0, DEC_VSS[0], x_right, DEC_VSS[1])
+    canvas.box("met1", 0, DEC_VDD[0], x_right, DEC_VDD[1])
+    canvas.box("tap", 0.10, 0.20, x_right - 0.10, 0.55)
+    canvas.box("psdm", -0.025, 0.075, x_right + 0.025, 0.675)
+    canvas.box("tap", 0.10, DEC_NTAP[0], x_right - 0.10, DEC_NTAP[1])
+    canvas.box("nsdm", -0.025, DEC_NTAP[0] - 0.125, x_right + 0.025, DEC_NTAP[1] + 0.125)
+    for y_low, y_high in ((0.20, 0.55), DEC_NTAP):
+        canvas.cuts("licon", 0.25, y_low, x_right - 0.25, y_high, 0.17, 0.17)
+        canvas.box("li", 0.10, y_low, x_right - 0.10, y_high)
+        canvas.cuts("mcon", 0.25, y_low, x_right - 0.25, y_high, 0.17, 0.19)
+    canvas.box("nwell", -0.20, DEC_NWELL[0], x_right + 0.20, DEC_NWELL[1])
+    canvas.box("nsdm", DEC_FIRST - 0.27, DEC_N_Y - 0.125, x - FINGER_PITCH + 0.27, DEC_N_Y + DEC_N_W + 0.125)
+    canvas.box("psdm", DEC_FIRST - 0.27, DEC_P_Y - 0.125, x - FINGER_PITCH + 0.27, DEC_P_Y + DEC_P_W + 0.125)
+    for net, (y_low, y_high) in (("vss", DEC_VSS), ("vdd", DEC_VDD)):
+        pins.append((net, landing(canvas, x_supply, (y_low + y_high) / 2)))
+
+    DECODERS[id(layout)] = cell, [(net, db.Box(um(a), um(b), um(c), um(d))) for net, (a, b, c, d) in pins]
+    return DECODERS[id(layout)]
 
 
 def resistor(canvas, x, y, width, length):
@@ -233,40 +369,41 @@ def head_metal(canvas, x, width, edge, row, up):
 
 # plan
 
-def leg_plan():
-    """Every trimmed leg of S3 with its segments, and the switch units of each side."""
-    units = dict((bit, count) for bit, _, count in sections.BRANCHES)
+def leg_plan(section):
+    """Every trimmed leg of a section with its segments, and the switch units of each side."""
     legs = []
     ground = {}
-    for tag, bit, start, end, ohms in sections.legs(3):
-        count, length = sections.segments(ohms)
-        legs.append({"tag": tag, "bit": bit, "from": start, "to": end, "count": count, "length": length})
-        if bit is None:
+    for tag, branch, start, end, ohms in sections.legs(section):
+        count, length = sections.segments(ohms, branch is None)
+        width = sections.W if branch is None else sections.BRANCH_W
+        legs.append({"tag": tag, "branch": branch, "from": start, "to": end, "count": count,
+                     "length": length, "width": width})
+        if branch is None:
             ground[tag] = end
     switches = {"p": [], "n": []}
     for leg in legs:
-        if leg["bit"] is not None:
-            gates = (f"en{leg['bit']}", f"trim{leg['bit']}")
-            switches[leg["tag"][-1]] += [(leg["to"], ground[leg["tag"]]) + gates] * units[leg["bit"]]
+        if leg["branch"] is not None:
+            gates = (f"en{leg['branch']}", f"en{leg['branch']}_b")
+            switches[leg["tag"][-1]].append((leg["to"], ground[leg["tag"]]) + gates)
     for tag in ("1p", "2p", "1n", "2n"):
         switches[tag[-1]] += [(f"cr{tag}", ground[tag], "range", "range_b")] * sections.RANGE_UNITS
     return legs, switches
 
 
 def strip_order(legs):
-    """Main legs in the middle and bit 2, 1, 0 branches further out, each ring split
+    """Main legs in the middle and branches 0 to 6 further out, each ring split
     between the halves in turn so that every resistor has strips on both sides.
     The p and n copies of a branch alternate segment by segment."""
     groups = {}
     for leg in legs:
-        groups.setdefault((leg["tag"][:-1], leg["bit"]), {})[leg["tag"][-1]] = leg
+        groups.setdefault((leg["tag"][:-1], leg["branch"]), {})[leg["tag"][-1]] = leg
     names = sorted({name for name, _ in groups})
     left, right = [], []
-    for ring, bit in enumerate([None] + [bit for bit, _, _ in sections.BRANCHES]):
+    for ring, branch in enumerate([None] + list(range(len(sections.BRANCHES)))):
         turn = names[ring % len(names):] + names[:ring % len(names)]
         half = len(turn) // 2
-        left += [(name, bit) for name in turn[:half]]
-        right += [(name, bit) for name in turn[half:]]
+        left += [(name, branch) for name in turn[:half]]
+        right += [(name, branch) for name in turn[half:]]
     strips = []
     for key in left[::-1] + right:
         pair = groups[key]
@@ -290,6 +427,17 @@ def strip_ends(leg, segment):
     return ends, nets
 
 
+TWIN = re.compile(r"(sum_|int_|band_|low_|out|in|cr[12]|r[123q])([pn])(\d*)")
+
+
+def twin(net):
+    """The n net of a p net and the other way round; any other net is its own twin."""
+    match = TWIN.fullmatch(net)
+    if not match:
+        return net
+    return match.group(1) + {"p": "n", "n": "p"}[match.group(2)] + match.group(3)
+
+
 class Router:
     """Horizontal met3 tracks in two bands, reached by met2 drops and a column of links."""
 
@@ -304,15 +452,24 @@ class Router:
         self.drops.append((net, band, x, low, low if high is None else high))
 
     def assign(self, first):
+        """Tracks counted out from the axis, each net of the lower band with its twin at the
+        mirrored place in the upper band, so that a p net and its n twin see mirrored neighbours."""
         wanted = {(net, band) for net, band, *_ in self.drops}
-        for band, (low, high) in enumerate(self.bands):
-            nets = [net for net in first if (net, band) in wanted]
-            nets += sorted(net for net, b in wanted if b == band and net not in nets)
+        lower = [net for net in first if (net, 0) in wanted]
+        lower += sorted(net for net, band in wanted if band == 0 and net not in lower)
+        shared = [net for net in lower if (twin(net), 1) in wanted]
+        lower = [net for net in lower if net not in shared] + shared
+        upper = [twin(net) for net in shared[::-1]]
+        upper += [net for net in first if (net, 1) in wanted and net not in upper]
+        upper += sorted(net for net, band in wanted if band == 1 and net not in upper)
+        for band, nets in ((0, lower[::-1]), (1, upper)):
+            low, high = self.bands[band]
             capacity = int((high - low - TRACK) / TRACK_PITCH) + 1
             if len(nets) > capacity:
                 raise ValueError(f"band {band} needs {len(nets)} tracks and holds {capacity}")
             for k, net in enumerate(nets):
-                self.tracks[(net, band)] = low + TRACK / 2 + k * TRACK_PITCH
+                near = high - TRACK / 2 - k * TRACK_PITCH if band == 0 else low + TRACK / 2 + k * TRACK_PITCH
+                self.tracks[(net, band)] = near
 
     def bands_of(self, net):
         return sorted(band for name, band in self.tracks if name == net)
@@ -335,24 +492,28 @@ class Router:
 
 # block
 
-def draw_block(layout, lower, upper, drivers, legs, outputs, pin_nets, name="rosbiq_banks_block"):
-    """Switch rows (lower and upper lists of a, b, nfet gate and pfet gate nets), inverters
-    (input, output), resistor legs and output resistors (from, to), with pins for pin_nets."""
+def draw_block(layout, lower, upper, with_decoder, legs, outputs, pin_nets, name):
+    """Switch rows (lower and upper lists of a, b, nfet gate and pfet gate nets), the decoder
+    that drives their gates, resistor legs and output resistors (from, to), with pins for pin_nets."""
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     pins = []
     switches = bool(lower or upper)
+    if with_decoder:
+        decoder_cell, decoder_pins = decoder(layout)
+        decoder_pins = [(net, box) for net, box in decoder_pins if net not in ("vdd", "vss")]
 
     # bands each net needs
     strips = strip_order(legs) if legs else []
     bands = {}
+    joined = [k for k, (a, b) in enumerate(zip(lower, upper)) if a[2:] == b[2:]]
     for band, row in ((0, lower), (1, upper)):
-        for nets in row:
-            for net in nets:
+        for k, nets in enumerate(row):
+            for net in nets[:2] if band == 1 and k in joined else nets:
                 bands.setdefault(net, set()).add(band)
-    for source, inverse in drivers:
-        bands.setdefault(source, set()).add(0)
-        bands.setdefault(inverse, set()).add(0)
+    if with_decoder:
+        for net, _ in decoder_pins:
+            bands.setdefault(net, set()).add(0)
     for leg, segment in strips:
         ends, nets = strip_ends(leg, segment)
         for end, net in nets.items():
@@ -365,20 +526,46 @@ def draw_block(layout, lower, upper, drivers, legs, outputs, pin_nets, name="ros
     direct = [end for _, end in outputs]
     if switches:
         direct += ["vss", "vdd", "vcm"]
+
+    # Joined gate nets move to the upper band, last first, until the two bands hold about as
+    # many tracks, because the lower band alone would set the height of the block.
+    first = ["trim2", "trim1", "trim0", "range", "range_b", "vss"]
+    first += [f"en{k}{tail}" for k in range(len(sections.BRANCHES)) for tail in ("", "_b")]
+    gates = {net for k in joined for net in lower[k][2:]}
+    movable = [net for net in first if net in gates and bands[net] == {0}]
+
+    def count(band):
+        return sum(band in used for used in bands.values())
+
+    while movable and count(0) - count(1) >= 2:
+        bands[movable.pop()] = {1}
     links = [net for net in pin_nets if net not in direct]
     links += sorted(net for net in bands if len(bands[net]) > 1 and net not in pin_nets)
 
-    # heights
+    # heights, with the bands grown past the switch rows where they need more tracks
     longest = max([leg["length"] for leg in legs], default=0)
     reach = longest / 2 + HEAD + 0.2
-    axis = max(HEIGHT + 3.0, reach + 1.0)
+    capacity = int((HEIGHT - 1.2 - TRACK) / TRACK_PITCH) + 1
+    extra = [max(0, sum(band in used for used in bands.values()) - capacity) * TRACK_PITCH for band in (0, 1)]
+    axis = max(HEIGHT + 3.0 + extra[0], reach + 1.0)
     y0 = axis - HEIGHT
     mirror = 2 * HEIGHT
-    router = Router(canvas, [(y0 + 0.6, y0 + HEIGHT - 0.6), (y0 + HEIGHT + 0.6, y0 + mirror - 0.6)])
+    router = Router(canvas, [(y0 + 0.6 - extra[0], y0 + HEIGHT - 0.6),
+                             (y0 + HEIGHT + 0.6, y0 + mirror - 0.6 + extra[1])])
 
-    # switch rows and gate inverters
-    x_drivers = 1.75
-    x0 = x_drivers + UNIT * len(drivers) + (1.5 if drivers else 0)
+    # decoder at the foot of the lower row
+    x0 = 1.5
+    if with_decoder:
+        cell.insert(db.CellInstArray(decoder_cell.cell_index(), db.Trans(0, um(y0))))
+        for net, box in decoder_pins:
+            centre = box.center()
+            router.drop(net, max(bands[net]), centre.x / 1000, y0 + centre.y / 1000)
+        decoder_right = decoder_cell.dbbox().right
+        x0 = decoder_right + 2.5
+
+    # switch rows
+    # Where a lower and an upper unit take the same gates, one met2 line crosses the axis to
+    # both, so those gates need tracks in the lower band only.
     x_end = x0 + UNIT * max(len(lower), len(upper), 1)
     if switches:
         unit = switch_cell(layout)
@@ -389,17 +576,15 @@ def draw_block(layout, lower, upper, drivers, legs, outputs, pin_nets, name="ros
                 x = x0 + k * UNIT
                 place = db.Trans(um(x), um(y0)) if band == 0 else db.Trans(db.Trans.M0, um(x), um(y0 + mirror))
                 cell.insert(db.CellInstArray(unit.cell_index(), place))
-                for net, offset, (low, high) in zip(nets, (A_X, B_X, ON_X, OFF_X), spans):
+                for j, (net, offset, (low, high)) in enumerate(zip(nets, (A_X, B_X, ON_X, OFF_X), spans)):
+                    gate = j >= 2 and k in joined
+                    if band == 1 and gate:
+                        continue
                     if band == 1:
                         low, high = mirror - high, mirror - low
-                    router.drop(net, band, x + offset, y0 + low, y0 + high)
-    if drivers:
-        driver = gate_inverter_cell(layout)
-    for k, (source, inverse) in enumerate(drivers):
-        x = x_drivers + k * UNIT
-        cell.insert(db.CellInstArray(driver.cell_index(), db.Trans(um(x), um(y0))))
-        router.drop(source, 0, x + ON_X, y0 + 1.695)
-        router.drop(inverse, 0, x + A_X, y0 + 2.685)
+                    if gate:
+                        high = mirror - low
+                    router.drop(net, max(bands[net]) if gate else band, x + offset, y0 + low, y0 + high)
 
     x_link = 1.5
     supply = {}
@@ -409,8 +594,9 @@ def draw_block(layout, lower, upper, drivers, legs, outputs, pin_nets, name="ros
         ring_right = x_end - UNIT + RING_RIGHT
         outer_left = ring_left - 1.43
         outer_right = ring_right + 1.43
+        well_left = -0.2 if with_decoder else outer_left
         canvas.box("dnwell", ring_left - 1.03, y0 + DNWELL_Y, ring_right + 1.03, y0 + mirror - DNWELL_Y)
-        canvas.box("nwell", min(outer_left, x_drivers - 0.25), y0 + NWELL_Y, outer_right, y0 + RING_Y)
+        canvas.box("nwell", well_left, y0 + NWELL_Y, outer_right, y0 + RING_Y)
         canvas.box("nwell", outer_left, y0 + mirror - RING_Y, outer_right, y0 + mirror - NWELL_Y)
         canvas.box("nwell", outer_left, y0 + RING_Y, ring_left, y0 + mirror - RING_Y)
         canvas.box("nwell", ring_right, y0 + RING_Y, outer_right, y0 + mirror - RING_Y)
@@ -422,19 +608,26 @@ def draw_block(layout, lower, upper, drivers, legs, outputs, pin_nets, name="ros
         canvas.box("li", ring_left + 0.13, axis - 0.20, ring_right - 0.13, axis + 0.20)
         canvas.cuts("mcon", ring_left + 0.25, axis - 0.20, ring_right - 0.25, axis + 0.20, 0.17, 0.19)
 
-        # substrate taps under the vss rails
-        row_left = x_drivers - 1.75 if drivers else x0
-        for y_tap, x_left in ((y0 + 0.20, row_left), (y0 + mirror - 0.55, x0)):
-            canvas.box("tap", x_left + 0.1, y_tap, x_end - 0.1, y_tap + 0.35)
-            canvas.box("psdm", x_left - 0.025, y_tap - 0.125, x_end + 0.025, y_tap + 0.475)
-            canvas.cuts("licon", x_left + 0.25, y_tap, x_end - 0.25, y_tap + 0.35, 0.17, 0.17)
-            canvas.box("li", x_left + 0.1, y_tap, x_end - 0.1, y_tap + 0.35)
-            canvas.cuts("mcon", x_left + 0.25, y_tap, x_end - 0.25, y_tap + 0.35, 0.17, 0.19)
+        # substrate taps under the vss rails (the decoder has its own)
+        for y_tap in (y0 + 0.20, y0 + mirror - 0.55):
+            canvas.box("tap", x0 + 0.1, y_tap, x_end - 0.1, y_tap + 0.35)
+            canvas.box("psdm", x0 - 0.025, y_tap - 0.125, x_end + 0.025, y_tap + 0.475)
+            canvas.cuts("licon", x0 + 0.25, y_tap, x_end - 0.25, y_tap + 0.35, 0.17, 0.17)
+            canvas.box("li", x0 + 0.1, y_tap, x_end - 0.1, y_tap + 0.35)
+            canvas.cuts("mcon", x0 + 0.25, y_tap, x_end - 0.25, y_tap + 0.35, 0.17, 0.19)
+
+        # the decoder's vdd rail steps down to the lower row's
+        row_left = x0
+        if with_decoder:
+            row_left = 0
+            jog = x0 - 1.2
+            canvas.box("met1", decoder_right - 0.2, y0 + DEC_VDD[0], jog + 0.5, y0 + DEC_VDD[1])
+            canvas.box("met1", jog, y0 + 3.30, jog + 0.5, y0 + DEC_VDD[1])
 
         # rails to their pins
         x_link = outer_right + 2.0
         rails = {"vss": [(y0 + 0.10, y0 + 0.65, row_left), (y0 + mirror - 0.65, y0 + mirror - 0.10, x0)],
-                 "vdd": [(y0 + 3.30, y0 + 3.80, row_left), (y0 + mirror - 3.80, y0 + mirror - 3.30, x0)],
+                 "vdd": [(y0 + 3.30, y0 + 3.80, x0 - 1.2), (y0 + mirror - 3.80, y0 + mirror - 3.30, x0)],
                  "vcm": [(axis - 0.30, axis + 0.30, x0)]}
         for net, spans in rails.items():
             x = x_link + SUPPLY_WIDTH / 2
@@ -455,24 +648,26 @@ def draw_block(layout, lower, upper, drivers, legs, outputs, pin_nets, name="ros
         x_link += width + LINK_GAP
 
     if strips:
-        # strips centred on the axis, a dummy at each end
+        # strips centred on the axis, a dummy at each end, branch strips narrower
         x_array = x_link + 1.6
         heads = []
-        for k, place in enumerate([None] + strips + [None]):
-            x = x_array + k * STRIP_PITCH
+        x = x_array
+        for place in [None] + strips + [None]:
+            width = sections.W if place is None else place[0]["width"]
             length = longest if place is None else place[0]["length"]
-            bottom, top = resistor(canvas, x, axis, sections.W, length)
-            heads.append((place, x, bottom, top))
+            bottom, top = resistor(canvas, x, axis, width, length)
+            heads.append((place, x, width, bottom, top))
+            x += width + STRIP_GAP
         x_right = heads[-1][1] + sections.W
 
-        for place, x, bottom, top in heads:
-            middle = x + sections.W / 2
+        for k, (place, x, width, bottom, top) in enumerate(heads):
+            middle = x + width / 2
             if place is None:
                 # dummy, both heads to vss so that LVS drops it as shorted
-                y_top = head_metal(canvas, x, sections.W, top, "A", True)
-                head_metal(canvas, x, sections.W, top, "B", True)
-                y_bottom = head_metal(canvas, x, sections.W, bottom, "A", False)
-                head_metal(canvas, x, sections.W, bottom, "B", False)
+                y_top = head_metal(canvas, x, width, top, "A", True)
+                head_metal(canvas, x, width, top, "B", True)
+                y_bottom = head_metal(canvas, x, width, bottom, "A", False)
+                head_metal(canvas, x, width, bottom, "B", False)
                 canvas.via1(middle, y_top)
                 canvas.via1(middle, y_bottom)
                 canvas.box("met2", middle - TRACE / 2, y_bottom - 0.2, middle + TRACE / 2, y_top + 0.2)
@@ -486,10 +681,11 @@ def draw_block(layout, lower, upper, drivers, legs, outputs, pin_nets, name="ros
             for end in ("in", "out"):
                 up = ends[end] == "top"
                 edge = top if up else bottom
-                y = head_metal(canvas, x, sections.W, edge, row, up)
+                y = head_metal(canvas, x, width, edge, row, up)
                 if end == "out" and nets["out"] is None:
                     low, high = head_row(edge, row, up)
-                    canvas.box("met1", x + 0.2, low, x + 2 * STRIP_PITCH + sections.W - 0.2, high)
+                    following = heads[k + 2][1]
+                    canvas.box("met1", x + 0.2, low, following + width - 0.2, high)
                 if nets[end]:
                     canvas.via1(middle, y)
                     router.drop(nets[end], 1 if up else 0, middle, y)
@@ -519,11 +715,20 @@ def draw_block(layout, lower, upper, drivers, legs, outputs, pin_nets, name="ros
         canvas.box("npc", x_array - 0.095, low + 0.105, x_right + 0.095, high - 0.105)
 
     # tracks, links and pins
-    router.assign(["trim2", "trim1", "trim0", "range_b", "vss", "en2", "en1", "en0", "range"])
+    router.assign(first)
+
+    # A link reaches as high as its twin's, so that a net with tracks in the lower band only
+    # crosses the same tracks as its twin, which has to climb to the upper band.
+    def top_track(net):
+        used = router.bands_of(net)
+        return router.tracks[(net, used[-1])] + 0.2 if used else 1.0
+
     for net, (x, width) in link_at.items():
         used = router.bands_of(net)
         low = 0 if net in pin_nets else router.tracks[(net, used[0])] - 0.2
-        high = router.tracks[(net, used[-1])] + 0.2 if used else 1.0
+        high = top_track(net)
+        if twin(net) in link_at:
+            high = max(high, top_track(twin(net)))
         canvas.box("met2", x, low, x + width, high)
         if net in pin_nets:
             pins.append((net, x, x + width))
@@ -534,11 +739,13 @@ def draw_block(layout, lower, upper, drivers, legs, outputs, pin_nets, name="ros
     return cell, [(net, db.Box(um(left), 0, um(right), um(1.0))) for net, left, right in pins]
 
 
-def draw(layout):
-    legs, switches = leg_plan()
-    drivers = [(f"trim{bit}", f"en{bit}") for bit, _, _ in sections.BRANCHES] + [("range", "range_b")]
-    return draw_block(layout, switches["p"], switches["n"], drivers, legs,
-                      [("low_p", "outp"), ("low_n", "outn")], PINS)
+def draw(layout, section=3):
+    """The banks of one section from the value table; S3 also holds its output resistors."""
+    legs, switches = leg_plan(section)
+    outputs = [("low_p", "outp"), ("low_n", "outn")] if section == 3 else []
+    pin_nets = [net for net in PINS if section == 3 or net not in ("low_p", "low_n")]
+    name = "rosbiq_banks_block" if section == 3 else f"rosbiq_banks_block{section}"
+    return draw_block(layout, switches["p"], switches["n"], True, legs, outputs, pin_nets, name)
 
 
 if __name__ == "__main__":

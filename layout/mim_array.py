@@ -1,4 +1,4 @@
-"""Common-centroid MIM capacitor array of S3 (C1, C2, the range capacitors and the phase leads)."""
+"""Common-centroid MIM capacitor array of one section (C1, C2, the range capacitors and the phase leads)."""
 import math
 import os
 import sys
@@ -14,8 +14,8 @@ LAYERS = {"met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44)
 LABEL = (69, 5)
 
 SIDE = sections.UNIT_SIDE
+RANGE_WIDTH = sections.RANGE_UNIT_WIDTH
 UNITS = sections.UNITS_PER_C
-LEAD_SIDE = sections.mim_side(sections.LEAD[3] * 1e-12)
 
 # Capacitor pairs from the outer columns in: (name, (top, bottom) of p, (top, bottom) of n)
 PAIRS = [("CR2", ("low_p", "cr2p"), ("low_n", "cr2n")),
@@ -88,12 +88,13 @@ class Drawing:
     # The top plate is a 1 um met4 strap over two via3 rows, not a full sheet. Magic
     # counts met4 over met3 as wiring even where capm shields it, and a full sheet
     # would add about 130 fF to every unit in the extracted netlist.
-    def capacitor(self, x, y, side, strap):
-        self.box("capm", x, y, x + side, y + side)
-        self.box("met3", x - ENCLOSURE, y - ENCLOSURE, x + side + ENCLOSURE, y + side + ENCLOSURE)
-        self.box("met4", x + TOP_INSET, strap - STRAP / 2, x + side - TOP_INSET, strap + STRAP / 2)
-        count = int(side - 1.0) + 1
-        offset = (side - (count - 1)) / 2
+    def capacitor(self, x, y, side, strap, width=None):
+        width = width or side
+        self.box("capm", x, y, x + width, y + side)
+        self.box("met3", x - ENCLOSURE, y - ENCLOSURE, x + width + ENCLOSURE, y + side + ENCLOSURE)
+        self.box("met4", x + TOP_INSET, strap - STRAP / 2, x + width - TOP_INSET, strap + STRAP / 2)
+        count = int(width - 1.0) + 1
+        offset = (width - (count - 1)) / 2
         for i in range(count):
             self.cut("via3", x + offset + i, strap - 0.2)
             self.cut("via3", x + offset + i, strap + 0.2)
@@ -107,23 +108,45 @@ class Drawing:
                 self.cut("via3", x + offset + i * VIA_PITCH, y + offset + j * VIA_PITCH)
 
 
-def draw(layout):
+def column_widths():
+    """The range capacitors' units are wider than the others, so their columns are too."""
+    return [SIDE] + [RANGE_WIDTH if name.startswith("CR") else SIDE for name, _, _ in PAIRS]
+
+
+def columns_and_width():
+    columns = [ENCLOSURE]
+    for width in column_widths()[:-1]:
+        columns.append(columns[-1] + width + CHANNEL)
+    return columns, 2 * (columns[-1] + SIDE + GAP / 2)
+
+
+def pin_window():
+    """Span of x between the innermost left trunks and the dummy ring's link in the middle,
+    where pins may cross the buses."""
+    columns, width = columns_and_width()
+    return columns[-1] + 0.5, width / 2 - PIN_WIDTH / 2 - 0.5
+
+
+def draw(layout, section=3, pin_spans=None):
+    """The array of one section. pin_spans places each net's pin (left and right edge in um);
+    by default the p pins sit under the inner left column and their n twins mirror them."""
     cell = layout.create_cell("rosbiq_mim_array")
     assert UNITS % 2 == 0, "each column holds half of a capacitor's units"
+    lead_side = sections.mim_side(sections.LEAD[section] * 1e-12)
 
     # Floorplan
     pitch = SIDE + GAP
-    columns = [ENCLOSURE + k * (SIDE + CHANNEL) for k in range(len(PAIRS) + 1)]
-    width = 2 * (columns[-1] + SIDE + GAP / 2)
+    widths = column_widths()
+    columns, width = columns_and_width()
     stack = [BUS_BOTTOM + BUS_WIRE / 2 + k * BUS_PITCH for k in range(len(STACK))]
     bus_y = {net: y for net, y in zip(STACK, stack) if net != "vss"}
     guards = [y for net, y in zip(STACK, stack) if net == "vss"]
-    dummy_y = max(LEAD_Y + LEAD_SIDE + GAP, stack[-1] + BUS_WIRE / 2 + CAPM_TO_METAL)
+    dummy_y = max(LEAD_Y + lead_side + GAP, stack[-1] + BUS_WIRE / 2 + CAPM_TO_METAL)
     dummy_y = snap_up(dummy_y)
     rows = [dummy_y + (r + 1) * pitch for r in range(UNITS)]
     top_y = dummy_y + (UNITS + 1) * pitch
     first_rows = {r for r in range(UNITS) if r % 4 in (0, 3)}  # ABBA down the column
-    landing = columns[0] + LEAD_SIDE + 2.5
+    landing = columns[0] + lead_side + 2.5
 
     drawing = Drawing(layout, cell, width)
     taps = {net: [] for net in bus_y}
@@ -145,7 +168,7 @@ def draw(layout):
             for r, y in enumerate(rows):
                 top, bottom = first if r in first_rows else second
                 strap = y + SIDE / 2 + 1.5
-                drawing.capacitor(x, y, SIDE, strap)
+                drawing.capacitor(x, y, SIDE, strap, widths[k + 1])
 
                 tab = y + SIDE / 2 - 1.5
                 bottom_x = bottom_track[bottom]
@@ -170,9 +193,9 @@ def draw(layout):
         # Phase-lead capacitor under the outer dummy column
         top, bottom = LEAD[1] if mirrored else LEAD[0]
         x = columns[0]
-        drawing.capacitor(x, LEAD_Y, LEAD_SIDE, bus_y[top])
-        taps[bottom].append(drawing.x(x + LEAD_SIDE - 1.0))
-        drawing.box("met4", x + LEAD_SIDE - 1.0, bus_y[top] - STRAP / 2, landing + 0.5, bus_y[top] + STRAP / 2)
+        drawing.capacitor(x, LEAD_Y, lead_side, bus_y[top])
+        taps[bottom].append(drawing.x(x + lead_side - 1.0))
+        drawing.box("met4", x + lead_side - 1.0, bus_y[top] - STRAP / 2, landing + 0.5, bus_y[top] + STRAP / 2)
         drawing.cut("via3", landing - 0.2, bus_y[top])
         drawing.cut("via3", landing + 0.2, bus_y[top])
         taps[top].append(drawing.x(landing))
@@ -188,7 +211,6 @@ def draw(layout):
         drawing.box("met3", min(xs) - 0.6, bus_y[net] - BUS_WIRE / 2, max(xs) + 0.6, bus_y[net] + BUS_WIRE / 2)
     for y in guards:
         drawing.box("met3", landing - 0.6, y - BUS_WIRE / 2, width - landing + 0.6, y + BUS_WIRE / 2)
-        drawing.cut("via2", width / 2, y)
 
     # Dummy ring
     dummy_columns = columns + [width - x - SIDE for x in reversed(columns)]
@@ -219,19 +241,32 @@ def draw(layout):
             drawing.cut("via3", x + SIDE / 2 - 0.2, y + SIDE + GAP / 2)
             drawing.cut("via3", x + SIDE / 2 + 0.2, y + SIDE + GAP / 2)
 
-    # Pins
+    # Pins, each up to the top of the bus stack so that p and n twins are equally long
+    if pin_spans is None:
+        pin_spans = {}
+        for k, net in enumerate(PINS):
+            x = columns[-1] + 2.0 + k * PIN_PITCH
+            for name, px in ((net, x), (MIRROR[net], width - x)):
+                pin_spans[name] = (px - PIN_WIDTH / 2, px + PIN_WIDTH / 2)
+        pin_spans["vss"] = (width / 2 - PIN_WIDTH / 2, width / 2 + PIN_WIDTH / 2)
+        low, high = 0, width
+    else:
+        low, high = pin_window()
     pins = []
+    stack_top = stack[-1] + BUS_WIRE / 2
+    for net, (x1, x2) in pin_spans.items():
+        assert low <= x1 and x2 <= high, f"pin {net} at {x1} um is outside the free span"
+        middle = (x1 + x2) / 2
+        for y in guards if net == "vss" else [bus_y[net]]:
+            drawing.cut("via2", middle, y)
+        drawing.box("met2", x1, 0, x2, stack_top)
+        pins.append((net, db.Box(nm(x1), 0, nm(x2), nm(stack_top))))
+
+    # The dummy ring reaches the guards in the gap between the middle columns, where no capm lies over the vias
     center = width / 2
-    for k, net in enumerate(PINS):
-        x = columns[-1] + 2.0 + k * PIN_PITCH
-        for name, px in ((net, x), (MIRROR[net], width - x)):
-            drawing.box("met2", px - PIN_WIDTH / 2, 0, px + PIN_WIDTH / 2, bus_y[name] + BUS_WIRE / 2)
-            drawing.cut("via2", px, bus_y[name])
-            pins.append((name, db.Box(nm(px - PIN_WIDTH / 2), 0, nm(px + PIN_WIDTH / 2), nm(bus_y[name] + BUS_WIRE / 2))))
-    drawing.box("met2", center - PIN_WIDTH / 2, 0, center + PIN_WIDTH / 2, dummy_y + 2.0)
-    drawing.cut("via2", center, dummy_y + 1.0)
-    drawing.cut("via2", center, dummy_y + 1.4)
-    pins.append(("vss", db.Box(nm(center - PIN_WIDTH / 2), 0, nm(center + PIN_WIDTH / 2), nm(dummy_y + 2.0))))
+    drawing.box("met2", center - PIN_WIDTH / 2, guards[-1] - BUS_WIRE / 2, center + PIN_WIDTH / 2, dummy_y + 2.0)
+    for y in (guards[-1], dummy_y + 1.0, dummy_y + 1.4):
+        drawing.cut("via2", center, y)
 
     return cell, pins
 

@@ -1,11 +1,10 @@
-"""The generated netlists in spice/ are the netlister's output, and the wired op-amp differs only in wire loads."""
-import re
+"""The generated netlists in spice/ are the netlister's output, and the drawn cells hold no ideal element."""
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-GENERATED = [f"rosbiq_biquad{n}.spice" for n in (1, 2, 3)] + ["rosbiq_opamp_wired.spice"]
+GENERATED = [f"rosbiq_biquad{n}.spice" for n in (1, 2, 3)]
 
 
 def test_generated_netlists_match_their_netlister(tmp_path):
@@ -25,18 +24,31 @@ def elements(text):
     return [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
-def test_wired_op_amp_adds_only_wire_loads():
-    plain = elements((ROOT / "spice" / "rosbiq_opamp.spice").read_text())
-    wired = elements((ROOT / "spice" / "rosbiq_opamp_wired.spice").read_text())
-    loads = [line for line in wired if line.startswith("Cwire_")]
-    assert loads, "no wire loads in the wired copy"
-    for line in loads:
-        assert re.fullmatch(r"Cwire_\w+ \w+ vss \d+(\.\d+)?f", line), line
-    rest = [line.replace("rosbiq_opamp_wired", "rosbiq_opamp") for line in wired if not line.startswith("Cwire_")]
-    assert rest == plain
-
-
 def test_drawn_cells_hold_no_ideal_element():
-    for name in ("rosbiq_opamp.spice", "rosbiq_biquad3.spice"):
+    for name in ["rosbiq_opamp.spice"] + [f"rosbiq_biquad{n}.spice" for n in (1, 2, 3)]:
         for line in elements((ROOT / "spice" / name).read_text()):
             assert line[0].upper() in "X.", f"{name}: {line}"
+
+
+def test_trim_levels_step_evenly_in_ratio():
+    sys.path.insert(0, str(ROOT / "spice"))
+    import sections
+    for n in (1, 2, 3):
+        legs = sections.legs(n)
+        for tag in {leg[0] for leg in legs}:
+            mine = [leg for leg in legs if leg[0] == tag]
+            main = next(1 / ohms for _, k, _, _, ohms in mine if k is None)
+            branches = {k: 1 / (ohms + sections.UNIT_RON_TT) for _, k, _, _, ohms in mine if k is not None}
+            levels = [main + sum(g for k, g in branches.items() if k >= code) for code in range(8)]
+            steps = [levels[code] / levels[code + 1] for code in range(7)]
+            assert max(steps) / min(steps) < 1.0001, (n, tag, steps)
+            assert 1.06 < steps[0] < 1.08, (n, tag)
+
+
+def test_branch_switches_take_about_five_percent_at_most():
+    sys.path.insert(0, str(ROOT / "spice"))
+    import sections
+    for n in (1, 2, 3):
+        for _, k, _, _, ohms in sections.legs(n):
+            if k is not None:
+                assert sections.UNIT_RON_SS_COLD / (ohms + sections.UNIT_RON_TT) < 0.052

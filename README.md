@@ -11,16 +11,17 @@ The filter is three stagger-tuned, fully differential Tow-Thomas sections. Each 
                     | Q 0.53    |   | Q 0.85    |   | Q 2.63    |
                     +-----------+   +-----------+   +-----------+
                       OA1, OA2 each: lossy and lossless integrator, crossed feedback,
-                      trimmed R (main leg and three switched branches), C with range bank
+                      trimmed R (main leg and seven switched branches, thermometer decoder),
+                      C with range bank
    iref (10 uA) --> rosbiq_bias (wide-swing cascode) --> 20 uA to each of the six op-amps
    vcm, range, trim2..trim0 --> every section
 ```
 
-Section poles are for the 5 MHz range and halve in the 2.5 MHz range, where a switched 12 pF capacitor doubles each integrator's 12 pF. S3 is drawn (layout/rosbiq_biquad3.py) and every bench of the whole filter simulates its extracted netlist, while S1, S2 and the bias stay schematics with wire loads taken from S3's extraction.
+Section poles are for the 5 MHz range and halve in the 2.5 MHz range, where a switched capacitor of 1.018 times 12 pF about doubles each integrator's 12 pF. Each trimmed resistor is a main leg and seven branches, and each section's static decoder (spice/rosbiq_decoder.spice) turns trim2..trim0 into a thermometer code that switches off one more branch at each code, so the eight levels step evenly by 6.98% of resistance (doc/notes/even-trim.md). All three sections are drawn by one script (layout/biquad.py) and every bench of the whole filter simulates their extracted netlists, while the bias stays a schematic with estimated wire loads.
 
-![S3 as drawn](doc/plots/layout_s3.png)
+![S1, S2 and S3 as drawn](doc/plots/layout_filter.png)
 
-From left to right: the two op-amps, the switch banks and the resistor array, and the common-centroid MIM array with its ring of dummies. Every connection between them runs through the channel of met3 tracks along the bottom.
+In each section the switch banks and the resistor array sit at the foot, the two op-amps above them on either side of a channel of met2 risers, and the common-centroid MIM array with its ring of dummies on top. Each p and n pair runs as two adjacent risers of one length (doc/notes/layout-compact.md).
 
 ## Results
 
@@ -114,10 +115,10 @@ Two commands do everything on a fresh machine of this kind, from the repository'
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: installs what it needs, draws S3, runs every bench on the whole filter at tt with each bench's CPU time and peak memory, and prints the table of rows |
+| `make` | the main job: installs what it needs, draws the sections, runs every bench on the whole filter at tt with each bench's CPU time and peak memory, and prints the table of rows |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` prints `signoff/pending` and calls `make test`. `make model` runs the model bench alone at tt: the section fits, the model's Icarus testbench and the model's cutoff against the transistors, with the parameter file in build/tt/model. Records that are too long for CI are make targets whose results are committed: `make crossings` (doc/crossings.md) runs every bench at six corners between the signed-off ones, `make vcm-window` (doc/vcm-window.md) runs the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V, and `make mismatch` (doc/mismatch.md) runs the ac bench on 30 mismatch samples at tt. The model's records run the model bench first at the five corners and at tt's four ends of supply and temperature (records/rosbiq_records.toml): `make group-delay` (doc/group-delay.md) compares the group delay of the transistors and the model at every corner, `make trim-table` (doc/trim-table.md) reads the model's cutoff at every code and sweeps the RC product between the slow and fast corners, and `make linearity` (doc/linearity.md) reads the model's IM3 from 100 to 1200 mVpp beside the im3 bench. Each record page names the commit and command of its run and lists what failed. `make layout` writes build/gds/rosbiq_biquad3.gds and build/gds/rosbiq_opamp.gds, and `make plots` draws the response and passband, the plots of the model's records (running a record first if it has no run in build/) and the layout picture.
+`.ci/run` prints `signoff/pending` and calls `make test`. `make model` runs the model bench alone at tt: the section fits, the model's Icarus testbench and the model's cutoff against the transistors, with the parameter file in build/tt/model. Records that are too long for CI are make targets whose results are committed: `make crossings` (doc/crossings.md) runs every bench at six corners between the signed-off ones, `make vcm-window` (doc/vcm-window.md) runs the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V, and `make mismatch` (doc/mismatch.md) runs the ac bench on 30 mismatch samples at tt. The model's records run the model bench first at the five corners and at tt's four ends of supply and temperature (records/rosbiq_records.toml): `make group-delay` (doc/group-delay.md) compares the group delay of the transistors and the model at every corner, `make trim-table` (doc/trim-table.md) reads the model's cutoff at every code and sweeps the RC product between the slow and fast corners, and `make linearity` (doc/linearity.md) reads the model's IM3 from 100 to 1200 mVpp beside the im3 bench. Each record page names the commit and command of its run and lists what failed. `make layout` writes build/gds/rosbiq_biquad1.gds to rosbiq_biquad3.gds and build/gds/rosbiq_opamp.gds, and `make plots` draws the response and passband, the plots of the model's records (running a record first if it has no run in build/) and the layout picture.
 
 Two reading aids print Markdown tables from existing runs and write no page. `python3 records/fallbacks.py DIR [DIR ...]` counts, for each bench, corner and sample of `signoff sim` output folders, the operating points that ngspice reached only by its transient op, and those that source or gmin stepping reached without it. `--total-only` prints the number of transient ops alone. It reads every run.log below DIR/spec/BENCH/CORNER and every other .log there that holds ngspice's Circuit line or banner, so the stability bench's loop decks are counted and its command.log is not. A transient op that never reports success is counted as failed, and its log is named below the table. A folder without ngspice logs, or a log with a NUL byte or broken UTF-8, stops the count with an error. `python3 records/cm_windows.py startup_cm.txt` reads the six op-amp output common modes that a start-up bench writes with wrdata, cuts them into 1 us windows (`--window`) and gives each op-amp's largest peak-to-peak in a window that lies wholly above 1.5 V of vdd (`--vdd-above`). It then lists every window above 50 mV (`--threshold`) with vdd at its edges, the count of local extrema, the frequency from their spacing and whether the next window swings less. Swings below a quarter of the window's peak-to-peak are not counted as extrema. The extrema and frequency are hints for reading the waveform, and neither script judges the circuit.
 
@@ -138,17 +139,17 @@ The project needs these tools, which the machine provides:
 | Path | Contents |
 |---|---|
 | `spice/rosbiq_opamp.spice` | two-stage Miller fully differential op-amp with resistive CMFB, used six times, as drawn |
-| `spice/rosbiq_opamp_wired.spice` | the same op-amp with wire loads, for S1 and S2, written by `spice/sections.py` |
 | `spice/rosbiq_bias.spice` | wide-swing cascoded mirror from iref |
+| `spice/rosbiq_decoder.spice` | each section's static decoder from the 3-bit code to the 7-bit thermometer code, with the range inverter |
 | `spice/rosbiq_biquad1..3.spice` | the three sections with their switches, written by `spice/sections.py` from its value table |
 | `spice/rosbiq_filter.spice` | top level |
-| `layout/` | the drawn S3: `rosbiq_biquad3.py` places and wires `opamp.py`, `banks.py` (switches, inverters and the resistor array) and `mim_array.py` |
+| `layout/` | the drawn sections: `biquad.py` places and wires `opamp.py`, `banks.py` (switches, the decoder and the resistor array; `decoder.py` writes the decoder alone) and `mim_array.py` for each section, and `wiring.py` reads each net's wiring from an extraction |
 | `benches/` | one ngspice deck a bench, the shared trim search and common-mode check, the stability script and the section fit |
-| `signoff/rosbiq.toml` | the whole filter with S3 extracted, its benches and the two planted circuit faults |
+| `signoff/rosbiq.toml` | the whole filter with all three sections extracted, its benches and the two planted circuit faults |
 | `model/rosbiq_filter.sv` | the real-number model: three sections with f0, Q, gain and a cubic for each range and code, read from the model bench's parameter file |
 | `model/rosbiq_filter_tb.sv` | the model's self-checking Icarus testbench |
 | `doc/datasheet.md` | the datasheet |
-| `signoff/rosbiq_biquad3.toml` | S3 as drawn, its section bench and the planted layout fault |
+| `signoff/rosbiq_biquad1..3.toml` | each section as drawn with its section bench, S3's with the planted layout fault |
 | `signoff/pending` | rows not met and parts not built yet |
 | `crossings/` | the configuration of the crossing corners, outside CI |
 | `records/` | the configuration and scripts of the records outside CI (mismatch, group delay, trim table, linearity), and the reading aids `fallbacks.py` and `cm_windows.py` |

@@ -16,7 +16,7 @@ The filter is three fully differential Tow-Thomas sections in cascade, stagger-t
    vcm, range, trim2..trim0 --> every section
 ```
 
-Section poles are given for the 5 MHz range at code 4 and halve in the 2.5 MHz range, where a switched 12 pF capacitor doubles each integrator's 12 pF. Each of the four resistors of a section (R1, RQ, R2, R3) is a main leg with three branches of 4, 2 and 1 switch units in parallel. A branch conducts while its trim bit is low, so a higher code gives more resistance and a lower cutoff.
+Section poles are given for the 5 MHz range at code 4 and halve in the 2.5 MHz range, where a switched capacitor of 1.018 times 12 pF about doubles each integrator's 12 pF. Each of the four resistors of a section (R1, RQ, R2, R3) is a main leg with seven branches in parallel, one transmission gate a branch. Each section's decoder turns the code into a thermometer code, and code c switches branches 0 to c - 1 off, so the levels run from 0.790 to 1.266 of the passive value in even steps of 6.98%, and a higher code gives more resistance and a lower cutoff.
 
 ## Pins
 

@@ -1,9 +1,5 @@
 # Even trim steps: seven branches and a thermometer decoder
 
-## Status
-
-This trim is in the project's history (commit 675e95e and its parents) and not in the current tree. Merged with the three drawn sections it met every row that was run, but with all three sections extracted the start-up bench's 100 us ramps ran past 30 minutes at ff_cold, and CI would have run past its time, so the tree went back to the three-branch trim until the bench time is solved. The figures below are from the runs that the note names.
-
 ## Design
 
 Every trimmed resistor (R1, RQ, R2 and R3 of each section, p and n) is a main leg in parallel with seven branches, and each branch has its own transmission gate at the virtual-ground end. Code c switches branches 0 to c − 1 off, so each code step removes one more branch. With a main conductance G7 and a top conductance G0, branch k is G7·s^(6−k)·(s − 1) with s = (G0/G7)^(1/7), and the eight levels are then exactly even in ratio. The value table (`spice/sections.py`) gives G7 = 0.7896 and G0 = 1.2664 of the passive conductance:

@@ -1,9 +1,5 @@
 # Compact sections
 
-## Status
-
-These sections are in the project's history (commit 675e95e and its parents) and not in the current tree, where S3 alone is drawn. With all three sections extracted, together with the seven-branch banks, the start-up bench's 100 us ramps ran past 30 minutes at ff_cold in a clean-clone run of .ci/run (started on commit 675e95e), and CI would have run past its time, so the tree went back to the drawn S3 until the bench time is solved. The figures below are from the runs that the note names.
-
 All three sections are drawn by one script, `layout/biquad.py`, which writes build/gds/rosbiq_biquad1.gds to rosbiq_biquad3.gds and the op-amp alone (`make layout`). Every block is drawn by its own script and the section script reads each block's size and pins from the drawn cell, so a block that grows or moves a pin moves the floorplan with it.
 
 ## Floorplan

@@ -18,36 +18,36 @@ S3 drives outp and outn through 150 Ω of res_high_po per side, outside its loop
 
 ## Resistors
 
-Every resistor is res_high_po, 1.41 µm wide. This is one of the kit's standard widths, and the ±5.5 nm poly CD shift of the ss and ff corners moves it by less than 1%. A DC run at tt and 27 °C gave R = 277.9 Ω + 230.31 Ω/µm × l for one drawn piece, so each piece carries about 278 Ω of head. LVS merges series pieces and compares only their summed length, while the extracted netlist simulates every piece with its own head, so the schematic is written with exactly the pieces that the array draws. Each leg is split into equal segments of at most 60 µm, and the segment length is sized with every head counted (`spice/sections.py`, `segments()`). S3's RQ bit 0 branch, the longest, is 8 segments of 52.0 µm. The head alone is more than 150 Ω, so the output isolation resistors are 5.73 µm wide and 1.36 µm long (149.8 Ω measured).
+Every main leg is res_high_po, 1.41 µm wide, and every trim branch 0.69 µm wide (below). Both are standard widths of the kit. The ±5.5 nm poly CD shift of the ss and ff corners moves a 1.41 µm strip by less than 1% and a 0.69 µm strip by about 1.6%. The branches carry at most 38% of the conductance (at code 0), so the difference moves a level by about 0.3% at most. A DC run at tt and 27 °C gave R = 277.9 Ω + 230.31 Ω/µm × l for one drawn piece at 1.41 µm, so each piece carries about 278 Ω of head. LVS merges series pieces and compares only their summed length, while the extracted netlist simulates every piece with its own head, so the schematic is written with exactly the pieces that the array draws. Each leg is split into equal segments of at most 75 µm, and the segment length is sized with every head counted (`spice/sections.py`, `segments()`). S3's RQ branch 6, the longest, is 4 segments of 63.9 µm. The head alone is more than 150 Ω, so the output isolation resistors are 5.73 µm wide and 1.36 µm long (149.8 Ω measured).
 
-Every trimmed resistor (R1, R2, R3 and RQ) is a main leg of 0.7813 of the nominal conductance in parallel with branches of 0.3047, 0.1484 and 0.0703, switched off by trim2, trim1 and trim0. The switches sit at the virtual-ground end of each branch (on sum_p/sum_n or int_p/int_n), so they carry no signal swing. Each branch is shortened by the tt on-resistance of its switch (40 Ω, 80 Ω and 161 Ω). A branch must conduct while its bit is low, so its nfet gate takes the section's inverted bit (en2, en1, en0) and its pfet gate the bit itself.
+Every trimmed resistor (R1, R2, R3 and RQ) is a main leg of 0.7896 of the nominal conductance in parallel with seven branches of 0.0826 down to 0.0551, and code c switches branches 0 to c − 1 off. The switches sit at the virtual-ground end of each branch (on sum_p/sum_n or int_p/int_n), so they carry no signal swing. Each branch is shortened by the tt on-resistance of its switch (117 Ω). The section's decoder (rosbiq_decoder) makes en0..en6, each high while the code is at most its branch's number, for the nfet gates, and their complements for the pfet gates. Branch strips are 0.69 µm wide, written with the kit's fixed-width model sky130_fd_pr__res_high_po_0p69, which reads 391.8 Ω + 491.6 Ω/µm × l at tt and 27 °C. The note on even trim steps gives the design and its figures.
 
 | Code | trim2 trim1 trim0 | Resistance / nominal |
 |---|---|---|
-| 0 | 0 0 0 | 0.766 |
-| 1 | 0 0 1 | 0.810 |
-| 2 | 0 1 0 | 0.865 |
-| 3 | 0 1 1 | 0.921 |
-| 4 | 1 0 0 | 1.000 |
-| 5 | 1 0 1 | 1.076 |
-| 6 | 1 1 0 | 1.174 |
-| 7 | 1 1 1 | 1.280 |
+| 0 | 0 0 0 | 0.790 |
+| 1 | 0 0 1 | 0.845 |
+| 2 | 0 1 0 | 0.904 |
+| 3 | 0 1 1 | 0.967 |
+| 4 | 1 0 0 | 1.035 |
+| 5 | 1 0 1 | 1.107 |
+| 6 | 1 1 0 | 1.184 |
+| 7 | 1 1 1 | 1.266 |
 
 The levels are centred on the op-amps' shift of the cutoff, as the note on the trim off centre explains.
 
 ## Capacitors
 
-Every capacitor of 12 pF is four cap_mim_m3_1 units of 38.57 µm a side (3 pF each at tt with the perimeter counted), because the array draws units and each unit brings its own perimeter. The lead capacitors are one unit each.
+Every capacitor of 12 pF is four cap_mim_m3_1 units of 38.57 µm a side (3 pF each at tt with the perimeter counted), because the array draws units and each unit brings its own perimeter. The lead capacitors are one unit each. The range capacitors are 1.018 times as large, in units 39.26 µm wide and 38.57 µm high.
 
 ## Range capacitors
 
-In the 2.5 MHz range (range = vdd) a second 12 pF capacitor is placed across each integrating capacitor, in series with a switch on the virtual-ground side. The switch's on-resistance adds phase lead, which lowers the section Q. Each range switch is 16 units wide (240 µm of nfet, 80 µm of pfet), 76 Ω at ss, 1.62 V, −40 °C. The section's own inverter makes range_b for the pfets.
+In the 2.5 MHz range (range = vdd) a second capacitor of 12.2 pF is placed across each integrating capacitor, in series with a switch on the virtual-ground side. It is 1.8% larger than C because the op-amps pull the 2.5 MHz range less far down than the 5 MHz range, and one trim code serves both. The switch's on-resistance adds phase lead, which lowers the section Q. Each range switch is 12 units wide (240 µm of nfet, 60 µm of pfet), 98 Ω at ss, 1.62 V, −40 °C. The inverter in the section's decoder makes range_b for the pfets.
 
 ## Switch unit
 
-A switch unit is a transmission gate of a 15/0.15 µm nfet and a 5/0.15 µm pfet. The nfet sits in a deep n-well tub with its p-well tied to vcm, which removes the body effect that otherwise turns it off at ss and −40 °C. The pfet (body at vdd) conducts only at fast and hot corners near 0.85 V, so it is kept small to limit the capacitance on the virtual grounds. Each branch's switch is written as one device of its units' total width, and the drawn S3 draws it as unit fingers.
+A switch unit is a transmission gate of a 20/0.15 µm nfet and a 5/0.15 µm pfet. The nfet sits in a deep n-well tub with its p-well tied to vcm, which removes the body effect that otherwise turns it off at ss and −40 °C. The pfet (body at vdd) conducts only at fast and hot corners near 0.85 V, so it is kept small to limit the capacitance on the virtual grounds. Each branch has one unit, and each range switch is written as one device of its units' total width, which the drawn S3 draws as unit fingers.
 
-The unit's on-resistance was measured with both ends at 0.85 V and 1 mV across it.
+The unit's on-resistance was measured with both ends at 0.85 V and 1 mV across it, first for the earlier 15 µm nfet.
 
 | Corner | On-resistance |
 |---|---|
@@ -57,7 +57,7 @@ The unit's on-resistance was measured with both ends at 0.85 V and 1 mV across i
 | ff, 1.98 V, −40 °C | 57 Ω |
 | ff, 1.98 V, 85 °C | 100 Ω |
 
-For comparison, a 10/0.15 µm nfet alone measured 1.86 kΩ at ss, 1.62 V, −40 °C with its body at its source and 34 kΩ with its body at vss. The largest branch, bit 2 of S1's RQ (6.0 kΩ), has 4 units (305 Ω at ss and −40 °C, 5.1% of the branch).
+For comparison, a 10/0.15 µm nfet alone measured 1.86 kΩ at ss, 1.62 V, −40 °C with its body at its source and 34 kΩ with its body at vss. The present unit with its 20 µm nfet measured 117 Ω at tt, 1.8 V, 27 °C, 1171 Ω at ss, 1.62 V, −40 °C, 467 Ω at ss, 1.62 V, 85 °C and 62 Ω at ff, 1.98 V, 85 °C. The largest branch, branch 0 of S1's RQ (23 kΩ), gives its switch 5.1% at ss, 1.62 V, −40 °C.
 
 ## Phase-lead capacitors
 

@@ -40,3 +40,7 @@ The extracted S3 and the wire loads of S1 and S2 (now taken from S3's extraction
 | ff_hot | 7 | 4.820 MHz (−3.6%) | 2.448 MHz (−2.1%) |
 
 The slow and fast corners now use the end codes, so a die beyond the corners' RC spread has no trim left. Dies between the corners are the subject of design review finding 15, which the model's trim table will sweep.
+
+## With seven branches
+
+The trim is now a main leg and seven branches in even steps (the note on even trim steps). The same reasoning places its ends: code 0 and code 7 sit where the ss and ff corners need them, with the op-amps' shift counted, and the steps between them are equal in ratio.
