@@ -7,6 +7,8 @@ BENCHES := function ac im3 noise supply stability startup startup_late startup_s
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.deps
 GDS     := $(foreach n,1 2 3,build/gds/rosbiq_biquad$(n).gds) build/gds/rosbiq_opamp.gds build/gds/rosbiq_decoder.gds
+MERGED  := $(foreach n,1 2 3,build/merged/rosbiq_biquad$(n).spice)
+DRAWN   := $(GDS) $(MERGED)
 CROSSINGS := ss_cold_rclow,ff_hot_lowvdd,ss_hot_rclow,ff_cold_rchigh,tt_low_hot,tt_high_cold,sf_cold_rclow,fs_cold_rclow
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 MODEL_CORNERS := $(CORNERS),tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
@@ -30,14 +32,22 @@ $(STAMP): requirements.txt
 	mkdir -p build && touch $@
 
 # The three drawn sections and the op-amp alone, GDS only in build/
-layout: $(GDS)
+layout: $(DRAWN)
 
 $(GDS) &: layout/*.py spice/sections.py
 	$(LAYOUT_PYTHON) layout/biquad.py build/gds
 	$(LAYOUT_PYTHON) layout/decoder.py build/gds
 
+# Each section's extraction with its parallel fingers folded, which the whole filter's benches simulate
+$(MERGED) &: $(GDS) spice/merge_fingers.py
+	mkdir -p build/merged
+	for n in 1 2 3; do \
+	    signoff extract signoff/rosbiq_biquad$$n.toml rosbiq_biquad$$n --out build/signoff/extract$$n --to build/extracted; \
+	    $(PYTHON) spice/merge_fingers.py build/extracted/rosbiq_biquad$$n.spice build/merged/rosbiq_biquad$$n.spice; \
+	done
+
 # Main job: every bench once at tt, with each one's CPU time and peak memory
-filter-tt: $(STAMP) $(GDS)
+filter-tt: $(STAMP) $(DRAWN)
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench, tt =="; \
 	    /usr/bin/time -f "$$bench: %U s CPU, %M kB peak" \
@@ -46,7 +56,7 @@ filter-tt: $(STAMP) $(GDS)
 	@for bench in $(BENCHES); do cat build/tt/$$bench/spec/table.md; echo; done
 
 # The model bench at tt: section fits, the model's own testbench and its agreement
-model: $(STAMP) $(GDS)
+model: $(STAMP) $(DRAWN)
 	signoff sim signoff/rosbiq.toml model --corner tt --samples 0 --out build/tt/model
 
 # Tests and sign-off
@@ -55,20 +65,20 @@ test: pytest signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(GDS)
+signoff: $(DRAWN)
 	@mkdir -p build; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config =="; \
 	    signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	done
 
 # Records outside CI, committed with the run that made them
-crossings: $(STAMP) $(GDS)
+crossings: $(STAMP) $(DRAWN)
 	$(PYTHON) doc/record.py --commit > build/crossings.commit
 	signoff sim crossings/rosbiq_crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    -j $(JOBS) --out build/crossings | tee build/crossings.log
 	$(PYTHON) doc/record.py build/crossings "Crossings" "make crossings" build/crossings.commit > doc/crossings.md
 
-vcm-window: $(STAMP) $(GDS)
+vcm-window: $(STAMP) $(DRAWN)
 	$(PYTHON) doc/record.py --commit > build/vcm-window.commit
 	signoff sim signoff/rosbiq.toml ac function --corner ss_cold --samples 0 \
 	    --at vcm_level=0.80,0.90 -j $(JOBS) --out build/vcm-window | tee build/vcm-window.log
@@ -78,7 +88,7 @@ vcm-window: $(STAMP) $(GDS)
 # written whatever it was, so that a failure stands in the committed record.
 SIM_STATUS = && echo "signoff sim exit 0" || echo "signoff sim exit $$?"
 
-mismatch: $(STAMP) $(GDS)
+mismatch: $(STAMP) $(DRAWN)
 	$(PYTHON) doc/record.py --commit > build/mismatch.commit
 	{ signoff sim signoff/rosbiq.toml ac --corner tt --samples 30 -j $(JOBS) --out build/mismatch 2>&1 \
 	    $(SIM_STATUS); } | tee build/mismatch.log
@@ -86,25 +96,25 @@ mismatch: $(STAMP) $(GDS)
 
 # The model bench at the sign-off corners and at tt's ends of supply and temperature, for the
 # model records. It reruns only when the model, its bench or the filter change.
-$(MODEL_RUN): $(STAMP) $(GDS) benches/model.py model/rosbiq_filter.sv $(RECORDS) $(wildcard spice/*.spice)
+$(MODEL_RUN): $(STAMP) $(DRAWN) benches/model.py model/rosbiq_filter.sv $(RECORDS) $(wildcard spice/*.spice)
 	$(PYTHON) doc/record.py --commit > build/model-corners.commit
 	{ signoff sim $(RECORDS) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) \
 	    --out build/model-corners 2>&1 $(SIM_STATUS); } | tee build/model-corners.log
 	tail -n 1 build/model-corners.log | grep -qx "signoff sim exit 0" && touch $@ || true
 
-group-delay: $(STAMP) $(GDS) $(MODEL_RUN)
+group-delay: $(STAMP) $(DRAWN) $(MODEL_RUN)
 	$(PYTHON) doc/record.py --commit > build/group-delay.commit
 	{ signoff sim $(RECORDS) group_delay --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/group-delay 2>&1 \
 	    $(SIM_STATUS); } | tee build/group-delay.log
 	$(RECORD_PYTHON) records/group_delay.py build/group-delay build/model-corners doc/group-delay.md
 
-trim-table: $(STAMP) $(GDS) $(MODEL_RUN)
+trim-table: $(STAMP) $(DRAWN) $(MODEL_RUN)
 	$(PYTHON) doc/record.py --commit > build/trim-table.commit
 	{ signoff sim $(RECORDS) rc_product --corner tt,tt_rc_high,tt_rc_low --samples 0 -j $(JOBS) \
 	    --out build/trim-table 2>&1 $(SIM_STATUS); } | tee build/trim-table.log
 	$(RECORD_PYTHON) records/trim_table.py build/trim-table build/model-corners doc/trim-table.md --jobs $(JOBS)
 
-linearity: $(STAMP) $(GDS) $(MODEL_RUN)
+linearity: $(STAMP) $(DRAWN) $(MODEL_RUN)
 	$(PYTHON) doc/record.py --commit > build/linearity.commit
 	{ signoff sim signoff/rosbiq.toml im3 --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/linearity 2>&1 \
 	    $(SIM_STATUS); } | tee build/linearity.log
@@ -115,7 +125,7 @@ $(RECORD_FIGURES):
 	$(MAKE) $(word 2,$(subst /, ,$@))
 
 # Datasheet plots: the ac bench's response and passband and the noise density at tt, the records, and the drawn section
-plots: $(STAMP) $(GDS) $(RECORD_FIGURES)
+plots: $(STAMP) $(DRAWN) $(RECORD_FIGURES)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/rosbiq.toml ac --corner tt --samples 0 --out build/tt/ac
 	$(PYTHON) doc/plots/response.py build/tt/ac/spec/ac/tt "sections extracted"
