@@ -160,7 +160,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 30
      - The first S3 was 42 % empty (0.318 mm2), and its one channel put 0.65 to 0.86 pF on each virtual ground and output, with p and n up to 5.5 % apart.
      - minor
-     - All three sections are drawn by one script, with the banks at the foot, the op-amps either side of a riser channel and the MIM array on top, and the banks' tracks mirrored between p and n (doc/notes/layout-compact.md). The sections are 0.2053 to 0.2065 mm2, and every signal pair is within 1.3 % but S3's outputs (2.04 %, 0.10 fF).
+     - All three sections are drawn by one script, with the banks at the foot, the op-amps either side of a riser channel and the MIM array on top, and the banks' tracks mirrored between p and n (doc/notes/layout-compact.md). With the op-amp of rows 31 and 32 the sections are 0.2040 to 0.2052 mm2, and every signal pair is within 1.7 % but S3's outputs (2.01 %, 0.1 fF). Every bench simulates all three sections extracted, with identical parallel fingers folded into one instance (doc/notes/extraction-fingers.md).
      - extraction of each drawn section (layout/wiring.py). The area goal of 0.2 mm2 is pending for each section.
    * - 31
      - The first-cut CM loop oscillates just under the supply range. On the 100 us ramp at tt every op-amp's output CM swings by up to 1.25 V at about 8.5 MHz while vdd passes 1.26 to 1.57 V, and ngspice follows it with 6,327 time points.
