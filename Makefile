@@ -21,7 +21,7 @@ RECORD_PYTHON := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all filter-tt test pytest signoff layout plots crossings vcm-window clean \
+.PHONY: all filter-tt test pytest signoff layout gds plots crossings vcm-window clean \
         mismatch group-delay trim-table linearity model
 
 all: filter-tt
@@ -33,6 +33,9 @@ $(STAMP): requirements.txt
 
 # The three drawn sections and the op-amp alone, GDS only in build/
 layout: $(DRAWN)
+
+# The drawings alone, for a planted layout fault whose extraction must not match
+gds: $(GDS)
 
 $(GDS) &: layout/*.py spice/sections.py
 	$(LAYOUT_PYTHON) layout/biquad.py build/gds
@@ -59,17 +62,24 @@ filter-tt: $(STAMP) $(DRAWN)
 model: $(STAMP) $(DRAWN)
 	signoff sim signoff/rosbiq.toml model --corner tt --samples 0 --out build/tt/model
 
-# Tests and sign-off
-test: pytest signoff
+# Tests and sign-off. The tests and the four configurations run side by side once the
+# layout is built, since the whole filter's configuration alone sets the wall time.
+test: $(STAMP) $(DRAWN)
+	@$(MAKE) --no-print-directory -j 2 pytest signoff
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(DRAWN)
-	@mkdir -p build; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config =="; \
-	    signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	done
+	@mkdir -p build; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config =="; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 # Records outside CI, committed with the run that made them
 crossings: $(STAMP) $(DRAWN)

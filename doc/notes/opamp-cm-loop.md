@@ -149,6 +149,20 @@ The landed op-amp's column is one run of the same benches on commit 0894a26 (`si
 
 Every op-amp stays within the 7 mV that we hold them to, with only 0.03 mV to spare in S3's OA2 at ss_cold. Without mismatch every op-amp sits within -2.3 to +3.0 mV of vcm at the five corners. The history's loop, without the diode and with XMcmhalf at a quarter of XMcmtail, reached +7.3 mV with S3 extracted at ff_hot. The spread is still set mostly by the sense reference, so more area in XMcmhalf and XMcmtail is what would widen the margin.
 
+## With all three sections drawn
+
+With the seven-branch trim and all three sections drawn and extracted (their parallel fingers folded, doc/notes/extraction-fingers.md), `signoff sim signoff/rosbiq.toml ac im3 noise supply stability function startup startup_late startup_slow startup_slow_late model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8` met every binding row and took 6,273 s of CPU in 15.3 minutes on 8 cores. None of its 80 ngspice logs needed the transient op, source stepping or gmin stepping.
+
+| Corner | pm_diff (deg) | Worst (diff) | pm_cm (deg) | Worst (CM) |
+|---|---|---|---|---|
+| tt | 71.54 | S3 OA2 | 75.74 | S3 OA2 |
+| ss_cold | 75.67 | S1 OA1 | 72.47 | S3 OA2 |
+| ss_hot | 73.19 | S1 OA1 | 78.23 | S3 OA2 |
+| ff_cold | 69.41 | S3 OA2 | 72.23 | S3 OA2 |
+| ff_hot | 66.20 | S3 OA2 | 72.08 | S3 OA2 |
+
+Without mismatch every op-amp's output CM sits within +1.6 to +3.0 mV of vcm at these corners. Before the fingers were folded, one run of each slow ramp with every section extracted took 175 and 199 s of CPU at tt and 285 and 282 s at ff_cold, with twelve other runs on the machine.
+
 ## Layout
 
 layout/opamp.py draws the new devices. The replica pair has a tub of its own with its body on cmf. The slow path's nfets and the sense reference sit in the nfet column. XMcmtail (twelve 8 um fingers) and XMcmhalf (six) share one row, with XMcmhalf in the middle pair of every three, so both have one centroid. XMcmcasc has a row of 8 um fingers of its own, and XMcmdiode sits beside XMcmclamp, right under XMcsp and XMcsn. XMcmpd and XMcmsrc are 10 and 11 fingers of 3.6 by 2 um, interdigitated in pairs over five rows of the pfet column and point symmetric about the middle row. The degeneration and zero resistors were moved from the top of the pfet column into the capacitor column, beside the XMld2p and XMld2n rows, where few of the pfet column's rails cross theirs. XM2p and XM2n share one row, ABBA, above them. XCslow1 and XCslow2 lie over the nfet and pfet columns, where the wiring stays on met1 and met2, so that no met3 or via2 comes near their capm. Other mirrors of one finger width share a row as well (XMndiode with XMsink2, XMbias with XMnref). `signoff run signoff/rosbiq_biquad3.toml --only drc,lvs` finds no error in the kit's KLayout deck or in Magic and matches rosbiq_opamp and S3. The op-amp is 121.7 by 193.2 um (0.024 mm2), against 126.2 by 239.6 um with the two capacitors in the capacitor column, and S3 is 1096.6 by 290.1 um (0.318 mm2).
