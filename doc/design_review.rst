@@ -121,7 +121,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - With three parallel branches the conductances of codes c and 7 - c add up to the same sum, so the levels can't be even in ratio, and the best weighting keeps a 9.0 % step.
      - serious
      - Each trimmed resistor is a main leg and seven branches with a transmission gate each, and a static decoder in each section turns the code into a thermometer code. The levels run from 0.790 to 1.266 in even steps of 6.98 %, and the range capacitors are 1.018 C (doc/notes/even-trim.md).
-     - ac bench at every corner (within 3.92 % after trim with S3 extracted, on the run of the note) and ``make trim-table`` (worst die -7.17 %, pending as rc_sweep_cutoff against the 7 % aimed at).
+     - ac bench at every corner (within 4.2 % after trim with all three sections extracted, in the CI run of the README) and ``make trim-table`` (TRIM_FIGURE).
    * - 23
      - The tuning loop's threshold was half a step above the target output, so the search would end one code low.
      - serious
@@ -155,7 +155,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 29
      - CI on a clean clone took 36 minutes on 8 cores, twice the recorded 16 minutes, because the machine was under load.
      - minor
-     - Each record of CI time names the machine's load. The start-up bench runs its four cases as four benches side by side (doc/notes/startup-split.md).
+     - Each record of CI time names the machine's load. The start-up bench runs its four cases as four benches side by side (doc/notes/startup-split.md), and the tests and the four configurations run side by side. With all three sections extracted and their parallel fingers folded (doc/notes/extraction-fingers.md), `.ci/run` on a clean clone of 62308c8 took 24.0 minutes on 8 cores alone and 128 minutes of CPU.
      - the README's CI time, from the clean-clone run.
    * - 30
      - The first S3 was 42 % empty (0.318 mm2), and its one channel put 0.65 to 0.86 pF on each virtual ground and output, with p and n up to 5.5 % apart.
@@ -170,5 +170,5 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 32
      - The restructured loop's operating point fell back to ngspice's transient op at ss_cold, ff_cold and at sf and fs, 1.98 V, -40 C with res and cap low, because only the whole loop set cmx and Newton started far from the bias cell's cascode gate.
      - serious
-     - A diode on cmx (XMcmdiode) gives it a DC level in the design. benches/nodeset.py writes one list of nodesets (the op-amp nets that sit a fixed voltage above vss or under vcm, and the bias cell's cascode gate) under the schematic's and the extraction's names. No operating point falls back to the transient op or needs source stepping in 70 logs at the sign-off corners, 128 at the crossings with sf and fs, and 18 in the runs of 8 mismatch samples at ss_cold and ff_hot, with S3 extracted.
+     - A diode on cmx (XMcmdiode) gives it a DC level in the design. benches/nodeset.py writes one list of nodesets (the op-amp nets that sit a fixed voltage above vss or under vcm, and the bias cell's cascode gate) under the schematic's and the extraction's names. With S3 extracted no operating point fell back to the transient op or needed source stepping in 70 logs at the sign-off corners, 128 at the crossings with sf and fs, and 18 in the runs of 8 mismatch samples at ss_cold and ff_hot. With all three sections extracted the same holds for the 84 logs of the CI run, where one mismatch sample at tt needed gmin stepping.
      - the count of every bench log by records/fallbacks.py, recorded in doc/notes/opamp-cm-loop.md.

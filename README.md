@@ -25,75 +25,85 @@ In each section the switch banks and the resistor array sit at the foot, the two
 
 ## Results
 
-Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean clone of commit b86da76 with an empty HOME (SIGNOFF PASS for `signoff/rosbiq.toml` and for `signoff/rosbiq_biquad3.toml`). In every bench S3 is its extracted netlist (capacitance only) and S1, S2 and the bias are schematics with estimated wire loads, mismatch off unless said. signoff's own table words these rows "on the schematic" because the run holds schematics. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature. The supply row is judged at tt alone.
+Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean clone of commit 62308c8 with an empty HOME, alone on the 8-core machine: SIGNOFF OPEN for `signoff/rosbiq.toml`, with only the tuning loop's seven rows open, and SIGNOFF OPEN for each section's configuration, with only its 0.2 mm2 area goal open. In every bench all three sections are their extracted netlists (capacitance only, parallel fingers folded, doc/notes/extraction-fingers.md) and the bias is a schematic, mismatch off unless said. signoff's own table words these rows "on the schematic" because the run holds the bias as a schematic. The trim code is searched at 27 C and 1.8 V with each corner's process and passives, and held at the corner's own supply and temperature. The supply row is judged at tt alone.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt, S3 schematic |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt, sections as schematics |
 |---|---|---|---|---|---|---|---|
-| Trim code (searched at 27 C, 1.8 V) | | 4 | 0 | 0 | 7 | 7 | 4 |
-| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 4.871 | 5.149 | 4.896 | 5.096 | 4.820 | 4.886 |
-| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.467 | 2.559 | 2.455 | 2.595 | 2.448 | 2.471 |
-| Cutoff at code 4, 5 MHz range (MHz) | reported | 4.871 | 3.923 | 3.720 | 6.589 | 6.231 | 4.886 |
-| Cutoff at code 4, 2.5 MHz range (MHz) | reported | 2.467 | 1.968 | 1.878 | 3.338 | 3.147 | 2.471 |
-| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.15 | 0.09 | 0.22 | 0.26 | 0.23 | 0.33 |
-| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.19 | 0.25 | 0.14 | 0.17 | 0.22 | 0.27 |
-| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 (40 stretch) | 43.0 | 40.4 | 43.5 | 40.1 | 43.4 | 42.9 |
-| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 (40 stretch) | 42.5 | 40.0 | 42.9 | 39.5 | 42.8 | 42.4 |
-| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 (-60 stretch) | -103.2 | -99.8 | -99.1 | -106.7 | -103.0 | -103.2 |
-| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 219.4 | 193.6 | 237.1 | 198.7 | 242.1 | 217.5 |
-| Supply current (mA) | at most 16 at tt | 11.69 | | | | | not run |
-| Least differential phase margin (deg) | at least 45 | 66.2 | 72.0 | 68.7 | 64.2 | 61.2 | 69.7 |
-| Least CM phase margin (deg) | at least 45 | 54.6 | 49.2 | 56.3 | 50.7 | 49.3 | 56.9 |
-| Start-up settling (us) | at most 20 | 5.06 | 5.08 | 5.09 | 5.04 | 5.04 | 5.06 |
-| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.23 | -0.66 | -0.52 | -0.04 | 0.08 | -0.23 |
-| S3 alone, largest fitted Q of both ranges | at most 3 | 2.65 | 2.70 | 2.78 | 2.58 | 2.62 | 2.64 |
-| Model bench, largest section Q of both ranges | at most 3 | 2.63 | 2.67 | 2.76 | 2.57 | 2.60 | not run |
-| Model cutoff against the transistors, 5 MHz range (%) | at most 3 | 0.07 | 0.03 | 0.03 | 0.07 | 0.06 | not run |
-| Model cutoff against the transistors, 2.5 MHz range (%) | at most 3 | 0.04 | 0.04 | 0.02 | 0.05 | 0.04 | not run |
+| Trim code (searched at 27 C, 1.8 V) |  | 3 | 0 | 0 | 7 | 7 |  |
+| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 5.036 | 5.069 | 4.821 | 5.093 | 4.827 | not run |
+| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.534 | 2.498 | 2.395 | 2.582 | 2.437 | not run |
+| Cutoff at code 4, 5 MHz range (MHz) | reported | 4.684 | 3.782 | 3.587 | 6.312 | 5.983 | not run |
+| Cutoff at code 4, 2.5 MHz range (MHz) | reported | 2.362 | 1.890 | 1.803 | 3.186 | 3.007 | not run |
+| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.33 | 0.18 | 0.09 | 0.53 | 0.46 | not run |
+| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.27 | 0.44 | 0.31 | 0.31 | 0.35 | not run |
+| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 (40 stretch) | 41.0 | 41.0 | 44.2 | 39.7 | 43.0 | not run |
+| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 (40 stretch) | 40.8 | 41.1 | 44.1 | 39.6 | 42.9 | not run |
+| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 (-60 stretch) | -100.3 | -98.7 | -96.6 | -104.3 | -100.8 | not run |
+| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 212.2 | 190.9 | 235.6 | 193.9 | 238.4 | not run |
+| Supply current (mA) | at most 16 at tt | 11.75 | 10.90 | 11.61 | 11.85 | 12.44 | not run |
+| Least differential phase margin (deg) | at least 45 | 71.5 | 75.7 | 73.2 | 69.4 | 66.2 | not run |
+| Least CM phase margin (deg) | at least 45 | 75.7 | 72.5 | 78.2 | 72.2 | 72.1 | not run |
+| Start-up settling, 1 us ramp (us) | at most 20 | 0.18 | 0.71 | 0.25 | 0.15 | 0.08 | not run |
+| Start-up settling, 1 us ramp, iref and vcm 5 us late (us) | at most 20 | 5.17 | 5.52 | 5.22 | 5.15 | 5.07 | not run |
+| Start-up settling, 100 us ramp (us) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | not run |
+| Start-up settling, 100 us ramp, iref and vcm 5 us late (us) | at most 20 | 3.56 | 3.45 | 3.61 | 3.54 | 3.62 | not run |
+| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.35 | -0.65 | -0.51 | -0.08 | 0.04 | not run |
+| Model bench, largest section Q of both ranges | at most 3 | 2.61 | 2.64 | 2.73 | 2.55 | 2.58 | not run |
+| Model cutoff against the transistors, 5 MHz range (%) | at most 3 | 0.04 | 0.05 | 0.04 | 0.07 | 0.06 | not run |
+| Model cutoff against the transistors, 2.5 MHz range (%) | at most 3 | 0.04 | 0.05 | 0.03 | 0.03 | 0.05 | not run |
 | Failed checks of the model's Icarus testbench | at most 0 | 0 | 0 | 0 | 0 | 0 | not run |
 
-The last column is one run of each bench at tt with S3 as its schematic instead (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0 --schematic`, and the section bench likewise) on the tree of commit fc85b37, and the stability bench on commit 426f9b5, whose probe also takes S3's schematic. The stability probe keeps the segmented sense resistors on the pin side of the break since commit f9d2b9d (doc/notes/stability-probe-sense.md), and the S3-schematic column's CM margin is from the older probe. The supply bench reads S3's tails by their extracted names and does not run on S3's schematic. The extraction lowers the cutoff by 0.3% and the passband ripple at tt by 0.1 to 0.2 dB, and takes 3.5 deg of differential and 1 deg of CM phase margin.
+The last column is one run of each bench at tt with the three sections as schematics (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0 --schematic`) on the same commit. The supply bench reads the sections' tails by their extracted names and does not run on the schematics.
 
-Every corner's cutoff is within 3.8% of nominal after trim in both ranges (ff_cold, 2.5 MHz range, +3.8%), which leaves 4.2% of the 8% limit. The 40 dB stretch is missed in the 2.5 MHz range at ff_cold (39.5 dB) and ss_cold (40.0 dB), where the trimmed cutoff sits 2 to 4% high. In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after trim in the 5 MHz range spans 4.864 to 4.896 MHz and the ripple to 4 MHz spans 0.07 to 0.18 dB. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion. The model bench fits every section's f0, Q and gain for every code and range from the whole filter's AC, with S3 extracted, and its model's -3 dB cutoff is within 0.08% of the transistor filter's at every corner (doc/notes/model-fit.md). The planted circuit faults were caught at every corner: S1's range switches driven from the wrong polarity failed the cutoff_5m row, and S3's Q typed as 3.269 for 2.629 in the value table raised the model bench's largest section Q to 3.18 to 3.35 and failed section_q. The planted layout fault (one MIM unit without via3) failed LVS.
+Every corner's cutoff is within 4.2% of nominal after trim in both ranges (ss_hot, 2.5 MHz range, 2.395 MHz), which leaves 3.8% of the 8% limit. The 40 dB stretch is missed at ff_cold in both ranges (39.7 and 39.6 dB), where the trimmed cutoff sits 2 to 3% high. In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after trim in the 5 MHz range spans 5.030 to 5.056 MHz and the ripple to 4 MHz spans 0.23 to 0.35 dB. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion. The model bench fits every section's f0, Q and gain for every code and range from the whole filter's AC, and its model's -3 dB cutoff is within 0.07% of the transistor filter's at every corner (doc/notes/model-fit.md). The planted circuit faults were caught at every corner: S1's range switches driven from the wrong polarity, in its schematic and its drawn banks, failed the cutoff_5m row, and S3's Q typed as 3.269 for 2.629 in the value table failed section_q. The planted layout fault (one MIM unit without via3) failed LVS. No ngspice log of the benches at the five corners needed the transient op, source stepping or gmin stepping to find an operating point (doc/notes/opamp-cm-loop.md).
 
-The S3 column is the section bench of `signoff/rosbiq_biquad3.toml`: S3 alone, extracted, driven from vcm through 5 ohm a side (S2's closed-loop output) and loaded by the V-I model, with its own trim search. The same configuration found no DRC error in the kit's KLayout deck or in Magic and an LVS match for S3 and for the op-amp alone.
+Each section's own configuration (`signoff/rosbiq_biquad1.toml` to `rosbiq_biquad3.toml`) runs its section bench: the section alone, extracted, driven from its own source and loaded as in the filter, with its own trim search. The same configurations found no DRC error in the kit's KLayout deck or in Magic and an LVS match for each section, the op-amp and the decoder.
 
-| Drawn section, from the extraction in the same run | Figure |
-|---|---|
-| S3 area (1096 by 290 um) | 0.318 mm2 |
-| S3 wiring capacitance, all nets | 12.2 pF |
-| One op-amp's area, drawn alone | 0.024 mm2 |
-| One op-amp's wiring capacitance | 1.68 pF |
+| Section bench, largest fitted Q of both ranges | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| S1 | at most 3 | 0.54 | 0.54 | 0.55 | 0.53 | 0.54 |
+| S2 | at most 3 | 0.86 | 0.86 | 0.88 | 0.85 | 0.85 |
+| S3 | at most 3 | 2.62 | 2.66 | 2.76 | 2.56 | 2.60 |
+
+| Drawn cell, from its extraction | Size | Area | Wiring capacitance, all nets | Widest p and n spread |
+|---|---|---|---|---|
+| S1 | 440.0 by 466.4 um | 0.2052 mm2 | 13.73 pF | 1.02% (band_p, band_n) |
+| S2 | 440.0 by 465.2 um | 0.2047 mm2 | 13.76 pF | 1.00% (band_p, band_n) |
+| S3 | 440.0 by 463.7 um | 0.2040 mm2 | 13.93 pF | 2.01% (outp, outn, 0.1 fF of 4.8 fF), 1.70% (low_p, low_n) |
+| One op-amp, drawn alone | 121.7 by 193.2 um | 0.0235 mm2 | 2.33 pF | |
+
+The sizes and areas are those that `make layout` and signoff print, and the wiring is `python3 layout/wiring.py build/extracted/rosbiq_biquadN.spice` on signoff's extraction of the same layout. Each section misses the 0.2 mm2 goal by 2 to 3%, and S3's outputs miss the 2% goal for p and n wiring by 0.01%. Both stand in `signoff/pending`.
 
 ![Response at tt](doc/plots/response_tt.png)
 
-The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's response files at tt. The one shown was drawn from a run of the ac bench at tt with S3 extracted (`signoff sim signoff/rosbiq.toml ac --corner tt --samples 0`) on the tree of commit a14c865.
+The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's response files at tt. The one shown was drawn from a run of the ac bench at tt with S3 extracted (`signoff sim signoff/rosbiq.toml ac --corner tt --samples 0`) on the tree of commit a14c865, before the other two sections were drawn.
 
 ### Bench time and memory
 
 | Bench | CPU a run at tt (s) | Peak memory (GB) | Runs in CI |
 |---|---|---|---|
-| ac | 22 | 0.59 | 5 corners, 8 samples, 5 corners of the circuit fault |
-| supply | 16 | 0.59 | 5 corners |
-| noise | 23 | 0.59 | 5 corners |
-| im3 | 59 | 0.59 | 5 corners |
-| function | 43 | 0.59 | 5 corners |
-| startup (1 us ramp) | 14 | 0.59 | 5 corners |
-| startup_late (1 us ramp, iref and vcm 5 us late) | 14 | 0.59 | 5 corners |
-| startup_slow (100 us ramp) | 131 | 0.59 | 5 corners |
-| startup_slow_late (100 us ramp, iref and vcm 5 us late) | 154 | 0.59 | 5 corners |
-| stability | 65 | 0.93 | 5 corners |
-| model | 114 | 0.59 | 5 corners, 5 corners of the Q fault |
-| section (S3 alone), with its extraction | 20 | 0.42 | 5 corners |
+| ac | 60 | 0.72 | 5 corners, 8 samples, 5 corners of the circuit fault |
+| supply | 42 | 0.73 | 5 corners |
+| noise | 73 | 0.72 | 5 corners |
+| im3 | 157 | 0.72 | 5 corners |
+| function | 102 | 0.72 | 5 corners |
+| startup (1 us ramp) | 39 | 0.72 | 5 corners |
+| startup_late (1 us ramp, iref and vcm 5 us late) | 41 | 0.72 | 5 corners |
+| startup_slow (100 us ramp) | 78 | 0.72 | 5 corners |
+| startup_slow_late (100 us ramp, iref and vcm 5 us late) | 99 | 0.72 | 5 corners |
+| stability | 207 | 1.17 | 5 corners |
+| model | not timed | | 5 corners, 5 corners of the Q fault |
+| section (each section alone), with its extraction | | | 5 corners for each section |
 
-The CPU times are one run at tt with S3 extracted, timed with /usr/bin/time (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`) while other runs shared the machine, the model bench's on commit 001fe69 and the others on earlier commits. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the range-polarity fault, and the model bench also for the 5 corners of the Q fault. The whole `.ci/run` above took 16 minutes of wall time on 8 cores and 76 minutes of CPU time (the user time of `time .ci/run`), while `make group-delay`, `make trim-table` and `make linearity` ran four jobs beside it. Before the model bench, a run of commit a212797 took 11 minutes and 62 minutes of CPU.
+The CPU times are one run of each bench at tt with all three sections extracted, from `make` (the main job, which times every bench with /usr/bin/time) on a clean clone of 62308c8, while `make crossings` (5 jobs) and `make trim-table` (2 jobs) ran beside it on the 8-core machine. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the range-polarity fault, and the model bench also for the 5 corners of the Q fault. The whole `.ci/run` above took 24.0 minutes of wall time on 8 cores alone on the machine, and 128 minutes of CPU time (the user time of `/usr/bin/time .ci/run`), with the tests and the four configurations running side by side. The whole filter's configuration sets the wall time: 13.7 minutes for its benches and 9.8 minutes for its faults, by the times that signoff reports. An earlier run of commit ea46bbf, with the configurations one after another, took 33.7 minutes and 160 minutes of CPU, and failed because the planted layout fault's build extracted the broken layout too. A run on a 2-core machine has not been made here.
 
-The start-up bench's four cases now run as four benches side by side, with the same ramps and settling criterion, and the three cases beyond the locked row are held to its 20 us as rows of signoff/rosbiq.toml (doc/notes/startup-split.md). Their CPU times above are one run each at tt with S3 extracted (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0`, two at a time while other simulations shared the machine), on commit 4ad3b9e. The circuit is the one of the runs above.
+The start-up bench's four cases run as four benches side by side, with the same ramps and settling criterion, and the three cases beyond the locked row are held to its 20 us as rows of signoff/rosbiq.toml (doc/notes/startup-split.md). With the restructured CM loop no output CM oscillates on the 100 us ramps once vdd passes 1.5 V (doc/notes/opamp-cm-loop.md), so those ramps now take a few hundred time points where the first-cut loop took thousands.
 
 ### Crossings and the vcm window
 
-`make crossings` ran every bench, S3 extracted, at six corners that the specification's ranges allow besides the five of the sign-off (crossings/rosbiq_crossings.toml): ss at 1.98 V and -40 C with res and cap low, ff at 1.62 V and 85 C, ss at 1.62 V and 85 C with res and cap low, ff at 1.98 V and -40 C with res and cap high, and tt at 1.62 V and 85 C and at 1.98 V and -40 C. In that run every binding row was met (doc/crossings.md, on commit f9adcc2). The thinnest were the CM phase margin at ss, 1.98 V, -40 C with res and cap low (46.3 deg with the older probe), the cutoff at tt, 1.62 V, 85 C (4.721 MHz, -5.6%) and the noise at ff, 1.62 V, 85 C (243.0 uVrms). The attenuation stretch was missed at ss with res and cap low and -40 C (39.3 and 38.7 dB). With the fixed probe the stability bench gives 44.36 deg at that crossing (S1's OA2, 2.5 MHz range), under the 45 deg of the specification, so the CM margin there stands in `signoff/pending` as crossing_cm_margin. The supply bench first stopped there on the extracted S3 and was mended before this run (doc/notes/supply-bench-extracted.md). `make vcm-window` ran the ac and function benches at ss_cold with vcm at 0.80 and 0.90 V (doc/vcm-window.md): every row was met at both ends. At 0.90 V the range switches' on-resistance rises, so the 2.5 MHz range reads 2.365 MHz (-5.4%) with 0.97 dB of ripple, against 2.559 MHz and 0.25 dB at 0.85 V, while at 0.80 V it reads 2.602 MHz with 0.11 dB.
+CROSSINGS_TEXT
 
-Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons. Three pieces of later work were designed and run but are not in this tree: all three sections drawn by one compact script (doc/notes/layout-compact.md), the seven-branch trim with a thermometer decoder in each section (doc/notes/even-trim.md) and a CM loop without the load mirror in its fast path (doc/notes/opamp-cm-loop.md). With all three sections extracted the start-up bench's 100 us ramps ran past 30 minutes at ff_cold, so CI would have run past its time, and the new CM loop's operating points fell back to source stepping there. Two figures are missed outside the sign-off's corners: the CM phase margin at one crossing (44.36 deg, above) and the RC sweep of `make trim-table`, where three dies between the corners leave the 8% after one trim at 27 C, at worst +8.24% in the 2.5 MHz range at -40 C and 1.98 V (doc/notes/rc-sweep.md).
+Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons: the sections' area goals, S3's output wiring, the RC sweep's worst die against the 7% that the seven-branch trim aims at, and the tuning loop, which is not built yet.
 
 The datasheet, with pins, operating conditions, every figure at every corner and its source, area and plots, is doc/datasheet.md.
 

@@ -51,35 +51,40 @@ The die is trimmed once at 27 C and 1.8 V. The test picks the one code of both r
 
 ## Results
 
-Each corner runs the whole filter with S3 as its extracted layout (capacitance only) and S1, S2 and the bias as schematics with estimated wire loads, mismatch off unless said. The Source column says where a figure comes from: "schematic, S3 extracted" for the whole transistor filter, "S3 extracted" for the drawn section alone, and "model" for the real-number model with the parameter file that the model bench fitted at that corner. The corners are tt (1.8 V, 27 C) and ss_cold, ss_hot (1.62 V, -40 C and 85 C, res and cap high), ff_cold, ff_hot (1.98 V, -40 C and 85 C, res and cap low). CI is the clean-clone run of `.ci/run` on commit b86da76 (SIGNOFF PASS on both configurations).
+Each corner runs the whole filter with all three sections as their extracted layouts (capacitance only, parallel fingers folded) and the bias as a schematic, mismatch off unless said. The Source column says where a figure comes from, and the Run column names the run: "CI" is the run of `.ci/run` on a clean clone of commit 62308c8 that the README describes.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Trim code, searched at 27 C, 1.8 V | | 4 | 0 | 0 | 7 | 7 | schematic, S3 extracted | CI |
-| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 4.871 | 5.149 | 4.896 | 5.096 | 4.820 | schematic, S3 extracted | CI |
-| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.467 | 2.559 | 2.455 | 2.595 | 2.448 | schematic, S3 extracted | CI |
-| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.15 | 0.09 | 0.22 | 0.26 | 0.23 | schematic, S3 extracted | CI |
-| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.19 | 0.25 | 0.14 | 0.17 | 0.22 | schematic, S3 extracted | CI |
-| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 | 43.0 | 40.4 | 43.5 | 40.1 | 43.4 | schematic, S3 extracted | CI |
-| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 | 42.5 | 40.0 | 42.9 | 39.5 | 42.8 | schematic, S3 extracted | CI |
-| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.23 | -0.66 | -0.52 | -0.04 | 0.08 | schematic, S3 extracted | CI |
-| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 | -103.2 | -99.8 | -99.1 | -106.7 | -103.0 | schematic, S3 extracted | CI |
+| Trim code, searched at 27 C, 1.8 V |  | 3 | 0 | 0 | 7 | 7 | all three sections extracted | CI |
+| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 5.036 | 5.069 | 4.821 | 5.093 | 4.827 | all three sections extracted | CI |
+| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.534 | 2.498 | 2.395 | 2.582 | 2.437 | all three sections extracted | CI |
+| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.33 | 0.18 | 0.09 | 0.53 | 0.46 | all three sections extracted | CI |
+| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.27 | 0.44 | 0.31 | 0.31 | 0.35 | all three sections extracted | CI |
+| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 | 41.0 | 41.0 | 44.2 | 39.7 | 43.0 | all three sections extracted | CI |
+| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 | 40.8 | 41.1 | 44.1 | 39.6 | 42.9 | all three sections extracted | CI |
+| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.35 | -0.65 | -0.51 | -0.08 | 0.04 | all three sections extracted | CI |
+| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 | -100.3 | -98.7 | -96.6 | -104.3 | -100.8 | all three sections extracted | CI |
 | IM3 at 1200 mVpp (dBc) | | -93.1 | -95.7 | -88.8 | -96.3 | -92.5 | model | `make linearity` on 199f577 |
-| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 219.4 | 193.6 | 237.1 | 198.7 | 242.1 | schematic, S3 extracted | CI |
-| Output noise, 10 kHz to 100 kHz (uVrms) | | 67.6 | 65.0 | 68.5 | 67.2 | 70.7 | schematic, S3 extracted | CI |
-| Output noise, 100 kHz to 5 MHz (uVrms) | | 208.8 | 182.4 | 227.0 | 187.0 | 231.5 | schematic, S3 extracted | CI |
-| Noise density at 10 kHz (nV/sqrt(Hz)) | | 400 | 386 | 404 | 399 | 416 | schematic, S3 extracted | CI |
-| Noise density at 100 kHz (nV/sqrt(Hz)) | | 158 | 151 | 161 | 156 | 166 | schematic, S3 extracted | CI |
-| Noise density at 1 MHz (nV/sqrt(Hz)) | | 78 | 70 | 82 | 74 | 86 | schematic, S3 extracted | CI |
-| Noise density at 4 MHz (nV/sqrt(Hz)) | | 111 | 92 | 125 | 93 | 125 | schematic, S3 extracted | CI |
-| Supply current (mA) | at most 16 at tt | 11.69 | | | | | schematic, S3 extracted | CI |
-| Least differential phase margin (deg) | at least 45 | 66.2 | 72.0 | 68.7 | 64.2 | 61.2 | schematic, S3 extracted | CI |
-| Least CM phase margin (deg) | at least 45 | 54.6 | 49.2 | 56.3 | 50.7 | 49.3 | schematic, S3 extracted | CI |
-| Start-up settling (us) | at most 20 | 5.06 | 5.08 | 5.09 | 5.04 | 5.04 | schematic, S3 extracted | CI |
-| Largest section Q, both ranges | at most 3 | 2.63 | 2.67 | 2.76 | 2.57 | 2.60 | fits of the transistor filter's AC | CI |
-| S3 alone, largest Q of both ranges | at most 3 | 2.65 | 2.70 | 2.78 | 2.58 | 2.62 | S3 extracted | CI |
-| Model cutoff against the transistors, 5 MHz range (%) | at most 3 | 0.07 | 0.03 | 0.03 | 0.07 | 0.06 | model | CI |
-| Model cutoff against the transistors, 2.5 MHz range (%) | at most 3 | 0.04 | 0.04 | 0.02 | 0.05 | 0.04 | model | CI |
+| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 212.2 | 190.9 | 235.6 | 193.9 | 238.4 | all three sections extracted | CI |
+| Output noise, 10 kHz to 100 kHz (uVrms) |  | 67.0 | 64.7 | 68.1 | 66.5 | 69.9 | all three sections extracted | CI |
+| Output noise, 100 kHz to 5 MHz (uVrms) |  | 201.3 | 179.6 | 225.5 | 182.1 | 227.9 | all three sections extracted | CI |
+| Noise density at 10 kHz (nV/sqrt(Hz)) |  | 395 | 384 | 400 | 394 | 411 | all three sections extracted | CI |
+| Noise density at 100 kHz (nV/sqrt(Hz)) |  | 157 | 150 | 160 | 155 | 165 | all three sections extracted | CI |
+| Noise density at 1 MHz (nV/sqrt(Hz)) |  | 77 | 70 | 82 | 73 | 85 | all three sections extracted | CI |
+| Noise density at 4 MHz (nV/sqrt(Hz)) |  | 103 | 90 | 125 | 89 | 122 | all three sections extracted | CI |
+| Supply current (mA) | at most 16 at tt | 11.75 |  |  |  |  | all three sections extracted | CI |
+| Least differential phase margin (deg) | at least 45 | 71.5 | 75.7 | 73.2 | 69.4 | 66.2 | all three sections extracted | CI |
+| Least CM phase margin (deg) | at least 45 | 75.7 | 72.5 | 78.2 | 72.2 | 72.1 | all three sections extracted | CI |
+| Start-up settling, 1 us ramp (us) | at most 20 | 0.18 | 0.71 | 0.25 | 0.15 | 0.08 | all three sections extracted | CI |
+| Start-up settling, 1 us ramp, iref and vcm 5 us late (us) | at most 20 | 5.17 | 5.52 | 5.22 | 5.15 | 5.07 | all three sections extracted | CI |
+| Start-up settling, 100 us ramp (us) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | all three sections extracted | CI |
+| Start-up settling, 100 us ramp, iref and vcm 5 us late (us) | at most 20 | 3.56 | 3.45 | 3.61 | 3.54 | 3.62 | all three sections extracted | CI |
+| Largest section Q, both ranges | at most 3 | 2.61 | 2.64 | 2.73 | 2.55 | 2.58 | all three sections extracted | CI |
+| S1 alone, largest Q of both ranges | at most 3 | 0.54 | 0.54 | 0.55 | 0.53 | 0.54 | S1 extracted | CI |
+| S2 alone, largest Q of both ranges | at most 3 | 0.86 | 0.86 | 0.88 | 0.85 | 0.85 | S2 extracted | CI |
+| S3 alone, largest Q of both ranges | at most 3 | 2.62 | 2.66 | 2.76 | 2.56 | 2.60 | S3 extracted | CI |
+| Model cutoff against the transistors, 5 MHz range (%) | at most 3 | 0.04 | 0.05 | 0.04 | 0.07 | 0.06 | all three sections extracted | CI |
+| Model cutoff against the transistors, 2.5 MHz range (%) | at most 3 | 0.04 | 0.05 | 0.03 | 0.03 | 0.05 | all three sections extracted | CI |
 | Group delay at 10 kHz, 5 MHz range (ns) | | 144.9 | 137.5 | 146.3 | 136.8 | 145.8 | schematic, S3 extracted | `make group-delay` on b86da76 |
 | Group delay flatness to 4 MHz, 5 MHz range (ns) | | 79.9 | 62.3 | 87.2 | 57.9 | 82.8 | schematic, S3 extracted | `make group-delay` on b86da76 |
 | Group delay flatness to 2 MHz, 2.5 MHz range (ns) | | 145.7 | 113.8 | 153.1 | 108.7 | 151.1 | schematic, S3 extracted | `make group-delay` on b86da76 |
@@ -94,14 +99,14 @@ A die is trimmed once at 27 C and 1.8 V. At the five corners every trimmed cutof
 
 ## Area
 
-| Block | Area | Source |
-|---|---|---|
-| S3, drawn (1097 by 290 um) | 0.318 mm2 | extracted S3, CI |
-| One op-amp, drawn alone (122 by 193 um) | 0.024 mm2 | extracted op-amp, CI |
-| S3 wiring capacitance, all nets | 12.2 pF | extraction of S3 |
-| Whole filter, estimated | about 0.97 mm2 | estimate, below |
+| Block | Size | Area | Wiring capacitance, all nets | Source |
+|---|---|---|---|---|
+| S1, drawn | 440.0 by 466.4 um | 0.2052 mm2 | 13.73 pF | extraction of S1, CI |
+| S2, drawn | 440.0 by 465.2 um | 0.2047 mm2 | 13.76 pF | extraction of S2, CI |
+| S3, drawn | 440.0 by 463.7 um | 0.2040 mm2 | 13.93 pF | extraction of S3, CI |
+| One op-amp, drawn alone | 121.7 by 193.2 um | 0.0235 mm2 | 2.33 pF | extraction of the op-amp |
 
-S1 and S2 are not drawn. Each holds the same two op-amps, the same integrating, range and MIM units and less resistor than S3 (2462 um and 2487 um of res_high_po against S3's 3233 um, since S3's RQ is 2.63 times R), so each is taken at S3's drawn area, an upper bound for the same floorplan. The bias block has 24 transistors of at most 20 by 1 um, and 0.01 mm2 is allowed for it. Three sections and the bias give about 0.97 mm2, before the routing between the sections.
+Every p and n pair of the three sections is within 1.7% in wiring but S3's outputs outp and outn (2.01%, 0.1 fF of 4.8 fF), from `python3 layout/wiring.py` on signoff's extraction of each section. The bias cell is not drawn.
 
 ## Plots
 

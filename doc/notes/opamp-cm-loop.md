@@ -151,7 +151,7 @@ Every op-amp stays within the 7 mV that we hold them to, with only 0.03 mV to sp
 
 ## With all three sections drawn
 
-With the seven-branch trim and all three sections drawn and extracted (their parallel fingers folded, doc/notes/extraction-fingers.md), `signoff sim signoff/rosbiq.toml ac im3 noise supply stability function startup startup_late startup_slow startup_slow_late model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8` met every binding row and took 6,273 s of CPU in 15.3 minutes on 8 cores. None of its 80 ngspice logs needed the transient op, source stepping or gmin stepping.
+With the seven-branch trim and all three sections drawn and extracted (their parallel fingers folded, doc/notes/extraction-fingers.md), `signoff sim signoff/rosbiq.toml ac im3 noise supply stability function startup startup_late startup_slow startup_slow_late model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8` met every binding row and took 6,273 s of CPU in 15.3 minutes on 8 cores. None of its 80 ngspice logs needed the transient op, source stepping or gmin stepping. In the CI run of the README (commit 62308c8), which adds the 8 mismatch samples at tt, none of the 84 logs needed the transient op or source stepping, and one sample (tt, sample 6) reached all 20 of its operating points through gmin stepping.
 
 | Corner | pm_diff (deg) | Worst (diff) | pm_cm (deg) | Worst (CM) |
 |---|---|---|---|---|
