@@ -121,7 +121,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - With three parallel branches the conductances of codes c and 7 - c add up to the same sum, so the levels can't be even in ratio, and the best weighting keeps a 9.0 % step.
      - serious
      - Each trimmed resistor is a main leg and seven branches with a transmission gate each, and a static decoder in each section turns the code into a thermometer code. The levels run from 0.790 to 1.266 in even steps of 6.98 %, and the range capacitors are 1.018 C (doc/notes/even-trim.md).
-     - ac bench at every corner (within 4.2 % after trim with all three sections extracted, in the CI run of the README) and ``make trim-table`` (TRIM_FIGURE).
+     - ac bench at every corner (within 4.2 % after trim with all three sections extracted, in the CI run of the README) and ``make trim-table`` (worst die +7.14 % on commit 62308c8, pending as rc_sweep_cutoff against the 7 % aimed at).
    * - 23
      - The tuning loop's threshold was half a step above the target output, so the search would end one code low.
      - serious

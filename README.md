@@ -29,31 +29,31 @@ Every figure below was printed by `signoff run` in a run of `.ci/run` on a clean
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt, sections as schematics |
 |---|---|---|---|---|---|---|---|
-| Trim code (searched at 27 C, 1.8 V) |  | 3 | 0 | 0 | 7 | 7 |  |
-| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 5.036 | 5.069 | 4.821 | 5.093 | 4.827 | not run |
-| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.534 | 2.498 | 2.395 | 2.582 | 2.437 | not run |
-| Cutoff at code 4, 5 MHz range (MHz) | reported | 4.684 | 3.782 | 3.587 | 6.312 | 5.983 | not run |
-| Cutoff at code 4, 2.5 MHz range (MHz) | reported | 2.362 | 1.890 | 1.803 | 3.186 | 3.007 | not run |
-| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.33 | 0.18 | 0.09 | 0.53 | 0.46 | not run |
-| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.27 | 0.44 | 0.31 | 0.31 | 0.35 | not run |
-| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 (40 stretch) | 41.0 | 41.0 | 44.2 | 39.7 | 43.0 | not run |
-| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 (40 stretch) | 40.8 | 41.1 | 44.1 | 39.6 | 42.9 | not run |
-| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 (-60 stretch) | -100.3 | -98.7 | -96.6 | -104.3 | -100.8 | not run |
-| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 212.2 | 190.9 | 235.6 | 193.9 | 238.4 | not run |
-| Supply current (mA) | at most 16 at tt | 11.75 | 10.90 | 11.61 | 11.85 | 12.44 | not run |
-| Least differential phase margin (deg) | at least 45 | 71.5 | 75.7 | 73.2 | 69.4 | 66.2 | not run |
-| Least CM phase margin (deg) | at least 45 | 75.7 | 72.5 | 78.2 | 72.2 | 72.1 | not run |
-| Start-up settling, 1 us ramp (us) | at most 20 | 0.18 | 0.71 | 0.25 | 0.15 | 0.08 | not run |
-| Start-up settling, 1 us ramp, iref and vcm 5 us late (us) | at most 20 | 5.17 | 5.52 | 5.22 | 5.15 | 5.07 | not run |
-| Start-up settling, 100 us ramp (us) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | not run |
-| Start-up settling, 100 us ramp, iref and vcm 5 us late (us) | at most 20 | 3.56 | 3.45 | 3.61 | 3.54 | 3.62 | not run |
-| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.35 | -0.65 | -0.51 | -0.08 | 0.04 | not run |
-| Model bench, largest section Q of both ranges | at most 3 | 2.61 | 2.64 | 2.73 | 2.55 | 2.58 | not run |
-| Model cutoff against the transistors, 5 MHz range (%) | at most 3 | 0.04 | 0.05 | 0.04 | 0.07 | 0.06 | not run |
-| Model cutoff against the transistors, 2.5 MHz range (%) | at most 3 | 0.04 | 0.05 | 0.03 | 0.03 | 0.05 | not run |
-| Failed checks of the model's Icarus testbench | at most 0 | 0 | 0 | 0 | 0 | 0 | not run |
+| Trim code (searched at 27 C, 1.8 V) |  | 3 | 0 | 0 | 7 | 7 | 3 |
+| Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 5.036 | 5.069 | 4.821 | 5.093 | 4.827 | 5.095 |
+| Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.534 | 2.498 | 2.395 | 2.582 | 2.437 | 2.554 |
+| Cutoff at code 4, 5 MHz range (MHz) | reported | 4.684 | 3.782 | 3.587 | 6.312 | 5.983 | 4.743 |
+| Cutoff at code 4, 2.5 MHz range (MHz) | reported | 2.362 | 1.890 | 1.803 | 3.186 | 3.007 | 2.381 |
+| Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.33 | 0.18 | 0.09 | 0.53 | 0.46 | 0.25 |
+| Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.27 | 0.44 | 0.31 | 0.31 | 0.35 | 0.21 |
+| Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 (40 stretch) | 41.0 | 41.0 | 44.2 | 39.7 | 43.0 | 40.7 |
+| Attenuation at 5 MHz, 2.5 MHz range (dB) | at least 35 (40 stretch) | 40.8 | 41.1 | 44.1 | 39.6 | 42.9 | 40.6 |
+| IM3, 1.0 and 1.2 MHz, 600 mVpp (dBc) | at most -50 (-60 stretch) | -100.3 | -98.7 | -96.6 | -104.3 | -100.8 | -100.9 |
+| Output noise, 10 kHz to 5 MHz (uVrms) | at most 250 | 212.2 | 190.9 | 235.6 | 193.9 | 238.4 | 213.6 |
+| Supply current (mA) | at most 16 at tt | 11.75 |  |  |  |  | not run |
+| Least differential phase margin (deg) | at least 45 | 71.5 | 75.7 | 73.2 | 69.4 | 66.2 | 81.0 |
+| Least CM phase margin (deg) | at least 45 | 75.7 | 72.5 | 78.2 | 72.2 | 72.1 | 76.7 |
+| Start-up settling, 1 us ramp (us) | at most 20 | 0.18 | 0.71 | 0.25 | 0.15 | 0.08 | 0.13 |
+| Start-up settling, 1 us ramp, iref and vcm 5 us late (us) | at most 20 | 5.17 | 5.52 | 5.22 | 5.15 | 5.07 | 5.11 |
+| Start-up settling, 100 us ramp (us) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Start-up settling, 100 us ramp, iref and vcm 5 us late (us) | at most 20 | 3.56 | 3.45 | 3.61 | 3.54 | 3.62 | 3.85 |
+| Gain of a 1 MHz, 600 mVpp tone (dB) | -1 to 1 | -0.35 | -0.65 | -0.51 | -0.08 | 0.04 | -0.34 |
+| Model bench, largest section Q of both ranges | at most 3 | 2.61 | 2.64 | 2.73 | 2.55 | 2.58 | 2.64 |
+| Model cutoff against the transistors, 5 MHz range (%) | at most 3 | 0.04 | 0.05 | 0.04 | 0.07 | 0.06 | 0.05 |
+| Model cutoff against the transistors, 2.5 MHz range (%) | at most 3 | 0.04 | 0.05 | 0.03 | 0.03 | 0.05 | 0.04 |
+| Failed checks of the model's Icarus testbench | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The last column is one run of each bench at tt with the three sections as schematics (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0 --schematic`) on the same commit. The supply bench reads the sections' tails by their extracted names and does not run on the schematics.
+The last column is one run of each bench at tt with the three sections as schematics (`signoff sim signoff/rosbiq.toml BENCH --corner tt --samples 0 --schematic`) on the same commit. The extraction lowers the cutoff by 1.2% and 0.8% and takes 9.5 deg of differential and 1.0 deg of CM phase margin at tt. The supply bench reads the sections' tails by their extracted names and does not run on the schematics.
 
 Every corner's cutoff is within 4.2% of nominal after trim in both ranges (ss_hot, 2.5 MHz range, 2.395 MHz), which leaves 3.8% of the 8% limit. The 40 dB stretch is missed at ff_cold in both ranges (39.7 and 39.6 dB), where the trimmed cutoff sits 2 to 3% high. In the same run, over the 8 fixed-seed mismatch samples at tt, the cutoff after trim in the 5 MHz range spans 5.030 to 5.056 MHz and the ripple to 4 MHz spans 0.23 to 0.35 dB. IM3 sits near -100 dBc because the kit's resistors and capacitors have no voltage coefficient in ngspice, so the figure holds only the op-amps' own distortion. The model bench fits every section's f0, Q and gain for every code and range from the whole filter's AC, and its model's -3 dB cutoff is within 0.07% of the transistor filter's at every corner (doc/notes/model-fit.md). The planted circuit faults were caught at every corner: S1's range switches driven from the wrong polarity, in its schematic and its drawn banks, failed the cutoff_5m row, and S3's Q typed as 3.269 for 2.629 in the value table failed section_q. The planted layout fault (one MIM unit without via3) failed LVS. No ngspice log of the benches at the five corners needed the transient op, source stepping or gmin stepping to find an operating point (doc/notes/opamp-cm-loop.md).
 
@@ -92,8 +92,8 @@ The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's re
 | startup_slow (100 us ramp) | 78 | 0.72 | 5 corners |
 | startup_slow_late (100 us ramp, iref and vcm 5 us late) | 99 | 0.72 | 5 corners |
 | stability | 207 | 1.17 | 5 corners |
-| model | not timed | | 5 corners, 5 corners of the Q fault |
-| section (each section alone), with its extraction | | | 5 corners for each section |
+| model | 297 | 0.72 | 5 corners, 5 corners of the Q fault |
+| section (each section alone), with its extraction | not timed | | 5 corners for each section |
 
 The CPU times are one run of each bench at tt with all three sections extracted, from `make` (the main job, which times every bench with /usr/bin/time) on a clean clone of 62308c8, while `make crossings` (5 jobs) and `make trim-table` (2 jobs) ran beside it on the 8-core machine. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the range-polarity fault, and the model bench also for the 5 corners of the Q fault. The whole `.ci/run` above took 24.0 minutes of wall time on 8 cores alone on the machine, and 128 minutes of CPU time (the user time of `/usr/bin/time .ci/run`), with the tests and the four configurations running side by side. The whole filter's configuration sets the wall time: 13.7 minutes for its benches and 9.8 minutes for its faults, by the times that signoff reports. An earlier run of commit ea46bbf, with the configurations one after another, took 33.7 minutes and 160 minutes of CPU, and failed because the planted layout fault's build extracted the broken layout too. A run on a 2-core machine has not been made here.
 
@@ -101,7 +101,9 @@ The start-up bench's four cases run as four benches side by side, with the same 
 
 ### Crossings and the vcm window
 
-CROSSINGS_TEXT
+`make crossings` ran every bench, all three sections extracted, at eight corners that the specification's ranges allow besides the five of the sign-off (crossings/rosbiq_crossings.toml): ss at 1.98 V and -40 C with res and cap low, ff at 1.62 V and 85 C, ss at 1.62 V and 85 C with res and cap low, ff at 1.98 V and -40 C with res and cap high, tt at 1.62 V and 85 C and at 1.98 V and -40 C, and the review's sf and fs at 1.98 V and -40 C with res and cap low. In that run every binding row was met (doc/crossings.md, on commit 62308c8). The thinnest were the cutoff in the 2.5 MHz range at ss, 1.98 V, -40 C with res and cap low (2.622 MHz, +4.9%), the noise at ff, 1.62 V, 85 C (239.7 uVrms), the differential phase margin at ss, 1.62 V, 85 C with res and cap low (62.25 deg) and the CM phase margin with process fs (64.25 deg). The attenuation stretch was missed at ss with res and cap low and -40 C (38.8 and 38.7 dB). None of the run's 128 ngspice logs needed the transient op, source stepping or gmin stepping (records/fallbacks.py). `make vcm-window` was last run on commit fd99ff2, before the CM loop and the sections changed (doc/vcm-window.md): every row was met at vcm of 0.80 and 0.90 V.
+
+`make trim-table` on commit 62308c8 reads the model's cutoff at every code and sweeps the RC product between the slow and fast corners (doc/trim-table.md). Every die stays within the 8% of the cutoff rows, and the worst reads 2.679 MHz (+7.14%) in the 2.5 MHz range at -40 C and 1.98 V, against the 7% that the seven-branch trim aims at (doc/notes/rc-sweep.md).
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons: the sections' area goals, S3's output wiring, the RC sweep's worst die against the 7% that the seven-branch trim aims at, and the tuning loop, which is not built yet.
 

@@ -95,7 +95,7 @@ Over 30 fixed-seed mismatch samples at tt (`make mismatch` on 5250fc0), every sa
 
 ### Limits of the trim
 
-A die is trimmed once at 27 C and 1.8 V. At the five corners every trimmed cutoff lies within 3.8% of nominal. Between the corners, the model's RC sweep (`make trim-table` on b86da76, transistors at tt, the RC product of the passives moved from its low to its high end) finds three dies that leave the 8% limit at a temperature end: at worst 2.706 MHz (+8.24%) in the 2.5 MHz range at -40 C and 1.98 V, and 4.596 MHz (-8.08%) in the 5 MHz range at 85 C. These dies sit where the choice of code changes, and the figure stands open in the project's pending list. At the crossing of ss transistors at 1.98 V and -40 C with res and cap low, the CM phase margin of S1's op-amps is 44.36 deg, under the 45 deg limit, and stands open as well.
+A die is trimmed once at 27 C and 1.8 V. At the five corners every trimmed cutoff lies within 4.2% of nominal. Between the corners, the model's RC sweep (`make trim-table` on 62308c8, transistors at tt, the RC product of the passives moved from its low to its high end) keeps every die within the 8% limit, and the worst reads 2.679 MHz (+7.14%) in the 2.5 MHz range at -40 C and 1.98 V on a die near a change of code, against the 7% that the trim aims at. At the eight crossing corners of `make crossings` on 62308c8 every binding row was met, with at least 62.25 deg of differential and 64.25 deg of CM phase margin.
 
 ## Area
 

@@ -4,6 +4,8 @@
 
 `make trim-table` moves the RC product of the passives continuously from its low to its high end with the transistors at tt, trims each die once at 27 C and 1.8 V on the model, and reads the die's cutoff at -40 C and 85 C at both supply ends (doc/trim-table.md).
 
+With the restructured op-amp and all three sections drawn, the run `make trim-table JOBS=2` on commit 62308c8 keeps every die inside the cutoff rows' 8%, and the worst trimmed cutoff is 2.679 MHz (+7.14%) in the 2.5 MHz range at -40 C and 1.98 V, on the die with RC product 0.8449 at code 5 (doc/trim-table.md). The figures below are from the run before.
+
 With the seven-branch trim (the note on even trim steps), the run `make trim-table JOBS=2` on commit 0a360f7 keeps every die inside the cutoff rows' 8%. The worst trimmed cutoff is 2.321 MHz (-7.17%) in the 2.5 MHz range at 85 C and 1.62 V, on the die with RC product 1.2203 at code 1. It is the only die beyond 7%, and the next worst are +6.95% and +6.87% (2.5 MHz range, -40 C, 1.98 V).
 
 | Trim | Largest cutoff step at tt | Worst die | Dies beyond 8% |
