@@ -15,3 +15,7 @@ Fingers that share their four nets, their model and their geometry behave as one
 | every op-amp's output CM (V) | 0.85216 to 0.85217 | 0.85216 to 0.85217 |
 
 Both runs shared the machine with other simulations, so the CPU times only compare. Every figure agrees to all the digits that the bench prints. A mismatch sample draws one offset for the folded group instead of one a finger, so a sample of the folded netlist is a different draw with the same statistics.
+
+The folded instances carry m= and mult= on the kit's devices inside our own extracted subcircuits, which the project's rule for netlists does not allow, so this stands open in signoff/pending until the layout draws fewer, wider fingers or the folding uses the kit's nf.
+
+The first clean-clone CI run with the folded netlists failed in the planted layout fault of S3 (one MIM unit without via3). Its build ran `make -B layout`, which now also extracts and folds every section, and the extraction of the broken layout stopped on its mismatch, so signoff counted a failed build and no catch. The fault's build is now `make -B gds`, which redraws the GDS alone and leaves the mismatch to signoff's LVS.
