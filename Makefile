@@ -11,7 +11,8 @@ MERGED  := $(foreach n,1 2 3,build/merged/rosbiq_biquad$(n).spice)
 DRAWN   := $(GDS) $(MERGED)
 CROSSINGS := ss_cold_rclow,ff_hot_lowvdd,ss_hot_rclow,ff_cold_rchigh,tt_low_hot,tt_high_cold,sf_cold_rclow,fs_cold_rclow
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-MODEL_CORNERS := $(CORNERS),tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
+MODEL_CORNERS := $(CORNERS),tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,tt_room_low,tt_room_high
+RC_CORNERS := tt,tt_rc_high,tt_rc_low,tt_cold_rc,tt_hot_rc
 RECORDS := records/rosbiq_records.toml
 MODEL_RUN := build/model-corners/done
 RECORD_FIGURES := build/group-delay/figures.json build/trim-table/figures.json build/linearity/figures.json
@@ -22,7 +23,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
 .PHONY: all filter-tt test pytest signoff layout gds plots crossings vcm-window clean \
-        mismatch group-delay trim-table linearity model
+        mismatch group-delay trim-table tune-sweep linearity model
 
 all: filter-tt
 
@@ -123,6 +124,13 @@ trim-table: $(STAMP) $(DRAWN) $(MODEL_RUN)
 	{ signoff sim $(RECORDS) rc_product --corner tt,tt_rc_high,tt_rc_low --samples 0 -j $(JOBS) \
 	    --out build/trim-table 2>&1 $(SIM_STATUS); } | tee build/trim-table.log
 	$(RECORD_PYTHON) records/trim_table.py build/trim-table build/model-corners doc/trim-table.md --jobs $(JOBS)
+
+tune-sweep: $(STAMP) $(DRAWN) $(MODEL_RUN) build/trim-table/figures.json
+	$(PYTHON) doc/record.py --commit > build/tune-sweep.commit
+	{ signoff sim $(RECORDS) rc_product --corner $(RC_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/tune-sweep 2>&1 $(SIM_STATUS); } | tee build/tune-sweep.log
+	$(RECORD_PYTHON) records/tune_sweep.py build/tune-sweep build/model-corners build/trim-table/figures.json \
+	    doc/tune-sweep.md --jobs $(JOBS)
 
 linearity: $(STAMP) $(DRAWN) $(MODEL_RUN)
 	$(PYTHON) doc/record.py --commit > build/linearity.commit
