@@ -165,6 +165,10 @@ The project needs these tools, which the machine provides:
 | `signoff/pending` | rows not met and parts not built yet |
 | `crossings/` | the configuration of the crossing corners, outside CI |
 | `records/` | the configuration and scripts of the records outside CI (mismatch, group delay, trim table, linearity), and the reading aids `fallbacks.py` and `cm_windows.py` |
+| `rtl/rosbiq_tune_ctrl.sv` | the tuning loop's logic: start synchroniser, power-up wait, 3-bit successive approximation, code register, valid flag and the auto mux (doc/notes/tune-logic.md) |
+| `rtl/rosbiq_tune_ctrl_tb.sv`, `rtl/rosbiq_tune_ctrl_reset_tb.sv` | the logic's self-checking Icarus testbench around the models, and its reset test, which `benches/logic.py` runs |
+| `model/rosbiq_tune_replica_model.sv` | the replica integrator and comparator as an ideal integrator of the time that the step is applied |
+| `flow/` | the logic through the stock OpenROAD flow on sky130hd (`python3 flow/flow.py --out DIR`), with its configuration and SDC |
 | `model/records_tb.sv` | the records' testbench: many copies of the model side by side, stepped or driven with two tones |
 | `tests/` | tests of the measurement code on ideal networks, and the planted faults in `tests/faults/` |
 | `doc/design_review.rst` | findings of the design review and what covers each |
