@@ -66,7 +66,7 @@ One more copy of the logic runs these sequences:
 
 The reset test (rtl/rosbiq_tune_ctrl_reset_tb.sv) holds cmp unknown throughout and counts every output that is unknown one period after reset falls at power-up, one period after its release, one period into a reset during a run and after its release, and one period into a reset with the clock stopped.
 
-`signoff sim signoff/rosbiq.toml logic --corner tt --samples 0` on the first cut printed failures = 0 and reset_unknown = 0, and took 15 s. The planted fault (tests/faults/logic_cmp_sense.patch, the comparator's sense inverted) applied to a copy gave failures = 103, every die on a wrong code.
+`signoff sim signoff/rosbiq.toml logic --corner tt --samples 0` on commit c5b70d8 printed failures = 0 and reset_unknown = 0, and took 15 s. The planted fault (tests/faults/logic_cmp_sense.patch, the comparator's sense inverted) applied to a copy of the same commit gave failures = 103 from `python3 benches/logic.py`, every die on a wrong code.
 
 ## Flow
 
@@ -85,7 +85,7 @@ After the flow, one OpenROAD session reads the routed design with the flow's own
 | Cells, without fill, taps and decaps | 175 (42 flip-flops) |
 | Their area | 2146 um2 |
 | Die | 78.5 by 78.5 um |
-| CPU time | 109 s |
-| Wall time | 84 s |
+| CPU time | 106 s |
+| Wall time | 82 s |
 
-These are from `signoff sim signoff/rosbiq.toml flow --corner tt --samples 0` on the first cut, with 2 threads, while other jobs shared the 8-core machine. Global and detailed routing take 41 s of the wall time.
+These are from `signoff sim signoff/rosbiq.toml flow --corner tt --samples 0` on commit c5b70d8, with 2 threads, while other jobs shared the 8-core machine. Global and detailed routing take 38 s of the wall time.
