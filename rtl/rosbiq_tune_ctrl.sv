@@ -3,7 +3,7 @@
 // each trial resets the replica integrator, applies the step for exactly M periods and strobes
 // the comparator, and the bit is kept while the comparator reports the output above threshold.
 // The result goes to the code register and sets the valid flag, and the code outputs follow
-// the loop only while auto and valid are both high, else the trim pins.
+// the loop only while auto and valid are both high, else the trim pins, through a plain mux.
 module rosbiq_tune_ctrl #(
   parameter int WAIT  = 256,
   parameter int RESET = 8,
@@ -40,7 +40,6 @@ module rosbiq_tune_ctrl #(
   logic [2:0]            trial, trial_next;
   logic [2:0]            result, result_next;
   logic                  valid, valid_next;
-  logic [2:0]            code_next;
 
   // Reset synchroniser
   // rst_n clears every register at once, and its release reaches them from
@@ -73,18 +72,6 @@ module rosbiq_tune_ctrl #(
     end
 
   assign start = tune_sync && !tune_last;
-
-  // Auto synchroniser
-  logic auto_meta, auto_sync;
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      auto_meta <= 1'b0;
-      auto_sync <= 1'b0;
-    end else begin
-      auto_meta <= auto;
-      auto_sync <= auto_meta;
-    end
 
   // Sequence
   always_comb begin
@@ -153,8 +140,11 @@ module rosbiq_tune_ctrl #(
     endcase
   end
 
-  // The trim pins are static settings, so they are registered without a synchroniser
-  assign code_next = auto_sync && valid_next ? result_next : {trim2, trim1, trim0};
+  // Code in use
+  // A plain mux, so that the trim pins reach the sections with the clock stopped and
+  // during reset. auto and the trim pins are static settings, and valid and result
+  // change together at done, so the code changes once at the end of a run.
+  assign {code2, code1, code0} = auto && valid ? result : {trim2, trim1, trim0};
 
   // State and registered outputs
   always_ff @(posedge clk or negedge reset_n)
@@ -172,7 +162,6 @@ module rosbiq_tune_ctrl #(
       strobe    <= 1'b0;
       {trial2, trial1, trial0} <= 3'b000;
       done      <= 1'b0;
-      {code2, code1, code0}    <= 3'b100;
     end else begin
       phase     <= phase_next;
       count     <= count_next;
@@ -187,7 +176,6 @@ module rosbiq_tune_ctrl #(
       strobe    <= phase_next == DECIDE;
       {trial2, trial1, trial0} <= phase_next == IDLE ? 3'b000 : trial_next;
       done      <= valid_next && phase_next == IDLE;
-      {code2, code1, code0}    <= code_next;
     end
 
 endmodule
