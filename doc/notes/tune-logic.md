@@ -38,7 +38,7 @@ The run below is the default, with WAIT = 256, RESET = 8 and M = 64 (module para
 
 The last five phases repeat for each of the three bits. The trial code is the kept bits with the present bit set (4 for the MSB). At the edge that ends the strobe period, the bit is cleared if cmp is low. After bit 0 the same edge loads the code register, sets valid, raises done, drops run and closes the reset switches.
 
-code2..0 come from a plain mux, the code register while auto and valid are both high and the trim pins otherwise. The mux is not registered, so that the trim pins reach the sections with the clock stopped and during reset; a first cut that registered it held every static bench of the filter on the reset code, since those run with no clock. A filter that has not completed a run since reset therefore uses the trim pins even with auto high. During a re-run the previous code stays, and it changes once, on the edge that raises done. A reset during a run ends it with done and valid low. All three stages of the tune synchroniser reset high, so a tune pin that is already high when reset is released starts no run, and a run needs tune to go low and high again.
+code2..0 come from a plain mux, the code register while auto and valid are both high and the trim pins otherwise. The mux is not registered, so that the trim pins reach the sections with the clock stopped and during reset. A registered mux would hold the sections on its reset code in every static bench of the filter, since those run with no clock. A filter that has not completed a run since reset therefore uses the trim pins even with auto high. During a re-run the previous code stays, and it changes once, on the edge that raises done. A reset during a run ends it with done and valid low. All three stages of the tune synchroniser reset high, so a tune pin that is already high when reset is released starts no run, and a run needs tune to go low and high again.
 
 ## Testbench
 
