@@ -5,7 +5,7 @@ ROSBIQ first section alone, fitted Q in both ranges at its trim code
 .include ../spice/rosbiq_biquad2.spice
 .include pins.inc
 
-XBIAS iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vdd vss rosbiq_bias
+XBIAS iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 vdd vss rosbiq_bias
 XDUT inp inn outp outn vcm range trim2 trim1 trim0 ibias1 ibias2 vdd vss rosbiq_biquad1
 
 * the DAC through 1 kohm a side, which is part of R1

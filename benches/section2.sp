@@ -5,7 +5,7 @@ ROSBIQ second section alone, fitted Q in both ranges at its trim code
 .include ../spice/rosbiq_biquad3.spice
 .include pins.inc
 
-XBIAS iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vdd vss rosbiq_bias
+XBIAS iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 vdd vss rosbiq_bias
 XDUT inp inn outp outn vcm range trim2 trim1 trim0 ibias1 ibias2 vdd vss rosbiq_biquad2
 
 * S1's closed-loop output, about 5 ohm a side

@@ -1,6 +1,6 @@
-* rosbiq_bias: wide-swing cascoded nfet mirror, 10 uA in, six 20 uA sinks out
+* rosbiq_bias: wide-swing cascoded nfet mirror, 10 uA in, seven 20 uA sinks out
 
-.subckt rosbiq_bias iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vdd vss
+.subckt rosbiq_bias iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 vdd vss
 
 * input branch, iref sits at one Vgs
 XMin xin iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA/um, low vdsat for the compliance
@@ -27,8 +27,10 @@ XMout5 xout5 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.5
 XMcas5 ibias5 vcasc xout5 vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2x XMcasin
 XMout6 xout6 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2x XMin
 XMcas6 ibias6 vcasc xout6 vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2x XMcasin
+XMout7 xout7 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2x XMin, the replica's, gated there by run
+XMcas7 ibias7 vcasc xout7 vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2x XMcasin
 
-* wiring, the gate lines run to all six outputs
+* wiring, the gate lines run to all seven outputs
 Cwire_iref iref vss 30f
 Cwire_vcasc vcasc vss 30f
 Cwire_pdiode pdiode vss 3f

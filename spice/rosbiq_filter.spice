@@ -3,7 +3,7 @@
 .subckt rosbiq_filter inp inn outp outn vcm iref range trim2 trim1 trim0 vdd vss
 
 * bias, one 20 uA sink per op-amp
-XBIAS iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vdd vss rosbiq_bias
+XBIAS iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 vdd vss rosbiq_bias
 
 * sections
 XS1 inp inn s1_p s1_n vcm range trim2 trim1 trim0 ibias1 ibias2 vdd vss rosbiq_biquad1

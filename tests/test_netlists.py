@@ -9,7 +9,8 @@ GENERATED = [f"rosbiq_biquad{n}.spice" for n in (1, 2, 3)]
 
 def test_generated_netlists_match_their_netlister(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "spice" / "sections.py"), str(tmp_path)], check=True)
-    for name in GENERATED:
+    subprocess.run([sys.executable, str(ROOT / "spice" / "replica.py"), str(tmp_path)], check=True)
+    for name in GENERATED + ["rosbiq_tune_replica.spice"]:
         assert (tmp_path / name).read_text() == (ROOT / "spice" / name).read_text(), name
 
 
@@ -52,3 +53,31 @@ def test_branch_switches_take_about_five_percent_at_most():
         for _, k, _, _, ohms in sections.legs(n):
             if k is not None:
                 assert sections.UNIT_RON_SS_COLD / (ohms + sections.UNIT_RON_TT) < 0.052
+
+
+def test_replica_levels_step_as_the_sections_do():
+    sys.path.insert(0, str(ROOT / "spice"))
+    import replica
+    import sections
+    main, branches = replica.legs()
+    ron = replica.K * sections.UNIT_RON_TT
+    conductance = [1 / main + sum(1 / (ohms + ron) for k, ohms in enumerate(branches) if k >= code)
+                   for code in range(8)]
+    totals = [1 / g + replica.thevenin() for g in conductance]
+    steps = [totals[code + 1] / totals[code] for code in range(7)]
+    assert max(abs(step / sections.STEP - 1) for step in steps) < 1e-9, steps
+    # code 3 is 16 times S2's resistor at code 3, so RC is 32 times S2's
+    section = replica.R / (sections.MAIN * sections.STEP ** 4)
+    assert abs(totals[3] / section - replica.K) < 1e-6
+
+
+def test_replica_switches_keep_the_sections_share():
+    sys.path.insert(0, str(ROOT / "spice"))
+    import replica
+    import sections
+    assert replica.SWITCH_N * replica.K == sections.SWITCH_N
+    text = (ROOT / "spice" / "rosbiq_tune_replica.spice").read_text()
+    switches = [line for line in elements(text) if line.startswith("XMsp") and line.split()[1].startswith("rp")]
+    assert len(switches) == 14
+    for line in switches:
+        assert f" w={sections.fmt(replica.SWITCH_N)} " in line or " w=0.42 " in line, line
