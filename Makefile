@@ -3,12 +3,13 @@
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 JOBS    ?= $(shell nproc)
-BENCHES := function ac im3 noise supply stability startup startup_late startup_slow startup_slow_late model
+BENCHES := function ac im3 noise supply stability startup startup_late startup_slow startup_slow_late model tune
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.deps
 GDS     := $(foreach n,1 2 3,build/gds/rosbiq_biquad$(n).gds) build/gds/rosbiq_opamp.gds build/gds/rosbiq_decoder.gds
 MERGED  := $(foreach n,1 2 3,build/merged/rosbiq_biquad$(n).spice)
 DRAWN   := $(GDS) $(MERGED)
+LOGIC   := build/logic/rosbiq_tune_ctrl.spice
 CROSSINGS := ss_cold_rclow,ff_hot_lowvdd,ss_hot_rclow,ff_cold_rchigh,tt_low_hot,tt_high_cold,sf_cold_rclow,fs_cold_rclow
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 MODEL_CORNERS := $(CORNERS),tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
@@ -21,7 +22,7 @@ RECORD_PYTHON := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all filter-tt test pytest signoff layout gds plots crossings vcm-window clean \
+.PHONY: all filter-tt test pytest signoff layout gds logic plots crossings vcm-window clean \
         mismatch group-delay trim-table linearity model
 
 all: filter-tt
@@ -49,8 +50,17 @@ $(MERGED) &: $(GDS) spice/merge_fingers.py
 	    $(PYTHON) spice/merge_fingers.py build/extracted/rosbiq_biquad$$n.spice build/merged/rosbiq_biquad$$n.spice; \
 	done
 
+# The tuning logic as the kit's standard cells, from the flow's routed netlist
+logic: $(LOGIC)
+
+build/flow/rosbiq_tune_ctrl.v: rtl/rosbiq_tune_ctrl.sv $(wildcard flow/*)
+	$(PYTHON) flow/flow.py --out build/flow
+
+$(LOGIC): build/flow/rosbiq_tune_ctrl.v spice/stdcells.py
+	$(PYTHON) spice/stdcells.py $< $@
+
 # Main job: every bench once at tt, with each one's CPU time and peak memory
-filter-tt: $(STAMP) $(DRAWN)
+filter-tt: $(STAMP) $(DRAWN) $(LOGIC)
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench, tt =="; \
 	    /usr/bin/time -f "$$bench: %U s CPU, %M kB peak" \
@@ -59,18 +69,18 @@ filter-tt: $(STAMP) $(DRAWN)
 	@for bench in $(BENCHES); do cat build/tt/$$bench/spec/table.md; echo; done
 
 # The model bench at tt: section fits, the model's own testbench and its agreement
-model: $(STAMP) $(DRAWN)
+model: $(STAMP) $(DRAWN) $(LOGIC)
 	signoff sim signoff/rosbiq.toml model --corner tt --samples 0 --out build/tt/model
 
 # Tests and sign-off. The tests and the four configurations run side by side once the
 # layout is built, since the whole filter's configuration alone sets the wall time.
-test: $(STAMP) $(DRAWN)
+test: $(STAMP) $(DRAWN) $(LOGIC)
 	@$(MAKE) --no-print-directory -j 2 pytest signoff
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DRAWN)
+signoff: $(DRAWN) $(LOGIC)
 	@mkdir -p build; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
@@ -82,13 +92,13 @@ signoff: $(DRAWN)
 	exit $$status
 
 # Records outside CI, committed with the run that made them
-crossings: $(STAMP) $(DRAWN)
+crossings: $(STAMP) $(DRAWN) $(LOGIC)
 	$(PYTHON) doc/record.py --commit > build/crossings.commit
 	signoff sim crossings/rosbiq_crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    -j $(JOBS) --out build/crossings | tee build/crossings.log
 	$(PYTHON) doc/record.py build/crossings "Crossings" "make crossings" build/crossings.commit > doc/crossings.md
 
-vcm-window: $(STAMP) $(DRAWN)
+vcm-window: $(STAMP) $(DRAWN) $(LOGIC)
 	$(PYTHON) doc/record.py --commit > build/vcm-window.commit
 	signoff sim signoff/rosbiq.toml ac function --corner ss_cold --samples 0 \
 	    --at vcm_level=0.80,0.90 -j $(JOBS) --out build/vcm-window | tee build/vcm-window.log
@@ -98,7 +108,7 @@ vcm-window: $(STAMP) $(DRAWN)
 # written whatever it was, so that a failure stands in the committed record.
 SIM_STATUS = && echo "signoff sim exit 0" || echo "signoff sim exit $$?"
 
-mismatch: $(STAMP) $(DRAWN)
+mismatch: $(STAMP) $(DRAWN) $(LOGIC)
 	$(PYTHON) doc/record.py --commit > build/mismatch.commit
 	{ signoff sim signoff/rosbiq.toml ac --corner tt --samples 30 -j $(JOBS) --out build/mismatch 2>&1 \
 	    $(SIM_STATUS); } | tee build/mismatch.log
@@ -106,25 +116,25 @@ mismatch: $(STAMP) $(DRAWN)
 
 # The model bench at the sign-off corners and at tt's ends of supply and temperature, for the
 # model records. It reruns only when the model, its bench or the filter change.
-$(MODEL_RUN): $(STAMP) $(DRAWN) benches/model.py model/rosbiq_filter.sv $(RECORDS) $(wildcard spice/*.spice)
+$(MODEL_RUN): $(STAMP) $(DRAWN) $(LOGIC) benches/model.py model/rosbiq_filter.sv $(RECORDS) $(wildcard spice/*.spice)
 	$(PYTHON) doc/record.py --commit > build/model-corners.commit
 	{ signoff sim $(RECORDS) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) \
 	    --out build/model-corners 2>&1 $(SIM_STATUS); } | tee build/model-corners.log
 	tail -n 1 build/model-corners.log | grep -qx "signoff sim exit 0" && touch $@ || true
 
-group-delay: $(STAMP) $(DRAWN) $(MODEL_RUN)
+group-delay: $(STAMP) $(DRAWN) $(LOGIC) $(MODEL_RUN)
 	$(PYTHON) doc/record.py --commit > build/group-delay.commit
 	{ signoff sim $(RECORDS) group_delay --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/group-delay 2>&1 \
 	    $(SIM_STATUS); } | tee build/group-delay.log
 	$(RECORD_PYTHON) records/group_delay.py build/group-delay build/model-corners doc/group-delay.md
 
-trim-table: $(STAMP) $(DRAWN) $(MODEL_RUN)
+trim-table: $(STAMP) $(DRAWN) $(LOGIC) $(MODEL_RUN)
 	$(PYTHON) doc/record.py --commit > build/trim-table.commit
 	{ signoff sim $(RECORDS) rc_product --corner tt,tt_rc_high,tt_rc_low --samples 0 -j $(JOBS) \
 	    --out build/trim-table 2>&1 $(SIM_STATUS); } | tee build/trim-table.log
 	$(RECORD_PYTHON) records/trim_table.py build/trim-table build/model-corners doc/trim-table.md --jobs $(JOBS)
 
-linearity: $(STAMP) $(DRAWN) $(MODEL_RUN)
+linearity: $(STAMP) $(DRAWN) $(LOGIC) $(MODEL_RUN)
 	$(PYTHON) doc/record.py --commit > build/linearity.commit
 	{ signoff sim signoff/rosbiq.toml im3 --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/linearity 2>&1 \
 	    $(SIM_STATUS); } | tee build/linearity.log
@@ -135,7 +145,7 @@ $(RECORD_FIGURES):
 	$(MAKE) $(word 2,$(subst /, ,$@))
 
 # Datasheet plots: the ac bench's response and passband and the noise density at tt, the records, and the drawn section
-plots: $(STAMP) $(DRAWN) $(RECORD_FIGURES)
+plots: $(STAMP) $(DRAWN) $(LOGIC) $(RECORD_FIGURES)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/rosbiq.toml ac --corner tt --samples 0 --out build/tt/ac
 	$(PYTHON) doc/plots/response.py build/tt/ac/spec/ac/tt "sections extracted"

@@ -292,6 +292,7 @@ def write_deck(workdir, section, stage, code=None):
     for other in (1, 2, 3):
         if other != section and subckt_text(netlist, f"rosbiq_biquad{other}") is None:
             lines.append(f".include {SPICE / f'rosbiq_biquad{other}.spice'}")
+    lines.append(f".include {SPICE / 'rosbiq_tune.spice'}")
     lines += [opamp, probed, top, (BENCHES / "pins.inc").read_text(), fixture,
               (BENCHES / "nodeset.inc").read_text(),
               "Vdacp dacp vcm dc 0 ac 0.5",

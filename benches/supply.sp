@@ -1,4 +1,4 @@
-ROSBIQ idle supply current and bias operating point, 5 MHz range
+ROSBIQ supply current idle and during a tuning run, bias operating point, 5 MHz range
 .include cells.inc
 .include pins.inc
 .include fixture.inc
@@ -6,6 +6,17 @@ ROSBIQ idle supply current and bias operating point, 5 MHz range
 
 Vdacp dacp vcm 0
 Vdacn dacn vcm 0
+
+* A second replica and comparator with run held high, beside the idle filter,
+* on their own supply. The filter's current plus theirs is the supply current
+* during a run. The reset switches are closed as in the power-up wait, the
+* trial code is 4, and a 20 uA sink stands for the bias branch that run turns
+* on. The logic's clocked current is not in this figure.
+Vloop vdd_loop 0 {vdd}
+Iloop ibias_loop vss 20u
+XREPRUN rep_p rep_n th_p th_n vcm ibias_loop vdd_loop vdd_loop vss vdd_loop vss vss vdd_loop vss rosbiq_tune_replica
+XCMPRUN rep_p rep_n th_p th_n vss vdd_loop cmp_run vcm vdd_loop vss rosbiq_comparator
+.include nodeset_run.inc
 
 .control
 op
@@ -40,7 +51,7 @@ end
 let iref_pin = v(iref)
 echo "iref_pin_v = $&iref_pin"
 
-* Idle current from a transient, since a failed operating point would pass
+* Supply currents from a transient, since a failed operating point would pass
 * silently as a transient one
 tran 10n 2u
 let idd_avg = 1
@@ -51,5 +62,14 @@ if idd_avg >= 0
 end
 let idd_ma = -1e3*idd_avg
 echo "idd_ma = $&idd_ma"
+
+let loop_avg = 1
+meas tran loop_avg avg i(vloop) from=1u to=2u
+if loop_avg >= 0
+  echo "Error: no supply current of the running loop measured"
+  quit 1
+end
+let supply_run_ma = idd_ma - 1e3*loop_avg
+echo "supply_run_ma = $&supply_run_ma"
 .endc
 .end

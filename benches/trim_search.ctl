@@ -13,11 +13,17 @@ let vsup_now = v(vdd)
 set vsup_corner = "$&vsup_now"
 
 * The die is trimmed once, at room temperature and nominal supply, and keeps
-* that code at every corner. Both ranges share the one code.
-alterparam vdd=1.8
-reset
-option temp=27
-set vsup = 1.8
+* that code at every corner. Both ranges share the one code. A deck that sets
+* trim_at_corner searches at the corner's own supply and temperature instead,
+* as the tuning loop does.
+if $?trim_at_corner
+  set vsup = $vsup_corner
+else
+  alterparam vdd=1.8
+  reset
+  option temp=27
+  set vsup = 1.8
+end
 save v(outp) v(outn)
 
 * Walk from the nominal code toward the target. Each range's error falls as

@@ -1,0 +1,22 @@
+# The tuning logic on transistors
+
+The logic enters every whole-filter bench as the kit's own standard cells. `make logic` runs the flow script into build/flow and then `spice/stdcells.py`, which reads the routed netlist (build/flow/rosbiq_tune_ctrl.v) with Yosys against the tt Liberty and writes build/logic/rosbiq_tune_ctrl.spice. Each instance line is written from the netlist's named connections in the order of that cell's `.subckt` line in the kit's cell netlists, with VPWR and VPB on vdd and VGND and VNB on vss. The file holds the subcircuits of the cells that are used, copied from the kit, and then `.subckt rosbiq_tune_ctrl` with the RTL's ports in the interface order and vdd vss. Taps, fill and decaps carry only supply pins and are dropped. A pin left open on an output (the clock tree's load cells) gets a net of its own, and an open input, an unknown cell or an unreadable netlist stops the writer.
+
+On the first routed netlist of the logic (175 cells, 42 flip-flops) the writer gives 2,425 transistors, against about 890 in the three extracted sections and the bias together.
+
+## Cell delay against Liberty
+
+The kit's cell netlists size devices as `w=650000u`, which reads as 0.65 um only under the `scale=1.0u` option of the kit's models. One inv_1 was checked at a point of its tt table, 0.1225 ns input slew (20 to 80%) and 9.52 fF load (`signoff sim signoff/rosbiq.toml inverter --corner tt --samples 0`).
+
+| Edge | ngspice | Liberty tt | Difference |
+|---|---|---|---|
+| Output falling | 0.0805 ns | 0.0873 ns | -7.8% |
+| Output rising | 0.1366 ns | 0.1211 ns | +12.8% |
+
+A wrong scale would be off by orders of magnitude, so the netlists read right here.
+
+## Simulation cost
+
+The cells are expensive in ngspice. An operating point of the whole filter with the logic in reset and the replica and comparator idle has 20,190 equations and took 77 iterations and 32 s at tt, where the filter alone had 5,460 equations and took 33 iterations and 1.5 s. Every static bench therefore slows down: the ac bench at tt took 175 s of CPU with a smaller trial netlist of the logic (133 cells), against 60 s without the loop.
+
+In the tune bench's transient of the loop alone (14,873 equations), one Newton iteration costs about 20 ms. With 0.2 ns clock edges and the largest step left at the 0.1 ns print step, 1 us took 10,515 time points, 34,194 iterations and 644 s. With 1 ns edges and a 5 ns largest step, 0.5 us took 469 time points and 30 s, so a whole run of about 15 us is expected near 20 minutes of CPU at tt. The bench uses those settings.
