@@ -9,4 +9,5 @@
 .include ../spice/rosbiq_comparator.spice
 .include ../build/logic/rosbiq_tune_ctrl.spice
 .include ../spice/rosbiq_tune.spice
+.include ../spice/rosbiq_core.spice
 .include ../spice/rosbiq_filter.spice

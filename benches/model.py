@@ -130,7 +130,7 @@ def deck_text(netlist_text, header, netlist):
              f".include {header}",
              f".include {netlist}"]
     # the drawn S3 comes in the netlist, the schematics of the rest from spice/
-    for cell in ("rosbiq_biquad1", "rosbiq_biquad2", "rosbiq_tune", "rosbiq_filter"):
+    for cell in ("rosbiq_biquad1", "rosbiq_biquad2", "rosbiq_core"):
         if subckt_text(netlist_text, cell) is None:
             lines.append(f".include {SPICE / (cell + '.spice')}")
     lines += [f".include {BENCHES / name}" for name in ("pins.inc", "fixture.inc", "nodeset.inc")]

@@ -30,9 +30,6 @@ FILTER_OUTPUTS = {
 }
 # a section bench's own section and the one that loads it
 SECTION_PATHS = ("xdut", "xload")
-# the supply bench's replica with run held high, and its outputs
-RUNNING_REPLICA = "xreprun.xoa"
-RUNNING_OUTPUTS = ("rep_p", "rep_n")
 
 HEADER = """\
 * Written by benches/nodeset.py, do not edit.
@@ -75,17 +72,8 @@ def section_nodesets():
     return HEADER + "\n".join(lines) + "\n"
 
 
-def running_loop_nodesets():
-    """The supply bench's second replica, whose op-amp is on at the operating point."""
-    entries = [f"v({RUNNING_REPLICA}.{net})={level}" for net, level in OPAMP_LEVELS.items()]
-    lines = [".nodeset " + " ".join(entries),
-             ".nodeset " + " ".join(f"v({net})={VCM}" for net in RUNNING_OUTPUTS)]
-    return HEADER + "\n".join(lines) + "\n"
-
-
 def main(out):
-    for name, text in (("nodeset.inc", filter_nodesets()), ("nodeset_section.inc", section_nodesets()),
-                       ("nodeset_run.inc", running_loop_nodesets())):
+    for name, text in (("nodeset.inc", filter_nodesets()), ("nodeset_section.inc", section_nodesets())):
         with open(os.path.join(out, name), "w") as handle:
             handle.write(text)
 

@@ -12,9 +12,3 @@ Vrange range 0 0
 Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
-
-* tuning loop held in reset, so the sections take the trim pins
-Vauto auto 0 0
-Vclk clk 0 0
-Vrst rst_n 0 0
-Vtune tune 0 0

@@ -214,8 +214,8 @@ def probe_flat_section(section_text, section, stage):
 
 def probe_filter(filter_text, section):
     text = re.sub(r"(?i)\brosbiq_biquad%d\b" % section, f"rosbiq_biquad{section}_probe", filter_text)
-    text = re.sub(r"(?i)(\.subckt\s+)rosbiq_filter\b", r"\1rosbiq_filter_probe", text)
-    return re.sub(r"(?i)(\.ends\s+)rosbiq_filter\b", r"\1rosbiq_filter_probe", text)
+    text = re.sub(r"(?i)(\.subckt\s+)rosbiq_core\b", r"\1rosbiq_core_probe", text)
+    return re.sub(r"(?i)(\.ends\s+)rosbiq_core\b", r"\1rosbiq_core_probe", text)
 
 
 def injection_lines(prefix, kind, mode, on):
@@ -282,9 +282,9 @@ def write_deck(workdir, section, stage, code=None):
         opamp = probe_opamp(netlist, opamp_cell(section))
         prefix = f"xdut.xs{section}.xoa{stage}"
         outputs = ("outp", "outn")
-    top = probe_filter((SPICE / "rosbiq_filter.spice").read_text(), section)
+    top = probe_filter((SPICE / "rosbiq_core.spice").read_text(), section)
     fixture = (BENCHES / "fixture.inc").read_text()
-    fixture = re.sub(r"(?m)^(XDUT .*) rosbiq_filter\s*$", r"\1 rosbiq_filter_probe", fixture)
+    fixture = re.sub(r"(?m)^(XDUT .*) rosbiq_core\s*$", r"\1 rosbiq_core_probe", fixture)
 
     lines = [f"ROSBIQ loop gain of S{section} OA{stage}",
              f".include {os.environ['SIGNOFF_HEADER']}",
@@ -292,7 +292,6 @@ def write_deck(workdir, section, stage, code=None):
     for other in (1, 2, 3):
         if other != section and subckt_text(netlist, f"rosbiq_biquad{other}") is None:
             lines.append(f".include {SPICE / f'rosbiq_biquad{other}.spice'}")
-    lines.append(f".include {SPICE / 'rosbiq_tune.spice'}")
     lines += [opamp, probed, top, (BENCHES / "pins.inc").read_text(), fixture,
               (BENCHES / "nodeset.inc").read_text(),
               "Vdacp dacp vcm dc 0 ac 0.5",

@@ -15,12 +15,6 @@ Vtrim2 trim2 vdd 0
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 
-* tuning loop in reset while vdd ramps
-Vauto auto 0 0
-Vclk clk 0 0
-Vrst rst_n 0 0
-Vtune tune 0 0
-
 .include fixture.inc
 Vdacp dacp vcm 0
 Vdacn dacn vcm 0

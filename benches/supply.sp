@@ -1,4 +1,4 @@
-ROSBIQ supply current idle and during a tuning run, bias operating point, 5 MHz range
+ROSBIQ supply current with the tuning loop idle and during a run, bias operating point, 5 MHz range
 .include cells.inc
 .include pins.inc
 .include fixture.inc
@@ -7,16 +7,30 @@ ROSBIQ supply current idle and during a tuning run, bias operating point, 5 MHz 
 Vdacp dacp vcm 0
 Vdacn dacn vcm 0
 
-* A second replica and comparator with run held high, beside the idle filter,
-* on their own supply. The filter's current plus theirs is the supply current
-* during a run. The reset switches are closed as in the power-up wait, the
-* trial code is 4, and a 20 uA sink stands for the bias branch that run turns
-* on. The logic's clocked current is not in this figure.
+* The idle tuning loop beside the core, on the core's ibias7 as in rosbiq_filter,
+* held in reset with its clock stopped. The trim pins drive the sections directly
+* here, which is what its mux gives them, and its code outputs carry only their
+* wire loads, so the static current is the filter's.
+Vauto auto 0 0
+Vclk clk 0 0
+Vrst rst_n 0 0
+Vtune tune 0 0
+XTUNE clk rst_n tune auto trim2 trim1 trim0 ibias7 vcm done code2 code1 code0 vdd vss rosbiq_tune
+Cwire_code2 code2 vss 40f
+Cwire_code1 code1 vss 40f
+Cwire_code0 code0 vss 40f
+
+* A second replica and comparator beside the idle filter, on their own supply,
+* switched on at 0.1 us as a run does and read once started (0.3 us at tt). The
+* filter's current plus theirs is the supply current during a run. The reset
+* switches are closed as in the power-up wait, the trial code is 4, and a 20 uA
+* sink that rises with run stands for the bias branch. The logic's clocked
+* current is not in this figure.
 Vloop vdd_loop 0 {vdd}
-Iloop ibias_loop vss 20u
-XREPRUN rep_p rep_n th_p th_n vcm ibias_loop vdd_loop vdd_loop vss vdd_loop vss vss vdd_loop vss rosbiq_tune_replica
-XCMPRUN rep_p rep_n th_p th_n vss vdd_loop cmp_run vcm vdd_loop vss rosbiq_comparator
-.include nodeset_run.inc
+Vrun run_on 0 pwl(0 0 100n 0 101n {vdd})
+Iloop ibias_loop vss pwl(0 0 100n 0 101n 20u)
+XREPRUN rep_p rep_n th_p th_n vcm ibias_loop run_on vdd_loop vss vdd_loop vss vss vdd_loop vss rosbiq_tune_replica
+XCMPRUN rep_p rep_n th_p th_n vss run_on cmp_run vcm vdd_loop vss rosbiq_comparator
 
 .control
 op

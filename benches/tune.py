@@ -21,15 +21,19 @@ PERIOD_NS = 31.25
 EDGE_NS = 1.0
 RESET_RELEASE_US = 0.2
 TUNE_EDGE_US = 0.5
-# a run is 2 + 256 + 3*75 periods, about 15.2 us, so 20 us leaves room for the current after done
-STOP_US = 20.0
+# a run is 2 + 64 + 3*75 periods, about 9.1 us from the tune edge, then the current after done
+STOP_US = 11.2
+# the power-up wait of the logic, from run rising to the first trial
+WAIT_PERIODS = 64
 AFTER_DONE_US = (0.3, 1.3)
 # the trim pins hold a code that the loop can't return unmodified by chance
 TRIM_PINS = 5
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 LOOP_FIGURES = ("t_tune", "t_done", "code_before", "code2_v", "code1_v", "code0_v", "vsup",
-                "idd_run", "idd_after")
+                "idd_run", "idd_after", "t_run", "settle_at", "cm_end_mv", "cm_pp_mv")
+# the replica's output CM must be this close to vcm by the end of the power-up wait
+CM_SETTLED_V = 0.01
 AC_FIGURES = ("trim_code", "fc_latched_5m", "fc_latched_2m5")
 
 
@@ -79,9 +83,12 @@ def loop_deck(header, netlist):
     lines += [f"Vtrim{bit} trim{bit} 0 {{{'vdd' if level else '0'}}}" for bit, level in zip((2, 1, 0), bits)]
     after_from, after_to = AFTER_DONE_US
     lines += [
+        "* KLU took 34 s for the first 0.8 us at tt where Sparse took 56 s",
+        ".options klu",
         ".control",
         "set num_threads=1",
-        "save v(clk) v(tune) v(done) v(code2) v(code1) v(code0) i(vloop) v(vdd)",
+        "save v(clk) v(tune) v(done) v(code2) v(code1) v(code0) i(vloop) v(vdd) v(vcm) v(xtune.run) "
+        "v(xtune.outp) v(xtune.outn)",
         f"tran 1n {STOP_US:g}u 0 5n",
         "rusage all",
         "let vsup = v(vdd)[0]",
@@ -104,7 +111,7 @@ def loop_deck(header, netlist):
         "meas tran c2 find v(code2) at=$&t_tune",
         "meas tran c1 find v(code1) at=$&t_tune",
         "meas tran c0 find v(code0) at=$&t_tune",
-        "let code_before = 4*(c2 > half) + 2*(c1 > half) + (c0 > half)",
+        "let code_before = 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)",
         "echo \"code_before = $&code_before\"",
         "let t_read = t_done + 50n",
         "let c2 = -1",
@@ -125,6 +132,25 @@ def loop_deck(header, netlist):
         "meas tran idd_after avg i(vloop) from=$&after_from to=$&after_to",
         "echo \"idd_run = $&idd_run\"",
         "echo \"idd_after = $&idd_after\"",
+        # the replica's output CM over the power-up wait: when it last left vcm by 10 mV,
+        # where it ends and how far it swings in the wait's second half
+        "let t_run = -1",
+        "meas tran t_run when v(xtune.run)=$&half rise=1",
+        "echo \"t_run = $&t_run\"",
+        f"let t_wait = t_run + {WAIT_PERIODS*PERIOD_NS:g}n",
+        "let t_half = t_run + 0.5*(t_wait - t_run)",
+        "let cm_error = abs((v(xtune.outp) + v(xtune.outn))/2 - v(vcm))",
+        "let settle_at = t_run",
+        f"meas tran settle_at when cm_error={CM_SETTLED_V:g} fall=last from=$&t_run to=$&t_wait",
+        "echo \"settle_at = $&settle_at\"",
+        "let cm_end = 1",
+        "meas tran cm_end find cm_error at=$&t_wait",
+        "let cm_end_mv = 1e3*cm_end",
+        "echo \"cm_end_mv = $&cm_end_mv\"",
+        "let cm_pp = 1",
+        "meas tran cm_pp pp cm_error from=$&t_half to=$&t_wait",
+        "let cm_pp_mv = 1e3*cm_pp",
+        "echo \"cm_pp_mv = $&cm_pp_mv\"",
         ".endc",
         ".end"]
     return "\n".join(lines) + "\n"
@@ -137,7 +163,7 @@ def ac_deck(header, netlist, code):
              f".include {header}",
              f".include {netlist}"]
     lines += included(Path(netlist).read_text(),
-                      ["rosbiq_tune", "rosbiq_biquad1", "rosbiq_biquad2", "rosbiq_biquad3", "rosbiq_filter"])
+                      ["rosbiq_biquad1", "rosbiq_biquad2", "rosbiq_biquad3", "rosbiq_core"])
     lines += [f".include {BENCHES / name}" for name in ("pins.inc", "fixture.inc", "nodeset.inc")]
     lines += ["Vdacp dacp vcm dc 0 ac 0.5",
               "Vdacn dacn vcm dc 0 ac 0.5 180",
@@ -197,14 +223,21 @@ def loop_figures(text):
             raise BenchError(f"a code pin sits at {level} V, neither low nor high")
     if found["code_before"] != TRIM_PINS:
         raise BenchError(f"before the run the code pins read {found['code_before']:g}, not the trim pins' {TRIM_PINS}")
+    # i(vloop) runs from vdd into the loop's supply, so it is positive
     for name in ("idd_run", "idd_after"):
-        if found[name] >= 0:
+        if found[name] <= 0:
             raise BenchError(f"{name} = {found[name]}: no supply current measured")
+    if not found["t_tune"] <= found["t_run"] < found["t_done"]:
+        raise BenchError(f"run rose at {found['t_run']}, outside the tune edge {found['t_tune']} to done")
+    if found["cm_end_mv"] > 1e3*CM_SETTLED_V:
+        raise BenchError(f"the replica's output CM is {found['cm_end_mv']:.1f} mV from vcm at the end of the wait")
     code = sum(1 << bit for bit, level in zip((2, 1, 0), levels) if level > half)
     return {"code": code,
             "run_us": (found["t_done"] - found["t_tune"])*1e6,
-            "replica_run_ua": -found["idd_run"]*1e6,
-            "replica_after_ua": -found["idd_after"]*1e6}
+            "replica_run_ua": found["idd_run"]*1e6,
+            "replica_after_ua": found["idd_after"]*1e6,
+            "replica_startup_us": (found["settle_at"] - found["t_run"])*1e6,
+            "replica_cm_pp_mv": found["cm_pp_mv"]}
 
 
 def ac_figures(text):
@@ -247,6 +280,8 @@ def main():
     for name, value in (("code", loop["code"]), ("code_search", filter_figures["code_search"]),
                         ("run_us", loop["run_us"]), ("replica_run_ua", loop["replica_run_ua"]),
                         ("replica_after_ua", loop["replica_after_ua"]),
+                        ("replica_startup_us", loop["replica_startup_us"]),
+                        ("replica_cm_pp_mv", loop["replica_cm_pp_mv"]),
                         ("fc_5m_mhz", filter_figures["fc_5m_mhz"]), ("fc_2m5_mhz", filter_figures["fc_2m5_mhz"])):
         print(f"{name} = {value:.6g}")
     return 0

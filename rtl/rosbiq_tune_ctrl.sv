@@ -5,7 +5,7 @@
 // The result goes to the code register and sets the valid flag, and the code outputs follow
 // the loop only while auto and valid are both high, else the trim pins, through a plain mux.
 module rosbiq_tune_ctrl #(
-  parameter int WAIT  = 256,
+  parameter int WAIT  = 64,
   parameter int RESET = 8,
   parameter int M     = 64
 ) (

@@ -11,7 +11,7 @@ module rosbiq_tune_ctrl_tb #(
 );
 
   localparam real PERIOD_NS = 31.25;
-  localparam int  WAIT      = 256;
+  localparam int  WAIT      = 64;
   localparam int  RESET     = 8;
   localparam int  M         = 64;
   localparam int  RUN_PERIODS = WAIT + 3*(RESET + M + 3);
@@ -383,7 +383,7 @@ module rosbiq_tune_ctrl_tb #(
     at_done = changes_at_done;
     starts = run_starts;
     tune_edge();
-    periods(300);
+    periods(RUN_PERIODS/2);
     shown("re-run: old code during the run", seq_code === 3'd6 && seq_done === 1'b0);
     seq_tune = 1'b0;
     periods(3);
@@ -397,7 +397,7 @@ module rosbiq_tune_ctrl_tb #(
     // Reset during a run ends it with done and valid low
     seq_rc = on_level(4);
     tune_edge();
-    periods(200);
+    periods(RUN_PERIODS/2);
     #(PERIOD_NS / 3) seq_rst_n = 1'b0;
     #1;
     shown("reset in a run: run and done low at once", seq_run === 1'b0 && seq_done === 1'b0);

@@ -291,7 +291,7 @@ def test_deck_takes_missing_sections_from_spice():
     lone = ".subckt rosbiq_biquad3 inp inn\nR1 inp inn 1k\n.ends\n"
     text = model.deck_text(lone, "header.spice", "cells.spice")
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
-    for cell in ("rosbiq_biquad1", "rosbiq_biquad2", "rosbiq_filter"):
+    for cell in ("rosbiq_biquad1", "rosbiq_biquad2", "rosbiq_core"):
         assert str(model.SPICE / f"{cell}.spice") in includes
     assert not any("rosbiq_biquad3" in include for include in includes)
     assert sum(line.startswith("wrdata ") for line in text.splitlines()) == 16

@@ -1,4 +1,4 @@
-* Ideal second-order low-pass with the rosbiq_filter ports
+* Ideal second-order low-pass with the rosbiq_core ports
 .param f_code4=5e6 q_ideal=0.70710678 range_ratio=2 cubic=0 noise_ohm=1 noise_through_filter=0 cm_offset=0
 
 .subckt cm_taps vcm offset=0
@@ -9,7 +9,7 @@ Vln low_n vcm {offset}
 .ends
 
 * Gm-C loop whose gm follows the trim conductance and falls by range_ratio in the slow range
-.subckt rosbiq_filter inp inn outp outn vcm iref range trim2 trim1 trim0 auto clk rst_n tune done code2 code1 code0 vdd vss
+.subckt rosbiq_core inp inn outp outn vcm iref range trim2 trim1 trim0 ibias7 vdd vss
 .param cunit=1p gm_code4={2*3.14159265*cunit*f_code4}
 Bscale scale 0 v = (0.7813 + 0.3047*(1-v(trim2)/vdd) + 0.1484*(1-v(trim1)/vdd) + 0.0703*(1-v(trim0)/vdd)) / (1 + (range_ratio - 1)*v(range)/vdd)
 Bx1 0 x1 i = gm_code4*v(scale)*(v(inp)-v(inn)+noise_through_filter*v(nz)-v(x2)-v(x1)/q_ideal)
@@ -30,13 +30,4 @@ Rs2n s2_n vcm 1k
 XS1 vcm cm_taps
 XS2 vcm cm_taps
 XS3 vcm cm_taps offset={cm_offset}
-* the tuning pins: code follows the trim pins, done stays low
-Rcode2 code2 trim2 1k
-Rcode1 code1 trim1 1k
-Rcode0 code0 trim0 1k
-Rdone done vss 1k
-Rauto auto vss 1meg
-Rclk clk vss 1meg
-Rrst rst_n vss 1meg
-Rtune tune vss 1meg
 .ends

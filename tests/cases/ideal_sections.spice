@@ -1,4 +1,4 @@
-* Three ideal second-order sections with the rosbiq_filter ports, each with its own gain and cubic
+* Three ideal second-order sections with the rosbiq_core ports, each with its own gain and cubic
 .param f1=3.724e6 q1=0.5332 gain1=-1.0 cubic1=0.02
 .param f2=4.362e6 q2=0.8534 gain2=1.2 cubic2=-0.03
 .param f3=4.920e6 q3=2.629 gain3=-0.8 cubic3=0.01
@@ -27,7 +27,7 @@ Rlp low_p vcm 1k
 Rln low_n vcm 1k
 .ends
 
-.subckt rosbiq_filter inp inn outp outn vcm iref range trim2 trim1 trim0 auto clk rst_n tune done code2 code1 code0 vdd vss
+.subckt rosbiq_core inp inn outp outn vcm iref range trim2 trim1 trim0 ibias7 vdd vss
 XA1 inp inn s1_p s1_n vcm range trim2 trim1 trim0 vdd ideal_section f0={f1} q={q1} gain={gain1} cubic={cubic1}
 XA2 s1_p s1_n s2_p s2_n vcm range trim2 trim1 trim0 vdd ideal_section f0={f2} q={q2} gain={gain2} cubic={cubic2}
 XA3 s2_p s2_n outp outn vcm range trim2 trim1 trim0 vdd ideal_section f0={f3} q={q3} gain={gain3} cubic={cubic3}
@@ -35,15 +35,6 @@ Riref iref vss 60k
 XS1 vcm cm_taps
 XS2 vcm cm_taps
 XS3 vcm cm_taps
-* the tuning pins: code follows the trim pins, done stays low
-Rcode2 code2 trim2 1k
-Rcode1 code1 trim1 1k
-Rcode0 code0 trim0 1k
-Rdone done vss 1k
-Rauto auto vss 1meg
-Rclk clk vss 1meg
-Rrst rst_n vss 1meg
-Rtune tune vss 1meg
 .ends
 
 * the sections themselves are above, so no schematic of them is included

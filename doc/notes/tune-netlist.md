@@ -17,6 +17,8 @@ A wrong scale would be off by orders of magnitude, so the netlists read right he
 
 ## Simulation cost
 
-The cells are expensive in ngspice. An operating point of the whole filter with the logic in reset and the replica and comparator idle has 20,190 equations and took 77 iterations and 32 s at tt, where the filter alone had 5,460 equations and took 33 iterations and 1.5 s. Every static bench therefore slows down: the ac bench at tt took 175 s of CPU with a smaller trial netlist of the logic (133 cells), against 60 s without the loop.
+The cells are expensive in ngspice. An operating point of the whole filter with the logic in reset and the replica and comparator idle had 20,190 equations and took 77 iterations and 32 s at tt, where the filter alone had 5,460 equations and took 33 iterations and 1.5 s. The ac bench at tt took 175 s of CPU with a trial netlist of the logic (133 cells), against 60 s without the loop.
 
-In the tune bench's transient of the loop alone (14,873 equations), one Newton iteration costs about 20 ms. With 0.2 ns clock edges and the largest step left at the 0.1 ns print step, 1 us took 10,515 time points, 34,194 iterations and 644 s. With 1 ns edges and a 5 ns largest step, 0.5 us took 469 time points and 30 s, so a whole run of about 15 us is expected near 20 minutes of CPU at tt. The bench uses those settings.
+So the static benches hold the core (spice/rosbiq_core.spice, the bias and the three sections) with the trim pins on the sections' code lines, which is what the idle loop's mux gives them. The supply bench holds the idle loop beside the core, so the supply row counts its current, and the tune bench holds the loop on transistors. The ac bench at tt on the core took 60.6 s of CPU again, with the same cutoffs as before (5.036 and 2.534 MHz).
+
+In the tune bench's transient of the loop alone (14,873 equations), with 0.2 ns clock edges and the largest step at 0.1 ns, 1 us took 10,515 time points, 34,194 iterations and 644 s. With 1 ns edges and a 5 ns largest step, 0.5 us took 469 points and 30 s. With KLU in place of Sparse the first 0.8 us took 34 s against 56 s, on the same 770 time points. The replica settles in 0.25 to 0.30 us after run rises (replica bench at tt, ss_cold and ff_hot), so the logic's power-up wait is 64 periods (2 us) rather than 256, which shortens a run from 15.2 to 9.1 us.
