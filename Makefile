@@ -3,7 +3,7 @@
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 JOBS    ?= $(shell nproc)
-BENCHES := function ac im3 noise supply stability startup startup_late startup_slow startup_slow_late model tune
+BENCHES := function ac im3 noise supply stability startup startup_late startup_slow startup_slow_late model tune replica comparator inverter logic flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.deps
 GDS     := $(foreach n,1 2 3,build/gds/rosbiq_biquad$(n).gds) build/gds/rosbiq_opamp.gds build/gds/rosbiq_decoder.gds

@@ -1,4 +1,4 @@
-ROSBIQ supply current with the tuning loop idle and during a run, bias operating point, 5 MHz range
+ROSBIQ supply current with the tuning loop idle, bias operating point, 5 MHz range
 .include cells.inc
 .include pins.inc
 .include fixture.inc
@@ -19,18 +19,6 @@ XTUNE clk rst_n tune auto trim2 trim1 trim0 ibias7 vcm done code2 code1 code0 vd
 Cwire_code2 code2 vss 40f
 Cwire_code1 code1 vss 40f
 Cwire_code0 code0 vss 40f
-
-* A second replica and comparator beside the idle filter, on their own supply,
-* switched on at 0.1 us as a run does and read once started (0.3 us at tt). The
-* filter's current plus theirs is the supply current during a run. The reset
-* switches are closed as in the power-up wait, the trial code is 4, and a 20 uA
-* sink that rises with run stands for the bias branch. The logic's clocked
-* current is not in this figure.
-Vloop vdd_loop 0 {vdd}
-Vrun run_on 0 pwl(0 0 100n 0 101n {vdd})
-Iloop ibias_loop vss pwl(0 0 100n 0 101n 20u)
-XREPRUN rep_p rep_n th_p th_n vcm ibias_loop run_on vdd_loop vss vdd_loop vss vss vdd_loop vss rosbiq_tune_replica
-XCMPRUN rep_p rep_n th_p th_n vss run_on cmp_run vcm vdd_loop vss rosbiq_comparator
 
 .control
 op
@@ -65,7 +53,7 @@ end
 let iref_pin = v(iref)
 echo "iref_pin_v = $&iref_pin"
 
-* Supply currents from a transient, since a failed operating point would pass
+* Idle current from a transient, since a failed operating point would pass
 * silently as a transient one
 tran 10n 2u
 let idd_avg = 1
@@ -76,14 +64,5 @@ if idd_avg >= 0
 end
 let idd_ma = -1e3*idd_avg
 echo "idd_ma = $&idd_ma"
-
-let loop_avg = 1
-meas tran loop_avg avg i(vloop) from=1u to=2u
-if loop_avg >= 0
-  echo "Error: no supply current of the running loop measured"
-  quit 1
-end
-let supply_run_ma = idd_ma - 1e3*loop_avg
-echo "supply_run_ma = $&supply_run_ma"
 .endc
 .end

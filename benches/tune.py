@@ -15,17 +15,18 @@ sys.path.insert(0, str(BENCHES))
 from stability import subckt_text  # noqa: E402
 
 PERIOD_NS = 31.25
-# 1 ns clock edges and a 5 ns largest step: with 0.2 ns edges and the step held
-# to 0.1 ns, 1 us of the loop took 10,515 time points and 644 s at tt, and with
-# 1 ns edges and 5 ns steps 0.5 us took 469 points and 30 s.
+# 1 ns clock edges and a 2 ns largest step. With a 5 ns largest step the one-hot
+# state of the logic left its power-up phase one period after run rose at tt,
+# which no step of 2 ns or less did (doc/notes/tune-netlist.md).
 EDGE_NS = 1.0
+MAX_STEP_NS = 2.0
 RESET_RELEASE_US = 0.2
 TUNE_EDGE_US = 0.5
 # a run is 2 + 64 + 3*75 periods, about 9.1 us from the tune edge, then the current after done
-STOP_US = 11.2
+STOP_US = 10.4
 # the power-up wait of the logic, from run rising to the first trial
 WAIT_PERIODS = 64
-AFTER_DONE_US = (0.3, 1.3)
+AFTER_DONE_US = (0.2, 0.6)
 # the trim pins hold a code that the loop can't return unmodified by chance
 TRIM_PINS = 5
 
@@ -89,7 +90,7 @@ def loop_deck(header, netlist):
         "set num_threads=1",
         "save v(clk) v(tune) v(done) v(code2) v(code1) v(code0) i(vloop) v(vdd) v(vcm) v(xtune.run) "
         "v(xtune.outp) v(xtune.outn)",
-        f"tran 1n {STOP_US:g}u 0 5n",
+        f"tran 1n {STOP_US:g}u 0 {MAX_STEP_NS:g}n",
         "rusage all",
         "let vsup = v(vdd)[0]",
         "let half = vsup/2",

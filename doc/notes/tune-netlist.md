@@ -22,3 +22,7 @@ The cells are expensive in ngspice. An operating point of the whole filter with 
 So the static benches hold the core (spice/rosbiq_core.spice, the bias and the three sections) with the trim pins on the sections' code lines, which is what the idle loop's mux gives them. The supply bench holds the idle loop beside the core, so the supply row counts its current, and the tune bench holds the loop on transistors. The ac bench at tt on the core took 60.6 s of CPU again, with the same cutoffs as before (5.036 and 2.534 MHz).
 
 In the tune bench's transient of the loop alone (14,873 equations), with 0.2 ns clock edges and the largest step at 0.1 ns, 1 us took 10,515 time points, 34,194 iterations and 644 s. With 1 ns edges and a 5 ns largest step, 0.5 us took 469 points and 30 s. With KLU in place of Sparse the first 0.8 us took 34 s against 56 s, on the same 770 time points. The replica settles in 0.25 to 0.30 us after run rises (replica bench at tt, ss_cold and ff_hot), so the logic's power-up wait is 64 periods (2 us) rather than 256, which shortens a run from 15.2 to 9.1 us.
+
+## A largest step of 5 ns broke the logic
+
+The first tune run at tt latched code 1 in 4.5 us with done high. A gate-level run of the same routed netlist in Icarus, with the kit's functional cell models, gave the 289 periods and the sequence of the RTL, and a check of every instance line against the netlist's named connections found no pin out of place. The transistor run with its largest step at 5 ns let the one-hot phase register leave its power-up phase one period after run rose (int_reset fell at 0.595 us). The same deck with 0.5, 1 or 2 ns as the largest step kept int_reset high through the wait (runs in the first microsecond at tt). So the tune bench takes 2 ns, where the first microsecond cost 57 s of CPU on 1,136 time points.
