@@ -125,28 +125,28 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - 23
      - The tuning loop's threshold was half a step above the target output, so the search would end one code low.
      - serious
-     - The threshold's RC sits half a step above the target RC (0.964 of the target output).
-     - Pending: the tuning loop is not built yet.
+     - The threshold's RC sits half a step above the target RC, 0.967 of the target output with the 6.98 % steps (doc/notes/tune-replica.md).
+     - logic bench (dies on every level and 0.2 % either side of each boundary end on the nearest code, failures = 0), the replica bench (trip at code 3.653 at tt) and the tune bench at every corner (loop code beside the search at the corner's own supply and temperature).
    * - 24
      - With auto high and no completed run the sections would take the reset code (ss_hot -25.6 %, ff_cold +31.8 %).
      - serious
-     - A valid flag, set by the first completed run and cleared by reset, gates the loop's code.
-     - Pending: the tuning loop is not built yet.
+     - A valid flag, set by the first completed run and cleared by reset, gates the loop's code through a plain mux, so the trim pins also act with the clock stopped (doc/notes/tune-logic.md).
+     - logic bench: auto high after reset gives the trim pins, the code changes once at done, a reset during a run clears valid, and every output is known one period after reset (reset_unknown = 0).
    * - 25
      - A clock gap inside an integration window latches a wrong code with done high.
      - serious
      - No watchdog. The reference clock must run without gaps from tune to done, as a condition of use.
-     - Pending: the datasheet's conditions come with the tuning loop.
+     - The datasheet's conditions of use. The logic bench keeps a case with a 0.6 us gap in the first window, which ends on code 4 with done high as the finding says.
    * - 26
      - A row on equal codes of the loop and the benches' search would fail at random near a step boundary.
      - serious
      - The loop is judged by the whole filter's cutoff at its own code, and its code is printed beside a search at the corner's own supply and temperature.
-     - Pending: the tune bench comes with the tuning loop.
+     - tune bench at every corner (rows tune_cutoff_5m and tune_cutoff_2m5, with code and code_search printed).
    * - 27
      - The replica's RC and the filter's cutoff can part by 1 % more than planned, and unscaled replica switches take too small a share.
      - minor
-     - The replica's switches scale with its resistors, and the loop's budget is 2 % with 1 % for the op-amp term.
-     - Pending: the tune bench comes with the tuning loop.
+     - The replica's resistors are S2's at 16 times, with switches of 1/16 of the sections' width, and its 24 pF give 32 times S2's RC (doc/notes/tune-replica.md).
+     - tune bench at every corner, and ``make tune-sweep``, where the filter's uneven cutoff steps put the worst model die at -5.68 % against the 5 % aimed at (pending as tune_sweep_cutoff, doc/notes/tune-sweep.md).
    * - 28
      - The plan's supply sum (11.7 mA) did not add up (6 x 1.94 + 0.3 = 11.94 mA).
      - minor

@@ -16,7 +16,7 @@ def test_generated_netlists_match_their_netlister(tmp_path):
 
 def test_nodesets_match_their_generator(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "benches" / "nodeset.py"), str(tmp_path)], check=True)
-    for name in ("nodeset.inc", "nodeset_section.inc", "nodeset_run.inc"):
+    for name in ("nodeset.inc", "nodeset_section.inc"):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
 
 

@@ -14,10 +14,14 @@ The filter is three stagger-tuned, fully differential Tow-Thomas sections. Each 
                       trimmed R (main leg and seven switched branches, thermometer decoder),
                       C with range bank
    iref (10 uA) --> rosbiq_bias (wide-swing cascode) --> 20 uA to each of the six op-amps
-   vcm, range, trim2..trim0 --> every section
+   clk, rst_n, tune, auto, trim2..trim0 --> rosbiq_tune (replica integrator, comparator, logic)
+                                        --> code2..code0 to every section, done
+   vcm, range --> every section
 ```
 
 Section poles are for the 5 MHz range and halve in the 2.5 MHz range, where a switched capacitor of 1.018 times 12 pF about doubles each integrator's 12 pF. Each trimmed resistor is a main leg and seven branches, and each section's static decoder (spice/rosbiq_decoder.spice) turns trim2..trim0 into a thermometer code that switches off one more branch at each code, so the eight levels step evenly by 6.98% of resistance (doc/notes/even-trim.md). All three sections are drawn by one script (layout/biquad.py) and every bench of the whole filter simulates their extracted netlists, while the bias stays a schematic with estimated wire loads.
+
+The code can also come from an on-chip RC tuning loop. A rising edge on tune starts a run on the 32 MHz reference clock: a replica integrator built from S2's trimmed resistor and the sections' MIM units integrates a step for 64 clock periods at each of three trial codes, a clocked comparator reads its output against a threshold from the same res_high_po strings, and a 3-bit successive approximation keeps the largest code whose RC lies below the threshold's, half a step above the target. With auto high the sections take that code once a run has completed, and the trim pins otherwise, so a die tuned after power-up carries half a step and the loop's own error instead of the drift from 27 C. The logic is synthesisable SystemVerilog (rtl/rosbiq_tune_ctrl.sv) routed by the kit's stock OpenROAD flow, and the tune bench simulates the kit's standard cells of the routed netlist on transistors together with the replica and comparator (doc/notes/tune-logic.md, doc/notes/tune-replica.md, doc/notes/tune-netlist.md).
 
 ![S1, S2 and S3 as drawn](doc/plots/layout_filter.png)
 
@@ -105,7 +109,7 @@ The start-up bench's four cases run as four benches side by side, with the same 
 
 `make trim-table` on commit 62308c8 reads the model's cutoff at every code and sweeps the RC product between the slow and fast corners (doc/trim-table.md). Every die stays within the 8% of the cutoff rows, and the worst reads 2.679 MHz (+7.14%) in the 2.5 MHz range at -40 C and 1.98 V, against the 7% that the seven-branch trim aims at (doc/notes/rc-sweep.md).
 
-Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons: the sections' area goals, S3's output wiring, the RC sweep's worst die against the 7% that the seven-branch trim aims at, and the tuning loop, which is not built yet.
+Rows that are not met, and parts not built yet, stand in `signoff/pending` with their figures and reasons: the sections' area goals, S3's output wiring, the folded extraction, the RC sweep's worst die against the 7% that the seven-branch trim aims at, the tuning sweep's worst die against the 5% aimed at, and the supply current during a run, which the supply bench does not measure.
 
 The datasheet, with pins, operating conditions, every figure at every corner and its source, area and plots, is doc/datasheet.md.
 
@@ -119,6 +123,12 @@ The datasheet, with pins, operating conditions, every figure at every corner and
 | iref | in | 10 uA into the pin | bench reference current |
 | range | in | 0 or vdd | 0 selects 5 MHz, vdd selects 2.5 MHz |
 | trim2, trim1, trim0 | in | 0 or vdd | resistor trim, trim2 is the MSB, a higher code gives more resistance and a lower cutoff |
+| auto | in | 0 or vdd | high: the sections take the tuning loop's code once a run has completed since reset |
+| clk | in | CMOS, 32 MHz | reference clock of the tuning loop, 1 ns edges in the tune bench; it must run without gaps from the tune edge to done |
+| rst_n | in | CMOS | asynchronous reset of the loop, low while vdd ramps; clears the loop's code and done |
+| tune | in | CMOS | a rising edge starts one run, and an edge during a run is ignored |
+| done | out | CMOS | high once a run has completed, low during a run and after reset |
+| code2, code1, code0 | out | CMOS | the code in use, for the register read-back |
 | vdd, vss | supply | 1.62 to 1.98 V | |
 
 ## Running it
@@ -154,7 +164,9 @@ The project needs these tools, which the machine provides:
 | `spice/rosbiq_bias.spice` | wide-swing cascoded mirror from iref |
 | `spice/rosbiq_decoder.spice` | each section's static decoder from the 3-bit code to the 7-bit thermometer code, with the range inverter |
 | `spice/rosbiq_biquad1..3.spice` | the three sections with their switches, written by `spice/sections.py` from its value table |
-| `spice/rosbiq_filter.spice` | top level |
+| `spice/rosbiq_core.spice` | the bias and the three sections, which the static benches hold |
+| `spice/rosbiq_filter.spice` | top level: the core and the tuning loop |
+| `spice/rosbiq_tune.spice`, `spice/rosbiq_tune_replica.spice` (written by `spice/replica.py`), `spice/rosbiq_comparator.spice` | the tuning loop: replica integrator, comparator and the logic's standard-cell netlist, which `make logic` builds from the flow with `spice/stdcells.py` |
 | `layout/` | the drawn sections: `biquad.py` places and wires `opamp.py`, `banks.py` (switches, the decoder and the resistor array; `decoder.py` writes the decoder alone) and `mim_array.py` for each section, and `wiring.py` reads each net's wiring from an extraction |
 | `benches/` | one ngspice deck a bench, the shared trim search and common-mode check, the stability script and the section fit |
 | `signoff/rosbiq.toml` | the whole filter with all three sections extracted, its benches and the two planted circuit faults |

@@ -28,6 +28,12 @@ Section poles are given for the 5 MHz range at code 4 and halve in the 2.5 MHz r
 | iref | input | bias current | about one nfet Vgs above vss | 10 uA sunk into the pin from vdd |
 | range | input | digital, static | 0 or vdd | low selects 5 MHz, high selects 2.5 MHz |
 | trim2, trim1, trim0 | input | digital, static | 0 or vdd | trim code, trim2 the MSB |
+| auto | input | digital, static | 0 or vdd | high: the sections take the tuning loop's code once a run has completed since reset, else the trim pins |
+| clk | input | digital | 0 or vdd | reference clock of the tuning loop, 32 MHz |
+| rst_n | input | digital | 0 or vdd | asynchronous reset of the loop, low while vdd ramps |
+| tune | input | digital | 0 or vdd | a rising edge starts one tuning run |
+| done | output | digital | 0 or vdd | high once a run has completed, low during a run and after reset |
+| code2, code1, code0 | output | digital | 0 or vdd | the code in use, for the register read-back |
 | vdd | supply | power | 1.62 to 1.98 V | |
 | vss | supply | ground | 0 V | |
 
@@ -42,12 +48,21 @@ Section poles are given for the 5 MHz range at code 4 and halve in the 2.5 MHz r
 | DAC source resistance, per side | | 1 | | kohm |
 | Load, per side | | 10 kohm in parallel with 2 pF | | |
 | Input signal, differential | | | 600 | mVpp |
+| Reference clock clk, from the tune edge to done without a gap | | 32 | | MHz |
 
 The corners of the sign-off pair ss transistors with res_high_po and cap_mim_m3_1 at their high ends and ff transistors with them at their low ends, at 1.62 V and 1.98 V respectively. The vcm range is the window that `make vcm-window` ran at ss_cold. iref was simulated at 10 uA only.
 
 ## Trim
 
 The die is trimmed once at 27 C and 1.8 V. The test picks the one code of both ranges whose worse range lies closest to the nominal cutoff, and the code is held over supply and temperature. The benches search the code the same way, at 27 C and 1.8 V with the corner's process and passives, and then measure at the corner's own supply and temperature.
+
+## Tuning loop
+
+With auto high the sections take the code that the tuning loop found at the die's own supply and temperature. A rising edge on tune (through a two-stage synchroniser) powers the replica, which settles within 0.35 us, and after a wait of 64 clock periods the loop tries the three bits MSB first. Each trial closes the reset switches for 8 periods, applies the step for exactly 64 periods, waits one period and strobes the comparator, 75 periods a bit. A run therefore takes 291 periods from the tune edge to done, 9.1 us at 32 MHz. The loop's code reaches the sections once, at done, and the last valid code stays in use during a re-run. A tune edge during a run is ignored, and rst_n low ends a run with done low and the trim pins in use.
+
+The clock must run without gaps from the tune edge to done. A gap inside an integration window lengthens it and can end the run on a wrong code with done high (a 0.6 us gap in the first window moves a die on code 0 to code 4 in the logic's testbench). The chip's PLL or crystal qualifies the clock.
+
+The loop draws nothing from the filter's bias while idle. During a run the replica, its resistor strings, the comparator and the logic draw about 2.3 mA, and after done the clocked logic alone draws about 50 uA at 32 MHz (tune bench). The logic is 155 standard cells of sky130_fd_sc_hd, 1879 um2 of cells in a 74.4 by 74.4 um block, routed with no violation and with 0.21 ns of worst slack at the slow Liberty corner and 0.11 ns at the fast one with a 5% derate (`make logic`, flow/flow.py).
 
 ## Results
 
@@ -105,6 +120,7 @@ A die is trimmed once at 27 C and 1.8 V. At the five corners every trimmed cutof
 | S2, drawn | 440.0 by 465.2 um | 0.2047 mm2 | 13.76 pF | extraction of S2, CI |
 | S3, drawn | 440.0 by 463.7 um | 0.2040 mm2 | 13.93 pF | extraction of S3, CI |
 | One op-amp, drawn alone | 121.7 by 193.2 um | 0.0235 mm2 | 2.33 pF | extraction of the op-amp |
+| Tuning logic, routed | 74.4 by 74.4 um | 0.0055 mm2 | | the stock OpenROAD flow, `make logic` |
 
 Every p and n pair of the three sections is within 1.7% in wiring but S3's outputs outp and outn (2.01%, 0.1 fF of 4.8 fF), from `python3 layout/wiring.py` on signoff's extraction of each section. The bias cell is not drawn.
 
