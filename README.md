@@ -87,7 +87,7 @@ The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's re
 | Bench | CPU a run at tt (s) | Peak memory (GB) | Runs in CI |
 |---|---|---|---|
 | ac | 60 | 0.72 | 5 corners, 8 samples, 5 corners of the circuit fault |
-| supply | 42 | 0.73 | 5 corners |
+| supply, with the idle tuning loop | 107 | 2.21 | 5 corners |
 | noise | 73 | 0.72 | 5 corners |
 | im3 | 157 | 0.72 | 5 corners |
 | function | 102 | 0.72 | 5 corners |
@@ -98,6 +98,10 @@ The plot is drawn by `make plots` (doc/plots/response.py) from the ac bench's re
 | stability | 207 | 1.17 | 5 corners |
 | model | 297 | 0.72 | 5 corners, 5 corners of the Q fault |
 | section (each section alone), with its extraction | not timed | | 5 corners for each section |
+| tune (the loop's transient, then the whole filter's AC) | 592 | 1.51 | 5 corners |
+| logic (Icarus) | 15 | | once, and once for the logic fault |
+| flow (OpenROAD, 2 threads) | 95 | | once |
+| replica, comparator, inverter | not timed | | 5 corners each |
 
 The CPU times are one run of each bench at tt with all three sections extracted, from `make` (the main job, which times every bench with /usr/bin/time) on a clean clone of 62308c8, while `make crossings` (5 jobs) and `make trim-table` (2 jobs) ran beside it on the 8-core machine. CI runs each bench at five corners, the ac bench also for the 8 mismatch samples and the 5 corners of the range-polarity fault, and the model bench also for the 5 corners of the Q fault. The whole `.ci/run` above took 24.0 minutes of wall time on 8 cores alone on the machine, and 128 minutes of CPU time (the user time of `/usr/bin/time .ci/run`), with the tests and the four configurations running side by side. The whole filter's configuration sets the wall time: 13.7 minutes for its benches and 9.8 minutes for its faults, by the times that signoff reports. An earlier run of commit ea46bbf, with the configurations one after another, took 33.7 minutes and 160 minutes of CPU, and failed because the planted layout fault's build extracted the broken layout too. A run on a 2-core machine has not been made here.
 

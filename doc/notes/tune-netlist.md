@@ -26,3 +26,7 @@ In the tune bench's transient of the loop alone (14,873 equations), with 0.2 ns 
 ## A largest step of 5 ns broke the logic
 
 The first tune run at tt latched code 1 in 4.5 us with done high. A gate-level run of the same routed netlist in Icarus, with the kit's functional cell models, gave the 289 periods and the sequence of the RTL, and a check of every instance line against the netlist's named connections found no pin out of place. The transistor run with its largest step at 5 ns let the one-hot phase register leave its power-up phase one period after run rose (int_reset fell at 0.595 us). The same deck with 0.5, 1 or 2 ns as the largest step kept int_reset high through the wait (runs in the first microsecond at tt). So the tune bench takes 2 ns, where the first microsecond cost 57 s of CPU on 1,136 time points.
+
+## The run at ff_hot
+
+At ff_hot the tune bench printed no code, since done never rose. The waveforms of the same deck (2 ns largest step) show the sequence right through the power-up wait and the first 64-period window: run rose at 0.595 us, the reset switches opened at 2.845 us and the step ran from 2.876 to 4.876 us. At the edge that ends the window, the step phase's flip-flop cleared and no other phase bit was set, so the one-hot register held all zeros, which no state of the logic decodes, and run fell with done low. The routed netlist runs the whole sequence in Icarus with the kit's functional models, and the flow reports 0.12 ns of hold slack at ff_100C_1v95. Whether the cells on transistors miss hold there or the 2 ns step misses an edge is not settled yet. The other four corners latched the searched code, and ff_cold took 2,003 s of CPU against 592 s at tt.
