@@ -107,6 +107,24 @@ The CPU times are one run of each bench at tt with all three sections extracted,
 
 The start-up bench's four cases run as four benches side by side, with the same ramps and settling criterion, and the three cases beyond the locked row are held to its 20 us as rows of signoff/rosbiq.toml (doc/notes/startup-split.md). With the restructured CM loop no output CM oscillates on the 100 us ramps once vdd passes 1.5 V (doc/notes/opamp-cm-loop.md), so those ramps now take a few hundred time points where the first-cut loop took thousands.
 
+### Tuning loop
+
+The tune bench runs the replica, comparator and the routed logic's standard cells on transistors from reset through one tune edge to done, at each corner's own supply and temperature, and then the whole filter's AC at the code that the loop latched. These figures come from `signoff sim signoff/rosbiq.toml tune --corner C --samples 0`, one corner a run, on commit 771d18e.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Code latched by the loop | 3 | 0 | 0 | 7 | none, done never rose |
+| Code of a search at the corner's own supply and temperature | 3 | 0 | 0 | 7 | |
+| Cutoff at the loop's code, 5 MHz range (MHz, limit 4.6 to 5.4) | 5.036 | 5.069 | 4.821 | 5.093 | |
+| Cutoff at the loop's code, 2.5 MHz range (MHz, limit 2.3 to 2.7) | 2.534 | 2.498 | 2.395 | 2.582 | |
+| Tune edge to done (us) | 9.13 | 9.09 | 9.09 | 9.56 | |
+| Loop supply current during a run (mA) | 2.32 | 2.05 | 2.22 | 2.44 | |
+| Loop supply current after done, clock running (uA) | 54 | 43 | 51 | 62 | |
+| Replica settling after run rises (us) | 0.26 | 0.30 | 0.33 | 0.17 | |
+| CPU time of the bench (s) | 592 | 790 | 750 | 2003 | 489 to the failure |
+
+At ff_hot the logic's one-hot phase register lost its state at the end of the first integration window, so the tune rows stand in `signoff/pending` (doc/notes/tune-netlist.md). The model's RC sweep with the loop's code at six tuning conditions (`make tune-sweep`, doc/tune-sweep.md) puts the worst die at -5.68% against the 5% aimed at, and the pin trim's at +7.14% on the same model files (doc/notes/tune-sweep.md). The logic's testbench (benches/logic.py) prints 0 failures and 0 unknown outputs after reset, and its planted fault, the comparator's sense inverted, gave 103 failures when run by hand on a patched copy.
+
 ### Crossings and the vcm window
 
 `make crossings` ran every bench, all three sections extracted, at eight corners that the specification's ranges allow besides the five of the sign-off (crossings/rosbiq_crossings.toml): ss at 1.98 V and -40 C with res and cap low, ff at 1.62 V and 85 C, ss at 1.62 V and 85 C with res and cap low, ff at 1.98 V and -40 C with res and cap high, tt at 1.62 V and 85 C and at 1.98 V and -40 C, and the review's sf and fs at 1.98 V and -40 C with res and cap low. In that run every binding row was met (doc/crossings.md, on commit 62308c8). The thinnest were the cutoff in the 2.5 MHz range at ss, 1.98 V, -40 C with res and cap low (2.622 MHz, +4.9%), the noise at ff, 1.62 V, 85 C (239.7 uVrms), the differential phase margin at ss, 1.62 V, 85 C with res and cap low (62.25 deg) and the CM phase margin with process fs (64.25 deg). The attenuation stretch was missed at ss with res and cap low and -40 C (38.8 and 38.7 dB). None of the run's 128 ngspice logs needed the transient op, source stepping or gmin stepping (records/fallbacks.py). `make vcm-window` was last run on commit fd99ff2, before the CM loop and the sections changed (doc/vcm-window.md): every row was met at vcm of 0.80 and 0.90 V.

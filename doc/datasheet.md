@@ -62,7 +62,7 @@ With auto high the sections take the code that the tuning loop found at the die'
 
 The clock must run without gaps from the tune edge to done. A gap inside an integration window lengthens it and can end the run on a wrong code with done high (a 0.6 us gap in the first window moves a die on code 0 to code 4 in the logic's testbench). The chip's PLL or crystal qualifies the clock.
 
-The loop draws nothing from the filter's bias while idle. During a run the replica, its resistor strings, the comparator and the logic draw about 2.3 mA, and after done the clocked logic alone draws about 50 uA at 32 MHz (tune bench). The logic is 155 standard cells of sky130_fd_sc_hd, 1879 um2 of cells in a 74.4 by 74.4 um block, routed with no violation and with 0.21 ns of worst slack at the slow Liberty corner and 0.11 ns at the fast one with a 5% derate (`make logic`, flow/flow.py).
+At ff_hot the logic on transistors lost its phase at the end of the first window and done never rose, which is open (README, Tuning loop). The loop draws nothing from the filter's bias while idle. During a run the replica, its resistor strings, the comparator and the logic draw about 2.3 mA, and after done the clocked logic alone draws about 50 uA at 32 MHz (tune bench). The logic is 155 standard cells of sky130_fd_sc_hd, 1879 um2 of cells in a 74.4 by 74.4 um block, routed with no violation and with 0.21 ns of worst slack at the slow Liberty corner and 0.11 ns at the fast one with a 5% derate (`make logic`, flow/flow.py).
 
 ## Results
 
@@ -73,6 +73,9 @@ Each corner runs the whole filter with all three sections as their extracted lay
 | Trim code, searched at 27 C, 1.8 V |  | 3 | 0 | 0 | 7 | 7 | all three sections extracted | CI |
 | Cutoff after trim, 5 MHz range (MHz) | 4.6 to 5.4 | 5.036 | 5.069 | 4.821 | 5.093 | 4.827 | all three sections extracted | CI |
 | Cutoff after trim, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.534 | 2.498 | 2.395 | 2.582 | 2.437 | all three sections extracted | CI |
+| Code latched by the tuning loop |  | 3 | 0 | 0 | 7 | none | loop on transistors | `signoff sim ... tune` on 771d18e |
+| Cutoff at the loop's code, 5 MHz range (MHz) | 4.6 to 5.4 | 5.036 | 5.069 | 4.821 | 5.093 | not measured | all three sections extracted | `signoff sim ... tune` on 771d18e |
+| Cutoff at the loop's code, 2.5 MHz range (MHz) | 2.3 to 2.7 | 2.534 | 2.498 | 2.395 | 2.582 | not measured | all three sections extracted | `signoff sim ... tune` on 771d18e |
 | Ripple to 4 MHz, 5 MHz range (dB) | at most 1.5 | 0.33 | 0.18 | 0.09 | 0.53 | 0.46 | all three sections extracted | CI |
 | Ripple to 2 MHz, 2.5 MHz range (dB) | at most 1.5 | 0.27 | 0.44 | 0.31 | 0.31 | 0.35 | all three sections extracted | CI |
 | Attenuation at 10 MHz, 5 MHz range (dB) | at least 35 | 41.0 | 41.0 | 44.2 | 39.7 | 43.0 | all three sections extracted | CI |
