@@ -30,3 +30,7 @@ The first tune run at tt latched code 1 in 4.5 us with done high. A gate-level r
 ## The run at ff_hot
 
 At ff_hot the tune bench printed no code, since done never rose. The waveforms of the same deck (2 ns largest step) show the sequence right through the power-up wait and the first 64-period window: run rose at 0.595 us, the reset switches opened at 2.845 us and the step ran from 2.876 to 4.876 us. At the edge that ends the window, the step phase's flip-flop cleared and no other phase bit was set, so the one-hot register held all zeros, which no state of the logic decodes, and run fell with done low. The routed netlist runs the whole sequence in Icarus with the kit's functional models, and the flow reports 0.12 ns of hold slack at ff_100C_1v95. Whether the cells on transistors miss hold there or the 2 ns step misses an edge is not settled yet. The other four corners latched the searched code, and ff_cold took 2,003 s of CPU against 592 s at tt.
+
+## The running replica in the supply bench
+
+A second replica and comparator held running beside the idle filter, to give the supply current during a run, made the supply bench's operating point fail gmin and source stepping and fall back to the transient op at tt, also with run brought up by a source after the operating point. The supply bench now holds the idle loop only, and the tune bench gives the loop's current during a run.
